@@ -22,6 +22,50 @@ We sample on the top plates with monotonic switching, so the comparator sees its
 fall from 0.6 V at decision 1 to about 0.2 V at decision 10. The span is 1.6 Vpp x Ct/(Ct+Cp),
 where Cp is the top-plate parasitic, and every conversion figure is printed with its gain.
 
+## Results
+
+All figures below come from one `signoff run signoff/adc.toml` of this design on the schematic
+netlists of every block (no layout is drawn yet), with the logic in Icarus through d_cosim. No figure
+here comes from the model, which is not built yet.
+
+| Figure | Limit | typ | slow | slow_cold | fast | Bench |
+|---|---|---|---|---|---|---|
+| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 0.376 | 0.316 | 0.303 | 0.583 | adc |
+| gain against a 1.6 Vpp span | printed | 0.982 | 0.984 | 0.983 | 0.980 | adc |
+| supply and reference power of the transistors (mW) | logic to be added, 4.0 in all | 0.779 | 0.547 | 0.540 | 1.128 | adc |
+| trim range either side of code 32 (ps) | at least 60 | 92.3 | 122.4 | 116.6 | 70.4 | trim |
+| largest trim step (ps) | at most 5 | 3.28 | 4.33 | 4.31 | 2.49 | trim |
+| non-monotonic trim steps | 0 | 0 | 0 | 0 | 0 | trim |
+| skew A minus B at code 32 (ps) | printed | -3.05 | -3.44 | -3.84 | -2.90 | trim |
+| held-sample THD, 24 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -86.0 | -85.5 | | thd |
+| comparator, 1 mV resolved (ns) | at most 1.0 | 0.422 | 0.673 | 0.702 | 0.282 | comparator |
+| comparator supply power at 400 MHz (uW) | printed | 211 | 127 | 117 | 365 | comparator |
+| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 | 1.494 | 1.484 | 1.541 | 1.494 | soa |
+
+![Codes of the typical adc run against their sine fit](doc/adc_typ.png)
+
+The plot shows the 16 codes of the typical adc run above and their residuals from the sine fit. It
+is made by `tools/plot_adc.py` from that run's `codes.txt`.
+
+- The comparator's input-referred offset at 0.6 V common mode is 12.9 mV one sigma over 20 mismatch
+  samples at typ (reported, the macro has no offset trim). The offset moves by up to about 6 mV
+  between 0.6 V and 0.2 V common mode in single samples, which is the dead band that the model's
+  SNDR row must judge.
+- The ratio of the largest trim step at slow_cold to that at fast is 4.31 / 2.49 = 1.73.
+- The THD row and the three trim rows are met on the schematic only. The specification judges
+  them on the extracted core, so they stay open until the layout exists.
+- The trim bench times the sampling edge from clk_in crossing vdd/2 to the p-side switch gate
+  falling through vcm + 0.45 V. Its skew figure is partly set by the bench, because B's edge comes
+  one cycle after A's and A's discharge still leaves the shared bias about 1 mV low.
+- Scratch mismatch runs of the core (20 seeds at typ, outside signoff) gave 5.4 ps sigma of skew
+  between the channels before trim, 16.3 ps at 3 sigma against the 15 ps budget of the plan. At fast
+  the trim still reaches 70 ps either side of code 32, which covers 50 ps of injected skew plus 20 ps.
+
+Bench times in that run, on 8 cores with eight simulations at once: adc 36 to 42 minutes a corner,
+trim about 11 minutes a corner, thd 13 to 16 minutes, comparator about 4 minutes a run (4 corners,
+20 mismatch samples and the planted fault's 4 reruns), soa under 2 minutes. The whole run took
+48 minutes (341 CPU-minutes), over the 30 minutes that CI aims at; the adc bench sets that time.
+
 ## Interface
 
 | Port | Direction | Function |
@@ -94,45 +138,6 @@ between the present code and one 8 codes away, moves B by 0.6 of -dT over that g
 move is under one code, and raises `TrimFailure` on a rail or after two sign changes.
 `oloroso/sinefit.py` is the three-parameter sine fit at a known frequency (IEEE 1241) that the adc
 bench uses.
-
-## Results
-
-All figures below come from one `signoff run signoff/adc.toml` of this design on the schematic
-netlists of every block (no layout is drawn yet), with the logic in Icarus through d_cosim. No figure
-here comes from the model, which is not built yet.
-
-| Figure | Limit | typ | slow | slow_cold | fast | Bench |
-|---|---|---|---|---|---|---|
-| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 0.376 | 0.316 | 0.303 | 0.583 | adc |
-| gain against a 1.6 Vpp span | printed | 0.982 | 0.984 | 0.983 | 0.980 | adc |
-| supply and reference power of the transistors (mW) | logic to be added, 4.0 in all | 0.779 | 0.547 | 0.540 | 1.128 | adc |
-| trim range either side of code 32 (ps) | at least 60 | 92.3 | 122.4 | 116.6 | 70.4 | trim |
-| largest trim step (ps) | at most 5 | 3.28 | 4.33 | 4.31 | 2.49 | trim |
-| non-monotonic trim steps | 0 | 0 | 0 | 0 | 0 | trim |
-| skew A minus B at code 32 (ps) | printed | -3.05 | -3.44 | -3.84 | -2.90 | trim |
-| held-sample THD, 24 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -86.0 | -85.5 | | thd |
-| comparator, 1 mV resolved (ns) | at most 1.0 | 0.422 | 0.673 | 0.702 | 0.282 | comparator |
-| comparator supply power at 400 MHz (uW) | printed | 211 | 127 | 117 | 365 | comparator |
-| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 | 1.494 | 1.484 | 1.541 | 1.494 | soa |
-
-- The comparator's input-referred offset at 0.6 V common mode is 12.9 mV one sigma over 20 mismatch
-  samples at typ (reported, the macro has no offset trim). The offset moves by up to about 6 mV
-  between 0.6 V and 0.2 V common mode in single samples, which is the dead band that the model's
-  SNDR row must judge.
-- The ratio of the largest trim step at slow_cold to that at fast is 4.31 / 2.49 = 1.73.
-- The THD row and the three trim rows are met on the schematic only. The specification judges
-  them on the extracted core, so they stay open until the layout exists.
-- The trim bench times the sampling edge from clk_in crossing vdd/2 to the p-side switch gate
-  falling through vcm + 0.45 V. Its skew figure is partly set by the bench, because B's edge comes
-  one cycle after A's and A's discharge still leaves the shared bias about 1 mV low.
-- Scratch mismatch runs of the core (20 seeds at typ, outside signoff) gave 5.4 ps sigma of skew
-  between the channels before trim, 16.3 ps at 3 sigma against the 15 ps budget of the plan. At fast
-  the trim still reaches 70 ps either side of code 32, which covers 50 ps of injected skew plus 20 ps.
-
-Bench times in that run, on 8 cores with eight simulations at once: adc 36 to 42 minutes a corner,
-trim about 11 minutes a corner, thd 13 to 16 minutes, comparator about 4 minutes a run (4 corners,
-20 mismatch samples and the planted fault's 4 reruns), soa under 2 minutes. The whole run took
-48 minutes (341 CPU-minutes), over the 30 minutes that CI aims at; the adc bench sets that time.
 
 ## Running it
 
