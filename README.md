@@ -163,3 +163,10 @@ Python and Icarus tests (`python3 -m pytest -q tests`). `make adc` is
 built yet: the real-number model and its rows (image, SNDR, model agreement), the logic bench, the
 OpenROAD flow and with it the power row, the drawn and extracted sampling core, three of the four
 planted faults, and the datasheet.
+
+One test case is a listed miss (a strict xfail in `tests/test_trim.py`): with a 2.0 ps step, a
+start at -65 ps needs 33 codes above code 32 and only 31 exist, so the procedure stops at the rail
+with 3 ps left and reports the failure. The designed trim step is 2.5 ps or more at every corner.
+
+Design failures met on the way, with their causes and fixes, are kept in `doc/failures/`, and the
+review table of the plan is `doc/design_review.rst`.
