@@ -166,7 +166,7 @@ planted faults, and the datasheet.
 
 One test case is a listed miss (a strict xfail in `tests/test_trim.py`): with a 2.0 ps step, a
 start at -65 ps needs 33 codes above code 32 and only 31 exist, so the procedure stops at the rail
-with 3 ps left and reports the failure. The drawn-out trim reaches 70.4 ps either side of code 32 at
+with 3 ps left and reports the failure. The trim on the schematic reaches 70.4 ps either side of code 32 at
 fast (its shortest corner), so the design itself covers a 65 ps start.
 
 Design failures met on the way, with their causes and fixes, are kept in `doc/failures/`, and the
