@@ -83,7 +83,8 @@ that will. "Planned" means the covering part is not built yet and stands in ``si
      - A vref decap between about 120 and 285 pF leaves more than 0.4 mV at the next decision.
      - minor
      - 39 pF a channel, below that band, sized against the bench's 5 ohm and 1 nH.
-     - adc bench (reference path in the bench).
+     - Only indirectly: the adc bench feeds vref through 5 ohm and 1 nH, and its code error holds
+       at every corner. The droop at the next decision is not measured by any bench yet.
    * - M4
      - A late decision must leave a defined bit, never the previous one.
      - minor

@@ -48,9 +48,10 @@ The plot shows the 16 codes of the typical adc run above and their residuals fro
 is made by `tools/plot_adc.py` from that run's `codes.txt`.
 
 - The comparator's input-referred offset at 0.6 V common mode is 12.9 mV one sigma over 20 mismatch
-  samples at typ (reported, the macro has no offset trim). The offset moves by up to about 6 mV
-  between 0.6 V and 0.2 V common mode in single samples, which is the dead band that the model's
-  SNDR row must judge.
+  samples at typ (reported, the macro has no offset trim). In the same 20 samples the offset at
+  0.2 V common mode differs from that at 0.6 V by 10.8 mV (median) and up to 30 mV. That difference
+  is a dead band at mid-scale between decision 1 and the later decisions, about 7 LSB typically, and
+  the model's SNDR row must judge it. The comparator's input pairs are the first place to look.
 - The ratio of the largest trim step at slow_cold to that at fast is 4.31 / 2.49 = 1.73.
 - The THD row and the three trim rows are met on the schematic only. The specification judges
   them on the extracted core, so they stay open until the layout exists.
