@@ -7,6 +7,8 @@ CODE_MAX = 1023
 QUANTIZATION_FLOOR = 1.0 / 12.0  # LSB^2
 MINIMUM_SNR_DB = 20.0
 MINIMUM_LENGTH = 1024
+TONE_SHARE = 0.25  # least share of the power in the dominant tone's main lobe
+MAIN_LOBE_BINS = 4  # half width of the 4-term Blackman-Harris main lobe
 SEGMENTS = 2
 SPREAD_LIMIT = 1e-12  # s
 RESIDUAL_LIMIT = 1e-3  # of R'(Ts)
@@ -27,6 +29,10 @@ class NonFiniteRecord(RecordRefused):
     """The record holds a NaN or an infinity."""
 
 
+class NonNumericRecord(RecordRefused):
+    """The record holds something other than numbers, such as text."""
+
+
 class CodeOutOfRange(RecordRefused):
     """A code lies outside 0 to 1023."""
 
@@ -41,6 +47,10 @@ class WeakSignal(RecordRefused):
 
 class RecordTooShort(RecordRefused):
     """The record is too short for its dominant frequency."""
+
+
+class NoDominantTone(RecordRefused):
+    """No tone stands out of the record's spectrum, so no length rule applies."""
 
 
 class SegmentSpread(RecordRefused):
@@ -222,7 +232,10 @@ def _correction(frequency, power, sample_rate):
 
 
 def _validate(codes):
-    x = np.array(codes, dtype=float)
+    raw = np.asarray(codes)
+    if raw.dtype.kind not in "iuf":
+        raise NonNumericRecord(f"record holds values of type {raw.dtype}, not numbers")
+    x = np.array(raw, dtype=float)
     if x.ndim != 1:
         raise RecordRefused(f"record must be one-dimensional, not of shape {x.shape}")
     finite = np.isfinite(x)
@@ -277,6 +290,13 @@ def estimate_skew(codes, sample_rate=SAMPLE_RATE):
             f"{MINIMUM_SNR_DB:.0f} dB are needed")
 
     bins, spectrum = _spectrum(centred, sample_rate)
+    peak = int(np.argmax(spectrum[1:])) + 1
+    lobe = spectrum[max(peak - MAIN_LOBE_BINS, 1):peak + MAIN_LOBE_BINS + 1].sum()
+    share = lobe / spectrum[1:].sum()
+    if share < TONE_SHARE:
+        raise NoDominantTone(
+            f"the strongest tone holds {100 * share:.1f}% of the record's power, "
+            f"{100 * TONE_SHARE:.0f}% are needed")
     tone = _dominant_frequency(bins, spectrum)
     needed = minimum_length(tone, power, sample_rate)
     if needed is None:

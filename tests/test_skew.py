@@ -165,6 +165,10 @@ def _refusal_record(case):
     if case["kind"] == "replace":
         record[1001] = float(case["value"])
         return record
+    if case["kind"] == "text":
+        codes = [int(code) for code in record]
+        codes[1001] = str(codes[1001])
+        return codes
     raise ValueError(case["kind"])
 
 
@@ -178,8 +182,8 @@ def test_record_is_refused(case):
 
 
 def test_refusals_are_distinct_classes():
-    names = ["NonFiniteRecord", "CodeOutOfRange", "TruncatedRecord", "WeakSignal",
-             "RecordTooShort", "SegmentSpread"]
+    names = ["NonFiniteRecord", "NonNumericRecord", "CodeOutOfRange", "TruncatedRecord",
+             "WeakSignal", "NoDominantTone", "RecordTooShort", "SegmentSpread"]
     classes = [getattr(skew, name) for name in names]
     assert len(set(classes)) == len(classes)
     assert all(issubclass(kind, skew.RecordRefused) for kind in classes)

@@ -142,7 +142,18 @@ error = "WeakSignal"
 name = "white_noise_4lsb"
 kind = "noise"
 noise_lsb = 4.0
-error = "RecordRefused"
+error = "NoDominantTone"
+
+[[refusal]]
+name = "white_noise_40lsb"
+kind = "noise"
+noise_lsb = 40.0
+error = "NoDominantTone"
+
+[[refusal]]
+name = "text_among_codes"
+kind = "text"
+error = "NonNumericRecord"
 
 [[refusal]]
 name = "odd_length"
