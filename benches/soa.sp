@@ -5,6 +5,7 @@ Terminal voltages of the bootstrapped switches with a 1.1 V input peak on each s
 
 * SUPPLIES AND CLOCK
 vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
 vref vref 0 {vref}
 vclk clock_source 0 pulse(0 {vdd} 1.2n 50p 50p 1.2n 2.5n)
 rclk clock_source clk_in 50
@@ -44,13 +45,13 @@ xclkload clkb 0 cparasitic c=30f
 
 xdut clk_in track_a track_b code_low code_low code_low code_low code_low code_high
 + code_low code_low code_low code_low code_low code_high
-+ vinp vinn topap topan topbp topbn clkb phia phib vdd 0 sampling_core
++ vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 sampling_core
 
 * LARGEST TERMINAL-PAIR VOLTAGE
 * Every MOS of the four switches, gd, gs, gb, ds, db and sb, over three frames.
 .control
 set num_threads=1
-save v(vdd) v(phia) v(phib) v(vinp) v(vinn) v(topap) v(topan) v(topbp) v(topbn)
+save v(vdd) v(vddc) v(phia) v(phib) v(vinp) v(vinn) v(topap) v(topan) v(topbp) v(topbn)
 save v(xdut.xswap.hold) v(xdut.xswap.phi_late) v(xdut.xswap.bottom_hold) v(xdut.xswap.bottom_mid) v(xdut.xswap.g) v(xdut.xswap.cb) v(xdut.xswap.ct) v(xdut.xswap.gp) v(xdut.xswap.pd) v(xdut.xswan.hold) v(xdut.xswan.phi_late) v(xdut.xswan.bottom_hold) v(xdut.xswan.bottom_mid) v(xdut.xswan.g) v(xdut.xswan.cb) v(xdut.xswan.ct) v(xdut.xswan.gp) v(xdut.xswan.pd) v(xdut.xswbp.hold) v(xdut.xswbp.phi_late) v(xdut.xswbp.bottom_hold) v(xdut.xswbp.bottom_mid) v(xdut.xswbp.g) v(xdut.xswbp.cb) v(xdut.xswbp.ct) v(xdut.xswbp.gp) v(xdut.xswbp.pd) v(xdut.xswbn.hold) v(xdut.xswbn.phi_late) v(xdut.xswbn.bottom_hold) v(xdut.xswbn.bottom_mid) v(xdut.xswbn.g) v(xdut.xswbn.cb) v(xdut.xswbn.ct) v(xdut.xswbn.gp) v(xdut.xswbn.pd)
 tran 50p 125n
 define larger(p, q) (p + q + abs(p - q))/2
@@ -60,82 +61,82 @@ let vmax_v = 0
 
 * xswap
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.hold), v(phia), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.hold), v(phia), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.hold), v(phia), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.phi_late), v(xdut.xswap.hold), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.phi_late), v(xdut.xswap.hold), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.phi_late), v(xdut.xswap.hold), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.bottom_hold), v(phia), v(xdut.xswap.bottom_mid), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.bottom_mid), v(xdut.xswap.phi_late), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.bottom_hold), v(phia), v(vdd), v(vdd)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.bottom_hold), v(xdut.xswap.phi_late), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.bottom_hold), v(phia), v(vddc), v(vddc)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.bottom_hold), v(xdut.xswap.phi_late), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(topap), v(xdut.xswap.g), v(vinp), v(xdut.xswap.cb)))
 let vmax_v = larger(vmax_v, terminals(v(vinp), v(xdut.xswap.g), v(xdut.xswap.cb), v(xdut.xswap.cb)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.ct), v(xdut.xswap.g), v(vdd), v(xdut.xswap.ct)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.cb), v(xdut.xswap.bottom_hold), zero, zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.g), v(xdut.xswap.gp), v(xdut.xswap.ct), v(xdut.xswap.ct)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.gp), v(phia), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.gp), v(phia), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.gp), v(phia), v(xdut.xswap.cb), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.gp), v(xdut.xswap.g), v(xdut.xswap.cb), v(xdut.xswap.cb)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.g), v(vdd), v(xdut.xswap.pd), v(xdut.xswap.pd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.g), v(vddc), v(xdut.xswap.pd), v(xdut.xswap.pd)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswap.pd), v(xdut.xswap.hold), zero, zero))
 
 * xswan
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.hold), v(phia), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.hold), v(phia), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.hold), v(phia), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.phi_late), v(xdut.xswan.hold), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.phi_late), v(xdut.xswan.hold), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.phi_late), v(xdut.xswan.hold), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.bottom_hold), v(phia), v(xdut.xswan.bottom_mid), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.bottom_mid), v(xdut.xswan.phi_late), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.bottom_hold), v(phia), v(vdd), v(vdd)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.bottom_hold), v(xdut.xswan.phi_late), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.bottom_hold), v(phia), v(vddc), v(vddc)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.bottom_hold), v(xdut.xswan.phi_late), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(topan), v(xdut.xswan.g), v(vinn), v(xdut.xswan.cb)))
 let vmax_v = larger(vmax_v, terminals(v(vinn), v(xdut.xswan.g), v(xdut.xswan.cb), v(xdut.xswan.cb)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.ct), v(xdut.xswan.g), v(vdd), v(xdut.xswan.ct)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.cb), v(xdut.xswan.bottom_hold), zero, zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.g), v(xdut.xswan.gp), v(xdut.xswan.ct), v(xdut.xswan.ct)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.gp), v(phia), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.gp), v(phia), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.gp), v(phia), v(xdut.xswan.cb), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.gp), v(xdut.xswan.g), v(xdut.xswan.cb), v(xdut.xswan.cb)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.g), v(vdd), v(xdut.xswan.pd), v(xdut.xswan.pd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.g), v(vddc), v(xdut.xswan.pd), v(xdut.xswan.pd)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswan.pd), v(xdut.xswan.hold), zero, zero))
 
 * xswbp
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.hold), v(phib), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.hold), v(phib), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.hold), v(phib), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.phi_late), v(xdut.xswbp.hold), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.phi_late), v(xdut.xswbp.hold), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.phi_late), v(xdut.xswbp.hold), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.bottom_hold), v(phib), v(xdut.xswbp.bottom_mid), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.bottom_mid), v(xdut.xswbp.phi_late), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.bottom_hold), v(phib), v(vdd), v(vdd)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.bottom_hold), v(xdut.xswbp.phi_late), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.bottom_hold), v(phib), v(vddc), v(vddc)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.bottom_hold), v(xdut.xswbp.phi_late), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(topbp), v(xdut.xswbp.g), v(vinp), v(xdut.xswbp.cb)))
 let vmax_v = larger(vmax_v, terminals(v(vinp), v(xdut.xswbp.g), v(xdut.xswbp.cb), v(xdut.xswbp.cb)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.ct), v(xdut.xswbp.g), v(vdd), v(xdut.xswbp.ct)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.cb), v(xdut.xswbp.bottom_hold), zero, zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.g), v(xdut.xswbp.gp), v(xdut.xswbp.ct), v(xdut.xswbp.ct)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.gp), v(phib), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.gp), v(phib), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.gp), v(phib), v(xdut.xswbp.cb), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.gp), v(xdut.xswbp.g), v(xdut.xswbp.cb), v(xdut.xswbp.cb)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.g), v(vdd), v(xdut.xswbp.pd), v(xdut.xswbp.pd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.g), v(vddc), v(xdut.xswbp.pd), v(xdut.xswbp.pd)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbp.pd), v(xdut.xswbp.hold), zero, zero))
 
 * xswbn
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.hold), v(phib), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.hold), v(phib), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.hold), v(phib), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.phi_late), v(xdut.xswbn.hold), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.phi_late), v(xdut.xswbn.hold), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.phi_late), v(xdut.xswbn.hold), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.bottom_hold), v(phib), v(xdut.xswbn.bottom_mid), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.bottom_mid), v(xdut.xswbn.phi_late), zero, zero))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.bottom_hold), v(phib), v(vdd), v(vdd)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.bottom_hold), v(xdut.xswbn.phi_late), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.bottom_hold), v(phib), v(vddc), v(vddc)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.bottom_hold), v(xdut.xswbn.phi_late), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(topbn), v(xdut.xswbn.g), v(vinn), v(xdut.xswbn.cb)))
 let vmax_v = larger(vmax_v, terminals(v(vinn), v(xdut.xswbn.g), v(xdut.xswbn.cb), v(xdut.xswbn.cb)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.ct), v(xdut.xswbn.g), v(vdd), v(xdut.xswbn.ct)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.cb), v(xdut.xswbn.bottom_hold), zero, zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.g), v(xdut.xswbn.gp), v(xdut.xswbn.ct), v(xdut.xswbn.ct)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.gp), v(phib), v(vdd), v(vdd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.gp), v(phib), v(vddc), v(vddc)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.gp), v(phib), v(xdut.xswbn.cb), zero))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.gp), v(xdut.xswbn.g), v(xdut.xswbn.cb), v(xdut.xswbn.cb)))
-let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.g), v(vdd), v(xdut.xswbn.pd), v(xdut.xswbn.pd)))
+let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.g), v(vddc), v(xdut.xswbn.pd), v(xdut.xswbn.pd)))
 let vmax_v = larger(vmax_v, terminals(v(xdut.xswbn.pd), v(xdut.xswbn.hold), zero, zero))
 
 let vin_peak_v = vecmax(v(vinp))

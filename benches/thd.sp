@@ -4,6 +4,7 @@ Held-sample THD of channel A with its capacitor DAC, 24.2 MHz at 1.6 Vpp differe
 
 * SUPPLIES AND CLOCK
 vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
 vref vref 0 {vref}
 vclk clock_source 0 pulse(0 {vdd} 1.2n 50p 50p 1.2n 2.5n)
 rclk clock_source clk_in 50
@@ -42,7 +43,7 @@ xclkload clkb 0 cparasitic c=30f
 
 xdut clk_in track_a track_b code_low code_low code_low code_low code_low code_high
 + code_low code_low code_low code_low code_low code_high
-+ vinp vinn topap topan topbp topbn clkb phia phib vdd 0 sampling_core
++ vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 sampling_core
 
 * LEVEL FOR THE SAMPLING EDGE
 vgate gate_level 0 {vcm+0.45}

@@ -3,6 +3,7 @@ Edge trim of the sampling core over all 64 codes, both channels
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
 vclk clock_source 0 pulse(0 {vdd} 1.2n 50p 50p 1.2n 2.5n)
 rclk clock_source clk_in 50
 
@@ -47,7 +48,7 @@ xcbn topbn 0 cap_cmim w=26.9u l=26.9u
 xclkload clkb 0 cparasitic c=30f
 
 xdut clk_in track_a track_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
-+ vinp vinn topap topan topbp topbn clkb phia phib vdd 0 sampling_core
++ vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 sampling_core
 
 * SWEEP
 * The sampling edge is the p-side switch gate falling through vcm + 0.45 V,
