@@ -1,0 +1,145 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import thd  # noqa: E402
+
+COUNT = thd.SAMPLES
+
+
+def _tone(harmonics, amplitude=0.8, phase=0.3):
+    """Samples of 25 MS/s x 31/32 with the given {harmonic: dBc}, as the bench takes them."""
+    k = np.arange(COUNT)
+    angle = -2 * math.pi * k / COUNT + phase
+    record = amplitude * np.sin(angle)
+    for harmonic, level in harmonics.items():
+        record += amplitude * 10 ** (level / 20) * np.sin(harmonic * angle + 0.7 * harmonic)
+    return record
+
+
+# THD OF A RECORD
+def test_single_harmonic():
+    assert thd.thd_dbc(_tone({3: -60})) == pytest.approx(-60, abs=0.01)
+
+
+def test_two_harmonics_add_in_power():
+    expected = 10 * math.log10(10 ** -6 + 10 ** -7)
+    assert thd.thd_dbc(_tone({2: -70, 3: -60})) == pytest.approx(expected, abs=0.01)
+
+
+def test_tenth_harmonic_counts_and_eleventh_does_not():
+    assert thd.thd_dbc(_tone({10: -65, 11: -120})) == pytest.approx(-65, abs=0.01)
+
+
+def test_tone_in_the_wrong_bin_is_refused():
+    angle = 2 * math.pi * 3 * np.arange(COUNT) / COUNT
+    with pytest.raises(thd.BenchError):
+        thd.thd_dbc(np.sin(angle) + 1e-4 * np.sin(2 * angle))
+
+
+@pytest.mark.parametrize("record", [np.zeros(COUNT - 1), np.full(COUNT, np.nan)])
+def test_short_or_unfinished_record_is_refused(record):
+    with pytest.raises(thd.BenchError):
+        thd.thd_dbc(record)
+
+
+# WORSE OF THE TWO READS
+@pytest.mark.parametrize("early_level, after_level", [(-60, -75), (-75, -60)])
+def test_worse_read_is_the_figure(early_level, after_level):
+    early, after = _tone({3: early_level}), _tone({3: after_level})
+    result = thd.figures(early, np.full(COUNT, 3 * thd.LSB_V), after)
+    assert result["thd_early_dbc"] == pytest.approx(early_level, abs=0.01)
+    assert result["thd_late_dbc"] == pytest.approx(after_level, abs=0.01)
+    assert result["thd_dbc"] == pytest.approx(-60, abs=0.01)
+    assert result["residue_max_lsb"] == pytest.approx(3.0)
+
+
+# CONVERSION SEQUENCE
+def test_decisions_follow_monotonic_switching():
+    # one unit is 0.8 V / 8 = 0.1 V: +0.3 V is above 0, then 0.4 V lower, then 0.2 V higher
+    assert thd.decisions(0.3, [4, 2, 1], 0.8) == [1, 0, 1]
+    assert thd.decisions(-0.3, [4, 2, 1], 0.8) == [0, 1, 0]
+
+
+def test_driver_is_high_only_on_the_side_that_falls():
+    waves = thd.driver_waves([0.0], [4, 2, 1], 1.2, 0.8)
+    # a sine at t = 1 ns is positive, so the MSB moves the p side
+    assert max(level for _, level in waves["p"][0]) == 1.2
+    assert max(level for _, level in waves["n"][0]) == 0.0
+    rise = next(t for t, level in waves["p"][0] if level == 1.2)
+    assert rise == pytest.approx(thd.PERIOD + thd.LATCH_DELAY + thd.EDGE_S)
+
+
+# NETLISTS
+CAPDAC = """
+.subckt capdac top b1 b2 vss
+xu1_0 top b1 cap_cmim w=1.14u l=1.14u mm_ok=1
+xu1_1 top b1 cap_cmim w=1.14u l=1.14u mm_ok=1
+xu1_2 top b1 cap_cmim w=1.14u l=1.14u mm_ok=1
+xu2_0 top b2 cap_cmim w=1.14u l=1.14u mm_ok=1
+xud top vss cap_cmim w=1.14u l=1.14u mm_ok=1
+.ends capdac
+"""
+
+
+def test_capdac_weights_are_counted_per_plate():
+    assert thd.capdac_weights(CAPDAC) == [3, 1]
+
+
+def test_missing_capdac_fails():
+    with pytest.raises(thd.BenchError):
+        thd.capdac_weights(".subckt other a b\n.ends other\n")
+
+
+def test_driver_sizes_are_read_per_bit():
+    text = "xdrvp2 dp2 bp2 vref vss dac_driver mult=3\nxdrvp1 dp1 bp1 vref vss dac_driver mult=9\n"
+    assert thd.driver_sizes(text, 2) == [9, 3]
+    with pytest.raises(thd.BenchError):
+        thd.driver_sizes(text, 3)
+
+
+# READS
+def _table(edges, held, gate_fall_after=1.0e-9):
+    time = np.arange(0, edges[-1] + 40e-9, 10e-12)
+    gate = np.full_like(time, 1.5)
+    for edge in edges:
+        gate[(time > edge + gate_fall_after) & (time < edge + 12 * thd.PERIOD)] = 0.0
+    voltage = np.zeros_like(time)
+    for edge, value in zip(edges, held):
+        voltage[time > edge] = value
+    return np.column_stack([time, 0.6 + voltage / 2, 0.6 - voltage / 2, gate])
+
+
+def test_reads_take_each_frame_after_its_edge():
+    edges = [40e-9, 80e-9]
+    early, decision, after = thd.reads(_table(edges, [0.25, -0.5]), edges, 1.05)
+    assert early == pytest.approx([0.25, -0.5], abs=1e-9)
+    assert after == pytest.approx([0.25, -0.5], abs=1e-9)
+
+
+def test_missing_sampling_edge_fails():
+    edges = [40e-9, 80e-9]
+    table = _table(edges, [0.25, -0.5])
+    table[:, 3] = 1.5
+    with pytest.raises(thd.BenchError):
+        thd.reads(table, edges, 1.05)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(thd.BenchError):
+        thd.reads(np.zeros((500, 3)), [40e-9], 1.05)
+
+
+def test_bench_without_its_environment_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(BENCHES / "thd.py")], capture_output=True, text=True, env=environment)
+    assert done.returncode != 0
+    assert "SIGNOFF_" in done.stderr
