@@ -1,0 +1,416 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampling_core.tcl
+
+drc off
+units microns
+snap internal
+set out build/layout
+file mkdir $out
+
+# DEVICE PLACEMENT
+# Each MOS is the kit's generator with its gates joined and no vias of its own,
+# placed by its origin (the centre of its channel) at x y. The gate strap of an
+# NMOS is on top and that of a PMOS below, so that both face the gate channel.
+proc mos {name type w l nf x y} {
+    set top [expr {[string match *nmos $type] ? 1 : 0}]
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 conn_gates 1 \
+        topc $top botc [expr {1 - $top}] viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    set def [instance list celldef]
+    delete
+    getcell $def child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+proc cap {name x y w} {
+    box $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name w $w l $w m 1
+    select cell $name
+    set bbox [box values]
+    move [expr {$x - ([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]um \
+         [expr {$y - ([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]um
+    select clear
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Source and drain columns of a generated MOS, counted from the left, and the
+# top edge of its gate strap.
+proc column {x l nf k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.38)} }
+proc gate_y {y w} { expr {$y + $w / 2.0 + 0.125} }
+
+# substrate or well tap strip with its metal
+proc tap {kind x1 y1 x2 y2} {
+    rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect [expr {$kind eq "p" ? "psc" : "nsc"}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] \
+        [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+proc via {kind x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect $kind [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# ROW BLOCKS
+# A block is one row of MOS, NMOS low and PMOS high, each device in its own x span.
+# Sources and drains leave the NMOS downward and the PMOS upward, and every gate
+# strap faces the channel between them. Each net gets one Metal2 track in each
+# channel it needs, in the order given, and the nets listed as risers are joined
+# across the channels by Metal3 at the right end of the block. The lowest low
+# track is the substrate tap, the highest high track the n-well tap.
+# A device whose bulk is not a rail sits at the right end in a well of its own:
+# an isolbox for NMOS, an n-well island for PMOS, each with a tap strip on its
+# right that joins the bulk's track.
+set pitch 0.7
+set gap 0.8
+set ring_net vdd
+proc row_block {cell devices low middle high risers} {
+    global pitch gap stubs tracks ends wells ring_net
+    array unset ends
+    array unset stubs
+    array unset tracks
+    set wells {}
+    load $cell
+    set low_rail [lindex $low end]
+    set high_rail [lindex $high end]
+    set nmos_top 0
+    set pmos_bottom 0
+    foreach device $devices {
+        lassign $device name type w l nf
+        if {$name eq "tap"} continue
+        if {[string match *pmos $type]} {
+            set pmos_bottom [expr {min($pmos_bottom, -$w - 0.205)}]
+        } else {
+            set nmos_top [expr {max($nmos_top, $w + 0.205)}]
+        }
+    }
+    set middle_low [expr {$nmos_top + 1.8}]
+    set pmos_base [expr {$middle_low + [llength $middle] * $pitch + 1.5 - $pmos_bottom}]
+
+    # devices
+    set x 0
+    set island ""
+    set rail_end ""
+    lappend devices {end}
+    foreach device $devices {
+        lassign $device name type w l nf drain gate source bulk
+        set pmos [string match *pmos $type]
+        if {$bulk eq "" && $name ne "end"} {
+            set bulk [expr {$pmos ? $high_rail : $low_rail}]
+        }
+        if {$island ne "" && $bulk ne [lindex $island 0]} {
+            lassign $island well_net island_x well_pmos well_top
+            set tap_x [expr {$x + 0.3}]
+            if {$well_pmos} {
+                set bottom [expr {$pmos_base - $well_top}]
+                tap n $tap_x $bottom [expr {$tap_x + 0.6}] $pmos_base
+                rect nwell [expr {$island_x - 0.6}] [expr {$bottom - 0.5}] [expr {$tap_x + 1.0}] [expr {$pmos_base + 0.5}]
+                lappend stubs(high,$well_net) [list [expr {$tap_x + 0.3}] $pmos_base]
+            } else {
+                tap p $tap_x 0 [expr {$tap_x + 0.6}] $well_top
+                lappend stubs(low,$well_net) [list [expr {$tap_x + 0.3}] 0]
+                set well [list [expr {$island_x - 0.75}] -0.75 [expr {$tap_x + 1.35}] [expr {$well_top + 0.75}]]
+                lappend wells $well
+                lappend stubs(low,$ring_net) [list [expr {[lindex $well 0] - 0.525}] 0] \
+                    [list [expr {[lindex $well 2] + 0.525}] 0]
+            }
+            set x [expr {$tap_x + 4.2}]
+            set island ""
+        }
+        if {$name eq "end"} break
+        if {$name eq "tap"} {
+            tap p $x 0 [expr {$x + 0.6}] 2
+            lappend stubs(low,$low_rail) [list [expr {$x + 0.3}] 1]
+            if {$rail_end eq ""} {
+                tap n $x [expr {$pmos_base - 2}] [expr {$x + 0.6}] $pmos_base
+                lappend stubs(high,$high_rail) [list [expr {$x + 0.3}] [expr {$pmos_base - 1}]]
+            }
+            set x [expr {$x + 0.6 + $gap}]
+            continue
+        }
+        if {$island eq "" && $bulk ne ($pmos ? $high_rail : $low_rail)} {
+            if {$rail_end eq ""} { set rail_end [expr {$x - $gap}] }
+            set x [expr {$x + 2.1}]
+            set island [list $bulk $x $pmos 0]
+        }
+        set width [expr {$nf * ($l + 0.38) + 0.3}]
+        set cx [expr {$x + $width / 2.0}]
+        if {$pmos} {
+            set cy [expr {$pmos_base - $w / 2.0}]
+            mos $name $type $w $l $nf $cx $cy
+            set side high
+            set gate_end [expr {$cy - $w / 2.0 - 0.205}]
+        } else {
+            set cy [expr {$w / 2.0}]
+            mos $name $type $w $l $nf $cx $cy
+            set side low
+            set gate_end [expr {$cy + $w / 2.0 + 0.205}]
+        }
+        if {$island ne ""} { lset island 3 [expr {max([lindex $island 3], $w + 0.3)}] }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $source : $drain}]
+            lappend stubs($side,$net) [list [column $cx $l $nf $k] $cy]
+        }
+        lappend stubs(middle,$gate) [list $cx $gate_end]
+        set x [expr {$x + $width + $gap}]
+    }
+    if {$rail_end eq ""} { set rail_end $x }
+    set right [expr {$x + [llength $risers] * $pitch}]
+
+    # tracks and stubs
+    foreach {side nets} [list low $low middle $middle high $high] {
+        set i 0
+        foreach net $nets {
+            switch $side {
+                low { set y [expr {-1.8 - $i * $pitch}] }
+                middle { set y [expr {$middle_low + $i * $pitch}] }
+                high { set y [expr {$pmos_base + 1.8 + $i * $pitch}] }
+            }
+            incr i
+            if {![info exists stubs($side,$net)]} continue
+            set xs {}
+            foreach stub $stubs($side,$net) {
+                lassign $stub sx sy
+                rect m1 [expr {$sx - 0.13}] [expr {min($sy, $y)}] [expr {$sx + 0.13}] [expr {max($sy, $y)}]
+                via via1 $sx $y
+                lappend xs $sx
+            }
+            set rise [lsearch $risers $net]
+            if {$rise >= 0} {
+                set rx [expr {$x + $rise * $pitch}]
+                lappend xs $rx
+                via2 $rx $y
+                lappend tracks($net) $y
+            }
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.18}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.18}]
+            set ends($side,$net) [list [expr {[tcl::mathfunc::min {*}$xs]}] $y]
+        }
+    }
+
+    # rails and wells
+    set low_y [expr {-1.8 - ([llength $low] - 1) * $pitch}]
+    set high_y [expr {$pmos_base + 1.8 + ([llength $high] - 1) * $pitch}]
+    tap p -0.3 [expr {$low_y - 0.25}] $right [expr {$low_y + 0.25}]
+    tap n -0.3 [expr {$high_y - 0.25}] $rail_end [expr {$high_y + 0.25}]
+    rect nwell -0.6 [expr {$pmos_base + $pmos_bottom - 0.5}] [expr {$rail_end + 0.3}] [expr {$high_y + 0.6}]
+    foreach well $wells { isolbox {*}$well }
+
+    foreach net $risers {
+        if {![info exists tracks($net)]} continue
+        set rx [expr {$x + [lsearch $risers $net] * $pitch}]
+        set ys $tracks($net)
+        rect m3 [expr {$rx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] \
+            [expr {$rx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+        set ends(riser,$net) [list $rx [tcl::mathfunc::max {*}$ys]]
+    }
+    return [list $right $low_y $high_y]
+}
+
+# ISOLATED P-WELL
+# x1 y1 x2 y2 is the inner p-well. The ring and nBuLay follow the kit's isolbox
+# generator with a 1.05 um ring. The ring's tap runs up its two sides only, so
+# that the wires to the devices inside cross the ring's top and bottom freely.
+proc isolbox {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 1.05}] [expr {$y1 - 1.05}] [expr {$x2 + 1.05}] [expr {$y2 + 1.05}]
+    rect dnwell [expr {$x1 - 0.65}] [expr {$y1 - 0.65}] [expr {$x2 + 0.65}] [expr {$y2 + 0.65}]
+    box $x1 $y1 $x2 $y2
+    erase nwell
+    paint pwell
+    foreach side [list [expr {$x1 - 0.525}] [expr {$x2 + 0.525}]] {
+        rect nsd [expr {$side - 0.285}] [expr {$y1 - 0.2}] [expr {$side + 0.285}] [expr {$y2 + 0.2}]
+        rect m1 [expr {$side - 0.15}] [expr {$y1 - 0.2}] [expr {$side + 0.15}] [expr {$y2 + 0.2}]
+        rect nsc [expr {$side - 0.13}] [expr {$y1 + 0.2}] [expr {$side + 0.13}] [expr {$y2 - 0.2}]
+    }
+}
+
+# CHANNEL HALF
+# Retimer, delay trim and the two bootstrapped switches of channel A, all on one
+# row. Channel B is the same cell mirrored.
+set channel {
+    {xn1 sg13_lv_nmos 2 0.13 1 ckn clkr vss}
+    {xp1 sg13_lv_pmos 2 0.13 2 ckn clkr vddc}
+    {xn2 sg13_lv_nmos 2 0.13 2 ckp ckn vss}
+    {xp2 sg13_lv_pmos 4 0.13 2 ckp ckn vddc}
+    {xn3 sg13_lv_nmos 1 0.13 1 track ckn a}
+    {xp3 sg13_lv_pmos 1 0.13 1 track ckp a}
+    {xn4 sg13_lv_nmos 2 0.13 1 b a vss}
+    {tap}
+    {xp4 sg13_lv_pmos 2 0.13 2 b a vddc}
+    {xn5 sg13_lv_nmos 0.3 0.3 1 c b vss}
+    {xp5 sg13_lv_pmos 0.3 0.3 1 c b vddc}
+    {xn6 sg13_lv_nmos 0.3 0.13 1 c ckp a}
+    {xp6 sg13_lv_pmos 0.3 0.13 1 c ckn a}
+    {xn7 sg13_lv_nmos 3 0.13 1 b ckp s}
+    {xp7 sg13_lv_pmos 3 0.13 1 b ckn s}
+    {xn8 sg13_lv_nmos 3 0.13 1 q s vss}
+    {tap}
+    {xp8 sg13_lv_pmos 3 0.13 2 q s vddc}
+    {xn9 sg13_lv_nmos 0.3 0.3 1 t q vss}
+    {xp9 sg13_lv_pmos 0.3 0.3 1 t q vddc}
+    {xn10 sg13_lv_nmos 0.3 0.13 1 t ckn s}
+    {xp10 sg13_lv_pmos 0.3 0.13 1 t ckp s}
+    {xn11 sg13_lv_nmos 3 0.13 2 xr q vss}
+    {xp11 sg13_lv_pmos 4 0.13 3 xr q vddc}
+
+    {xpre sg13_lv_pmos 2 0.13 1 n xr vddc}
+    {tap}
+    {xsw sg13_lv_nmos 4 0.13 3 n xr m}
+    {xst sg13_lv_nmos 2 1 20 m vbn vss}
+    {xcn sg13_lv_nmos 2 1 6 o1 n vss}
+    {xcl sg13_lv_pmos 2 1 6 l vbp vddc}
+    {xce sg13_lv_pmos 3 0.13 1 o1 q l}
+    {trim_xn2 sg13_lv_nmos 4 0.13 1 o2 o1 vss}
+    {trim_xp2 sg13_lv_pmos 0.8 0.13 1 o2 o1 vddc}
+    {trim_xn3 sg13_lv_nmos 4 0.13 1 o3 o2 vss}
+    {tap}
+    {trim_xp3 sg13_lv_pmos 4 0.13 2 o3 o2 vddc}
+    {trim_xn4 sg13_lv_nmos 5 0.13 2 phi o3 vss}
+    {trim_xp4 sg13_lv_pmos 4 0.13 5 phi o3 vddc}
+    {xbd0 sg13_lv_nmos 2.4 0.13 1 vss vss vss}
+    {xb0n sg13_lv_nmos 0.3 0.13 1 b0 t0 vss}
+    {xb1n sg13_lv_nmos 0.6 0.13 1 b1 t1 vss}
+    {xb2n sg13_lv_nmos 1.2 0.13 1 b2 t2 vss}
+    {xb3n sg13_lv_nmos 2.4 0.13 1 b3 t3 vss}
+    {tap}
+    {xb4n sg13_lv_nmos 2.4 0.13 2 b4 t4 vss}
+    {xb5n sg13_lv_nmos 2.4 0.13 4 b5 t5 vss}
+    {xbd1 sg13_lv_nmos 2.4 0.13 1 vss vss vss}
+}
+foreach side {p n} {
+    lappend channel \
+        {tap} \
+        [list xhn_$side sg13_lv_nmos 4 0.13 1 hold_$side phi vss] \
+        [list xhp_$side sg13_lv_pmos 4 0.13 2 hold_$side phi vddc] \
+        [list xdn_$side sg13_lv_nmos 0.5 0.13 1 late_$side hold_$side vss] \
+        [list xdp_$side sg13_lv_pmos 1 0.13 1 late_$side hold_$side vddc] \
+        [list xwn1_$side sg13_lv_nmos 4 0.13 1 bhold_$side phi bmid_$side] \
+        [list xwn2_$side sg13_lv_nmos 4 0.13 1 bmid_$side late_$side vss] \
+        {tap} \
+        [list xwp1_$side sg13_lv_pmos 4 0.13 1 bhold_$side phi vddc] \
+        [list xwp2_$side sg13_lv_pmos 4 0.13 1 bhold_$side late_$side vddc] \
+        {tap} \
+        [list x1_$side sg13_lv_nmos 4 0.13 3 cb_$side bhold_$side vss] \
+        [list xoff_$side sg13_lv_pmos 4 0.13 1 gp_$side phi vddc] \
+        [list xon_$side sg13_lv_nmos 1 0.13 1 gp_$side phi cb_$side] \
+        [list xp_$side sg13_lv_nmos 4 0.13 4 pd_$side hold_$side vss]
+}
+foreach side {p n} {
+    lappend channel \
+        [list xch_$side sg13_lv_pmos 4 0.13 1 ct_$side g_$side vdd ct_$side] \
+        [list xtop_$side sg13_lv_pmos 4 0.13 2 g_$side gp_$side ct_$side ct_$side] \
+        {tap} \
+        [list xsd1_$side sg13_lv_nmos 5 0.13 1 cb_$side cb_$side cb_$side cb_$side] \
+        [list xs_$side sg13_lv_nmos 5 0.13 4 top$side g_$side vin$side cb_$side] \
+        [list xsd2_$side sg13_lv_nmos 5 0.13 1 cb_$side cb_$side cb_$side cb_$side] \
+        [list xin_$side sg13_lv_nmos 3 0.13 2 vin$side g_$side cb_$side cb_$side] \
+        [list xk_$side sg13_lv_nmos 1 0.13 1 gp_$side g_$side cb_$side cb_$side] \
+        [list xcd1_$side sg13_lv_nmos 8 0.13 1 pd_$side pd_$side pd_$side pd_$side] \
+        [list xc_$side sg13_lv_nmos 8 0.13 3 g_$side vddc pd_$side pd_$side] \
+        [list xcd2_$side sg13_lv_nmos 8 0.13 1 pd_$side pd_$side pd_$side pd_$side] \
+        {tap}
+}
+
+set low {ckn ckp track a b c s q t xr n m o1 o2 o3 phi b0 b1 b2 b3 b4 b5}
+set middle {clkr ckn ckp a b s q xr vbn n vbp o1 o2 o3 t0 t1 t2 t3 t4 t5 vss phi}
+set high {ckn ckp track a b c s q t xr n l o1 o2 o3 phi}
+set risers {ckn ckp track a b c s q t xr n o1 o2 o3 phi vss b0 b1 b2 b3 b4 b5}
+foreach side {p n} {
+    lappend low hold_$side late_$side bhold_$side bmid_$side cb_$side gp_$side pd_$side \
+        top$side vin$side g_$side
+    lappend middle hold_$side late_$side bhold_$side g_$side gp_$side cb_$side pd_$side
+    lappend high hold_$side late_$side bhold_$side gp_$side ct_$side g_$side
+    lappend risers hold_$side late_$side bhold_$side cb_$side gp_$side pd_$side g_$side ct_$side
+}
+lappend low vdd vss
+lappend middle vddc
+lappend high vdd vddc
+lappend risers vdd vddc
+set extent [row_block channel $channel $low $middle $high $risers]
+
+# CAPACITORS
+# A trim unit is drawn by hand, because the generator will not go below a 2 um
+# MIM: 1.15 um of MIM with one Vmim, its own Metal5 plate under 0.6 um of margin,
+# and its top on the TopMetal1 sheet of the bank.
+proc unit {x y} {
+    rect m5 [expr {$x - 1.18}] [expr {$y - 1.18}] [expr {$x + 1.18}] [expr {$y + 1.18}]
+    rect mimcc [expr {$x - 0.575}] [expr {$y - 0.575}] [expr {$x + 0.575}] [expr {$y + 0.575}]
+}
+
+# Metal2 point of a channel up to Metal4, and a riser carried up to a Metal4 wire
+proc stack {x y layers} {
+    foreach layer $layers {
+        set lower [lindex {m1 m1 m2 m3 m4 m5} [string index $layer end]]
+        set upper [lindex {m1 m2 m3 m4 m5 m6} [string index $layer end]]
+        rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+proc riser_to {net x y} {
+    global ends
+    lassign $ends(riser,$net) rx ry
+    rect m3 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] $y
+    stack $rx $y via3
+    rect m4 [expr {min($rx, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($rx, $x) + 0.15}] [expr {$y + 0.15}]
+}
+
+# trim bank: rows 0 to 3 are bit 5, 4 and 5 bit 4, 6 bit 3, and row 7 holds bits
+# 0, 1 and 2 from the left
+lassign $extent right low_y high_y
+set bank_x [expr {$right + 4}]
+set bank_y [expr {$high_y + 4}]
+set step 3.0
+set groups {b5 {0 0 8 4} b4 {0 4 8 2} b3 {0 6 8 1} b0 {0 7 1 1} b1 {1 7 2 1} b2 {3 7 4 1}}
+set tap_offset {b5 0 b4 0 b3 0 b0 0.6 b1 0 b2 -0.6}
+foreach {net place} $groups {
+    lassign $place column row columns rows
+    for {set r $row} {$r < $row + $rows} {incr r} {
+        for {set c $column} {$c < $column + $columns} {incr c} {
+            unit [expr {$bank_x + $c * $step}] [expr {$bank_y + $r * $step}]
+        }
+        rect m5 [expr {$bank_x + $column * $step - 1.18}] [expr {$bank_y + $r * $step - 0.5}] \
+            [expr {$bank_x + ($column + $columns - 1) * $step + 1.18}] [expr {$bank_y + $r * $step + 0.5}]
+    }
+    set left [expr {$bank_x + $column * $step}]
+    rect m5 [expr {$left - 1.18}] [expr {$bank_y + $row * $step}] [expr {$left - 0.5}] \
+        [expr {$bank_y + ($row + $rows - 1) * $step}]
+    set tap_y [expr {$bank_y + $row * $step + [dict get $tap_offset $net]}]
+    stack $left $tap_y via4
+    riser_to $net $left $tap_y
+}
+rect m6 [expr {$bank_x - 4.5}] [expr {$bank_y - 1.5}] [expr {$bank_x + 7 * $step + 1.5}] [expr {$bank_y + 7 * $step + 1.5}]
+set pad_x [expr {$bank_x - 3.3}]
+set pad_y [expr {$bank_y + 3 * $step}]
+rect m5 [expr {$pad_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$pad_x + 0.5}] [expr {$pad_y + 0.5}]
+rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
+stack $pad_x $pad_y via4
+riser_to n $pad_x $pad_y
+
+# boot capacitors: bottom plate out on the left, top plate down to a TopVia1 pad
+foreach side {p n} cap_x [list [expr {$bank_x + 38}] [expr {$bank_x + 66}]] offset {-3 3} depth {3 4.4} {
+    set cap_y [expr {$bank_y + 10}]
+    cap xcb_$side $cap_x $cap_y 22
+    set tab_y [expr {$cap_y + $offset}]
+    rect m5 [expr {$cap_x - 13.6}] [expr {$tab_y - 0.5}] [expr {$cap_x - 11}] [expr {$tab_y + 0.5}]
+    stack [expr {$cap_x - 13.2}] $tab_y via4
+    riser_to cb_$side [expr {$cap_x - 13.2}] $tab_y
+    set pad_y [expr {$cap_y - 11.6 - $depth}]
+    rect m6 [expr {$cap_x - 1}] [expr {$pad_y - 1}] [expr {$cap_x + 1}] [expr {$cap_y - 10}]
+    rect m5 [expr {$cap_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$cap_x + 0.5}] [expr {$pad_y + 0.5}]
+    rect via5 [expr {$cap_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$cap_x + 0.31}] [expr {$pad_y + 0.31}]
+    stack $cap_x $pad_y via4
+    riser_to ct_$side $cap_x $pad_y
+}
