@@ -414,3 +414,143 @@ foreach side {p n} cap_x [list [expr {$bank_x + 38}] [expr {$bank_x + 66}]] offs
     stack $cap_x $pad_y via4
     riser_to ct_$side $cap_x $pad_y
 }
+
+array set channel_end [array get ends]
+
+# CLOCK BUFFER AND TRIM BIAS
+# The bias resistor stands upright to the right of the risers, and both bias
+# capacitors lie beyond it.
+set centre {
+    {xn1 sg13_lv_nmos 2 0.13 2 c1 clk_in vss}
+    {xp1 sg13_lv_pmos 4 0.13 2 c1 clk_in vddc}
+    {xn2 sg13_lv_nmos 3 0.13 2 clkr c1 vss}
+    {xp2 sg13_lv_pmos 4 0.13 3 clkr c1 vddc}
+    {xn3 sg13_lv_nmos 2.5 0.13 2 clkb c1 vss}
+    {xp3 sg13_lv_pmos 5 0.13 2 clkb c1 vddc}
+    {tap}
+    {xnd sg13_lv_nmos 2 1 1 vbn vbn vss}
+    {xnm sg13_lv_nmos 2 1 1 vbp vbn vss}
+    {xpd sg13_lv_pmos 2 1 1 vbp vbp vddc}
+}
+set centre_extent [row_block centre $centre {c1 clkr clkb vbn vbp vss} {clk_in c1 vbn vbp vss} \
+    {c1 clkr clkb vbp vddc} {clkr c1 clkb vbn vbp vss vddc}]
+lassign $centre_extent right low_y high_y
+
+# bias resistor: vddc at its lower end, vbn at its upper end
+set resistor_x [expr {$right + 3}]
+set resistor_y [expr {$high_y + 40}]
+box 0 0 0 0
+magic::gencell sg13g2::rppd xr w 0.5 l 66 m 1 guard 0 bar 0
+select cell xr
+set def [instance list celldef]
+delete
+getcell $def child 0 0 parent $resistor_x $resistor_y
+identify xr
+select clear
+stack $resistor_x [expr {$resistor_y + 33.24}] {via2 via3}
+riser_to vbn $resistor_x [expr {$resistor_y + 33.24}]
+stack $resistor_x [expr {$resistor_y - 33.24}] {via2 via3}
+riser_to vddc $resistor_x [expr {$resistor_y - 33.24}]
+
+# 1 pF on vbn and 25 fF from vbp to vddc, top plates first
+foreach {name size top bottom offset} {xcn 26 vbn vss 0 xcp 4 vbp vddc 24} {
+    set cap_x [expr {$resistor_x + 6 + $size / 2.0}]
+    set cap_y [expr {$resistor_y + $offset}]
+    cap $name $cap_x $cap_y $size
+    set edge [expr {$cap_x - $size / 2.0 - 0.6}]
+    rect m5 [expr {$edge - 1.2}] [expr {$cap_y - 0.5}] $edge [expr {$cap_y + 0.5}]
+    stack [expr {$edge - 0.8}] $cap_y via4
+    riser_to $bottom [expr {$edge - 0.8}] $cap_y
+    set pad_y [expr {$cap_y - $size / 2.0 - 3.5}]
+    rect m6 [expr {$cap_x - 1}] [expr {$pad_y - 1}] [expr {$cap_x + 1}] [expr {$cap_y - $size / 2.0 + 1.5}]
+    rect m5 [expr {$cap_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$cap_x + 0.5}] [expr {$pad_y + 0.5}]
+    rect via5 [expr {$cap_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$cap_x + 0.31}] [expr {$pad_y + 0.31}]
+    stack $cap_x $pad_y via4
+    riser_to $top $cap_x $pad_y
+}
+
+# TOP LEVEL
+# Channel B is the channel cell as drawn, channel A its mirror image about x = 0.
+# The clock buffer and bias sit below, with the clock buffer's output riser on
+# the axis, so that clkr splits there into two equal wires.
+array set centre_end [array get ends]
+load sampling_core
+set half_gap 8
+box 0 0 0 0
+getcell channel child 0 0 parent $half_gap 0
+identify channel_b
+getcell channel h child 0 0 parent [expr {-$half_gap}] 0
+identify channel_a
+select clear
+
+lassign $extent channel_right channel_low channel_high
+lassign $centre_end(riser,clkr) clock_x clock_y
+set centre_x [expr {-$clock_x}]
+set centre_y [expr {$channel_low - 6 - ([lindex $centre_extent 2] + 75)}]
+box 0 0 0 0
+getcell centre child 0 0 parent $centre_x $centre_y
+identify centre
+select clear
+
+# A track end of each channel, led out to Metal4 a little toward the axis
+proc channel_point {side net} {
+    global channel_end half_gap
+    lassign $channel_end($side,$net) x y
+    set a [expr {-$half_gap - $x}]
+    set b [expr {$half_gap + $x}]
+    rect m2 [expr {$a - 0.18}] [expr {$y - 0.18}] [expr {$a + 1.0}] [expr {$y + 0.18}]
+    rect m2 [expr {$b - 1.0}] [expr {$y - 0.18}] [expr {$b + 0.18}] [expr {$y + 0.18}]
+    return [list $a $b $y]
+}
+proc link {side net} {
+    lassign [channel_point $side $net] a b y
+    stack [expr {$a + 0.8}] $y {via2 via3}
+    stack [expr {$b - 0.8}] $y {via2 via3}
+    rect m4 [expr {$a + 0.6}] [expr {$y - 0.15}] [expr {$b - 0.6}] [expr {$y + 0.15}]
+    return $y
+}
+proc from_centre {net y} {
+    global centre_end centre_x centre_y
+    lassign $centre_end(riser,$net) x top
+    set x [expr {$centre_x + $x}]
+    rect m3 [expr {$x - 0.15}] [expr {$centre_y + $top}] [expr {$x + 0.15}] $y
+    stack $x $y via3
+}
+proc port {name x y layer} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    box $x $y $x $y
+    label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+# shared nets
+foreach {side net} {middle clkr middle vbn middle vbp low vss high vddc} {
+    from_centre $net [link $side $net]
+}
+link low vinp
+link low vinn
+lassign $channel_end(riser,vdd) x y
+set top [expr {$channel_high + 30}]
+foreach end [list [expr {-$half_gap - $x}] [expr {$half_gap + $x}]] {
+    rect m3 [expr {$end - 0.15}] $y [expr {$end + 0.15}] $top
+    stack $end $top via3
+}
+rect m4 [expr {-$half_gap - $x}] [expr {$top - 0.3}] [expr {$half_gap + $x}] [expr {$top + 0.3}]
+
+# PORTS
+set ports {track_a a low track track_b b low track phia a middle phi phib b middle phi
+    topap a low topp topan a low topn topbp b low topp topbn b low topn
+    vinp b low vinp vinn b low vinn vss b low vss vddc b high vddc}
+foreach bit {0 1 2 3 4 5} { lappend ports ta$bit a middle t$bit tb$bit b middle t$bit }
+foreach {name half side net} $ports {
+    lassign [channel_point $side $net] a b y
+    port $name [set $half] $y m2
+}
+foreach {name side} {clk_in middle clkb low} {
+    lassign $centre_end($side,$name) x y
+    port $name [expr {$centre_x + $x}] [expr {$centre_y + $y}] m2
+}
+port vdd 0 $top m4
+
+select top cell
+gds write $out/sampling_core_magic.gds
+quit -noprompt
