@@ -67,29 +67,30 @@ proc via2 {x y} {
 # A block is one row of MOS, NMOS low and PMOS high, each device in its own x span.
 # Sources and drains leave the NMOS downward and the PMOS upward, and every gate
 # strap faces the channel between them. Each net gets one Metal2 track in each
-# channel it needs, in the order given, and the nets listed as risers are joined
-# across the channels by Metal3 at the right end of the block. The lowest low
-# track is the substrate tap, the highest high track the n-well tap.
-# A device whose bulk is not a rail sits at the right end in a well of its own:
-# an isolbox for NMOS, an n-well island for PMOS, each with a tap strip on its
-# right that joins the bulk's track.
+# channel it needs, in the order given. The lowest low track is the substrate
+# tap, the highest high track the n-well tap. A {risers ...} entry joins the
+# named nets across the channels with Metal3 at that point of the row, so that
+# no track runs further than its net needs, and a {tap} entry adds a substrate
+# and an n-well tie. A device whose bulk is not a rail sits in a well of its
+# own: an isolbox for NMOS, an n-well island for PMOS, each with a tap strip on
+# its right that joins the bulk's track.
 set pitch 0.7
 set gap 0.8
 set ring_net vdd
-proc row_block {cell devices low middle high risers} {
-    global pitch gap stubs tracks ends wells ring_net
-    array unset ends
-    array unset stubs
-    array unset tracks
+proc row_block {cell devices low middle high} {
+    global pitch gap stubs ends riser_x ring_net
+    foreach name {ends stubs riser_x} { array unset $name }
+    array set tracks {}
     set wells {}
+    set runs {}
     load $cell
     set low_rail [lindex $low end]
     set high_rail [lindex $high end]
     set nmos_top 0
     set pmos_bottom 0
     foreach device $devices {
-        lassign $device name type w l nf
-        if {$name eq "tap"} continue
+        lassign $device name type w
+        if {$name in {tap risers}} continue
         if {[string match *pmos $type]} {
             set pmos_bottom [expr {min($pmos_bottom, -$w - 0.205)}]
         } else {
@@ -102,13 +103,15 @@ proc row_block {cell devices low middle high risers} {
     # devices
     set x 0
     set island ""
-    set rail_end ""
+    set run_start 0
     lappend devices {end}
     foreach device $devices {
         lassign $device name type w l nf drain gate source bulk
         set pmos [string match *pmos $type]
-        if {$bulk eq "" && $name ne "end"} {
+        if {$bulk eq "" && $name ni {end tap risers}} {
             set bulk [expr {$pmos ? $high_rail : $low_rail}]
+        } elseif {$bulk eq ""} {
+            set bulk $low_rail
         }
         if {$island ne "" && $bulk ne [lindex $island 0]} {
             lassign $island well_net island_x well_pmos well_top
@@ -127,21 +130,28 @@ proc row_block {cell devices low middle high risers} {
                     [list [expr {[lindex $well 2] + 0.525}] 0]
             }
             set x [expr {$tap_x + 4.2}]
+            set run_start $x
             set island ""
         }
         if {$name eq "end"} break
         if {$name eq "tap"} {
             tap p $x 0 [expr {$x + 0.6}] 2
+            tap n $x [expr {$pmos_base - 2}] [expr {$x + 0.6}] $pmos_base
             lappend stubs(low,$low_rail) [list [expr {$x + 0.3}] 1]
-            if {$rail_end eq ""} {
-                tap n $x [expr {$pmos_base - 2}] [expr {$x + 0.6}] $pmos_base
-                lappend stubs(high,$high_rail) [list [expr {$x + 0.3}] [expr {$pmos_base - 1}]]
-            }
+            lappend stubs(high,$high_rail) [list [expr {$x + 0.3}] [expr {$pmos_base - 1}]]
             set x [expr {$x + 0.6 + $gap}]
             continue
         }
+        if {$name eq "risers"} {
+            foreach net [lrange $device 1 end] {
+                set riser_x($net) [expr {$x + 0.3}]
+                set x [expr {$x + $pitch}]
+            }
+            set x [expr {$x + $gap}]
+            continue
+        }
         if {$island eq "" && $bulk ne ($pmos ? $high_rail : $low_rail)} {
-            if {$rail_end eq ""} { set rail_end [expr {$x - $gap}] }
+            if {$run_start < $x - $gap} { lappend runs [list $run_start [expr {$x - $gap}]] }
             set x [expr {$x + 2.1}]
             set island [list $bulk $x $pmos 0]
         }
@@ -149,15 +159,14 @@ proc row_block {cell devices low middle high risers} {
         set cx [expr {$x + $width / 2.0}]
         if {$pmos} {
             set cy [expr {$pmos_base - $w / 2.0}]
-            mos $name $type $w $l $nf $cx $cy
             set side high
             set gate_end [expr {$cy - $w / 2.0 - 0.205}]
         } else {
             set cy [expr {$w / 2.0}]
-            mos $name $type $w $l $nf $cx $cy
             set side low
             set gate_end [expr {$cy + $w / 2.0 + 0.205}]
         }
+        mos $name $type $w $l $nf $cx $cy
         if {$island ne ""} { lset island 3 [expr {max([lindex $island 3], $w + 0.3)}] }
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
@@ -166,8 +175,7 @@ proc row_block {cell devices low middle high risers} {
         lappend stubs(middle,$gate) [list $cx $gate_end]
         set x [expr {$x + $width + $gap}]
     }
-    if {$rail_end eq ""} { set rail_end $x }
-    set right [expr {$x + [llength $risers] * $pitch}]
+    if {$run_start < $x} { lappend runs [list $run_start [expr {$x - $gap}]] }
 
     # tracks and stubs
     foreach {side nets} [list low $low middle $middle high $high] {
@@ -187,36 +195,36 @@ proc row_block {cell devices low middle high risers} {
                 via via1 $sx $y
                 lappend xs $sx
             }
-            set rise [lsearch $risers $net]
-            if {$rise >= 0} {
-                set rx [expr {$x + $rise * $pitch}]
-                lappend xs $rx
-                via2 $rx $y
+            if {[info exists riser_x($net)]} {
+                lappend xs $riser_x($net)
+                via2 $riser_x($net) $y
                 lappend tracks($net) $y
             }
             rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.18}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.18}]
-            set ends($side,$net) [list [expr {[tcl::mathfunc::min {*}$xs]}] $y]
+            set ends($side,$net) [list [tcl::mathfunc::min {*}$xs] $y]
         }
     }
 
     # rails and wells
     set low_y [expr {-1.8 - ([llength $low] - 1) * $pitch}]
     set high_y [expr {$pmos_base + 1.8 + ([llength $high] - 1) * $pitch}]
-    tap p -0.3 [expr {$low_y - 0.25}] $right [expr {$low_y + 0.25}]
-    tap n -0.3 [expr {$high_y - 0.25}] $rail_end [expr {$high_y + 0.25}]
-    rect nwell -0.6 [expr {$pmos_base + $pmos_bottom - 0.5}] [expr {$rail_end + 0.3}] [expr {$high_y + 0.6}]
+    tap p -0.3 [expr {$low_y - 0.25}] $x [expr {$low_y + 0.25}]
+    foreach run $runs {
+        lassign $run a b
+        tap n [expr {$a - 0.3}] [expr {$high_y - 0.25}] [expr {$b + 0.3}] [expr {$high_y + 0.25}]
+        rect nwell [expr {$a - 0.6}] [expr {$pmos_base + $pmos_bottom - 0.5}] [expr {$b + 0.6}] [expr {$high_y + 0.6}]
+    }
     foreach well $wells { isolbox {*}$well }
 
-    foreach net $risers {
-        if {![info exists tracks($net)]} continue
-        set rx [expr {$x + [lsearch $risers $net] * $pitch}]
+    foreach net [array names riser_x] {
+        set rx $riser_x($net)
         set ys $tracks($net)
         rect m3 [expr {$rx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] \
             [expr {$rx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
         set ends(riser,$net) [list $rx [tcl::mathfunc::max {*}$ys]]
     }
-    return [list $right $low_y $high_y]
+    return [list $x $low_y $high_y]
 }
 
 # ISOLATED P-WELL
@@ -264,34 +272,37 @@ set channel {
     {xp10 sg13_lv_pmos 0.3 0.13 1 t ckp s}
     {xn11 sg13_lv_nmos 3 0.13 2 xr q vss}
     {xp11 sg13_lv_pmos 4 0.13 3 xr q vddc}
+    {risers ckn ckp track a b c s q t}
 
     {xpre sg13_lv_pmos 2 0.13 1 n xr vddc}
-    {tap}
     {xsw sg13_lv_nmos 4 0.13 3 n xr m}
+    {risers xr}
+    {tap}
     {xst sg13_lv_nmos 2 1 20 m vbn vss}
+    {tap}
     {xcn sg13_lv_nmos 2 1 6 o1 n vss}
     {xcl sg13_lv_pmos 2 1 6 l vbp vddc}
     {xce sg13_lv_pmos 3 0.13 1 o1 q l}
+    {tap}
     {trim_xn2 sg13_lv_nmos 4 0.13 1 o2 o1 vss}
     {trim_xp2 sg13_lv_pmos 0.8 0.13 1 o2 o1 vddc}
     {trim_xn3 sg13_lv_nmos 4 0.13 1 o3 o2 vss}
-    {tap}
     {trim_xp3 sg13_lv_pmos 4 0.13 2 o3 o2 vddc}
     {trim_xn4 sg13_lv_nmos 5 0.13 2 phi o3 vss}
     {trim_xp4 sg13_lv_pmos 4 0.13 5 phi o3 vddc}
+    {risers n o1 o2 o3 phi}
     {xbd0 sg13_lv_nmos 2.4 0.13 1 vss vss vss}
     {xb0n sg13_lv_nmos 0.3 0.13 1 b0 t0 vss}
     {xb1n sg13_lv_nmos 0.6 0.13 1 b1 t1 vss}
     {xb2n sg13_lv_nmos 1.2 0.13 1 b2 t2 vss}
     {xb3n sg13_lv_nmos 2.4 0.13 1 b3 t3 vss}
-    {tap}
     {xb4n sg13_lv_nmos 2.4 0.13 2 b4 t4 vss}
     {xb5n sg13_lv_nmos 2.4 0.13 4 b5 t5 vss}
     {xbd1 sg13_lv_nmos 2.4 0.13 1 vss vss vss}
+    {risers b0 b1 b2 b3 b4 b5 vss}
 }
 foreach side {p n} {
-    lappend channel \
-        {tap} \
+    lappend channel {tap} \
         [list xhn_$side sg13_lv_nmos 4 0.13 1 hold_$side phi vss] \
         [list xhp_$side sg13_lv_pmos 4 0.13 2 hold_$side phi vddc] \
         [list xdn_$side sg13_lv_nmos 0.5 0.13 1 late_$side hold_$side vss] \
@@ -301,14 +312,11 @@ foreach side {p n} {
         {tap} \
         [list xwp1_$side sg13_lv_pmos 4 0.13 1 bhold_$side phi vddc] \
         [list xwp2_$side sg13_lv_pmos 4 0.13 1 bhold_$side late_$side vddc] \
-        {tap} \
         [list x1_$side sg13_lv_nmos 4 0.13 3 cb_$side bhold_$side vss] \
         [list xoff_$side sg13_lv_pmos 4 0.13 1 gp_$side phi vddc] \
         [list xon_$side sg13_lv_nmos 1 0.13 1 gp_$side phi cb_$side] \
-        [list xp_$side sg13_lv_nmos 4 0.13 4 pd_$side hold_$side vss]
-}
-foreach side {p n} {
-    lappend channel \
+        [list xp_$side sg13_lv_nmos 4 0.13 4 pd_$side hold_$side vss] \
+        [list risers hold_$side late_$side bhold_$side] \
         [list xch_$side sg13_lv_pmos 4 0.13 1 ct_$side g_$side vdd ct_$side] \
         [list xtop_$side sg13_lv_pmos 4 0.13 2 g_$side gp_$side ct_$side ct_$side] \
         {tap} \
@@ -320,25 +328,24 @@ foreach side {p n} {
         [list xcd1_$side sg13_lv_nmos 8 0.13 1 pd_$side pd_$side pd_$side pd_$side] \
         [list xc_$side sg13_lv_nmos 8 0.13 3 g_$side vddc pd_$side pd_$side] \
         [list xcd2_$side sg13_lv_nmos 8 0.13 1 pd_$side pd_$side pd_$side pd_$side] \
-        {tap}
+        {tap} \
+        [list risers cb_$side gp_$side pd_$side g_$side ct_$side]
 }
+lappend channel {risers vdd vddc}
 
 set low {ckn ckp track a b c s q t xr n m o1 o2 o3 phi b0 b1 b2 b3 b4 b5}
 set middle {clkr ckn ckp a b s q xr vbn n vbp o1 o2 o3 t0 t1 t2 t3 t4 t5 vss phi}
 set high {ckn ckp track a b c s q t xr n l o1 o2 o3 phi}
-set risers {ckn ckp track a b c s q t xr n o1 o2 o3 phi vss b0 b1 b2 b3 b4 b5}
 foreach side {p n} {
     lappend low hold_$side late_$side bhold_$side bmid_$side cb_$side gp_$side pd_$side \
         top$side vin$side g_$side
     lappend middle hold_$side late_$side bhold_$side g_$side gp_$side cb_$side pd_$side
     lappend high hold_$side late_$side bhold_$side gp_$side ct_$side g_$side
-    lappend risers hold_$side late_$side bhold_$side cb_$side gp_$side pd_$side g_$side ct_$side
 }
 lappend low vdd vss
 lappend middle vddc
 lappend high vdd vddc
-lappend risers vdd vddc
-set extent [row_block channel $channel $low $middle $high $risers]
+set extent [row_block channel $channel $low $middle $high]
 
 # CAPACITORS
 # A trim unit is drawn by hand, because the generator will not go below a 2 um
@@ -370,7 +377,7 @@ proc riser_to {net x y} {
 # trim bank: rows 0 to 3 are bit 5, 4 and 5 bit 4, 6 bit 3, and row 7 holds bits
 # 0, 1 and 2 from the left
 lassign $extent right low_y high_y
-set bank_x [expr {$right + 4}]
+set bank_x [expr {$riser_x(b0) - 34}]
 set bank_y [expr {$high_y + 4}]
 set step 3.0
 set groups {b5 {0 0 8 4} b4 {0 4 8 2} b3 {0 6 8 1} b0 {0 7 1 1} b1 {1 7 2 1} b2 {3 7 4 1}}
@@ -400,7 +407,8 @@ stack $pad_x $pad_y via4
 riser_to n $pad_x $pad_y
 
 # boot capacitors: bottom plate out on the left, top plate down to a TopVia1 pad
-foreach side {p n} cap_x [list [expr {$bank_x + 38}] [expr {$bank_x + 66}]] offset {-3 3} depth {3 4.4} {
+foreach side {p n} offset {-3 3} depth {3 4.4} {
+    set cap_x [expr {$riser_x(cb_$side) - 16}]
     set cap_y [expr {$bank_y + 10}]
     cap xcb_$side $cap_x $cap_y 22
     set tab_y [expr {$cap_y + $offset}]
@@ -432,8 +440,9 @@ set centre {
     {xnm sg13_lv_nmos 2 1 1 vbp vbn vss}
     {xpd sg13_lv_pmos 2 1 1 vbp vbp vddc}
 }
+lappend centre {risers clkr c1 clkb vbn vbp vss vddc}
 set centre_extent [row_block centre $centre {c1 clkr clkb vbn vbp vss} {clk_in c1 vbn vbp vss} \
-    {c1 clkr clkb vbp vddc} {clkr c1 clkb vbn vbp vss vddc}]
+    {c1 clkr clkb vbp vddc}]
 lassign $centre_extent right low_y high_y
 
 # bias resistor: vddc at its lower end, vbn at its upper end
