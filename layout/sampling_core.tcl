@@ -291,15 +291,7 @@ set channel {
     {trim_xn4 sg13_lv_nmos 5 0.13 2 phi o3 vss}
     {trim_xp4 sg13_lv_pmos 4 0.13 5 phi o3 vddc}
     {risers n o1 o2 o3 phi}
-    {xbd0 sg13_lv_nmos 2.4 0.13 1 vss vss vss}
-    {xb0n sg13_lv_nmos 0.3 0.13 1 b0 t0 vss}
-    {xb1n sg13_lv_nmos 0.6 0.13 1 b1 t1 vss}
-    {xb2n sg13_lv_nmos 1.2 0.13 1 b2 t2 vss}
-    {xb3n sg13_lv_nmos 2.4 0.13 1 b3 t3 vss}
-    {xb4n sg13_lv_nmos 2.4 0.13 2 b4 t4 vss}
-    {xb5n sg13_lv_nmos 2.4 0.13 4 b5 t5 vss}
-    {xbd1 sg13_lv_nmos 2.4 0.13 1 vss vss vss}
-    {risers b0 b1 b2 b3 b4 b5 vss}
+    {risers vss}
 }
 foreach side {p n} {
     lappend channel {tap} \
@@ -333,8 +325,8 @@ foreach side {p n} {
 }
 lappend channel {risers vdd vddc}
 
-set low {ckn ckp track a b c s q t xr n m o1 o2 o3 phi b0 b1 b2 b3 b4 b5}
-set middle {clkr ckn ckp a b s q xr vbn n vbp o1 o2 o3 t0 t1 t2 t3 t4 t5 vss phi}
+set low {ckn ckp track a b c s q t xr n m o1 o2 o3 phi}
+set middle {clkr ckn ckp a b s q xr vbn n vbp o1 o2 o3 vss phi}
 set high {ckn ckp track a b c s q t xr n l o1 o2 o3 phi}
 foreach side {p n} {
     lappend low hold_$side late_$side bhold_$side bmid_$side cb_$side gp_$side pd_$side \
@@ -374,33 +366,70 @@ proc riser_to {net x y} {
     rect m4 [expr {min($rx, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($rx, $x) + 0.15}] [expr {$y + 0.15}]
 }
 
-# trim bank: rows 0 to 3 are bit 5, 4 and 5 bit 4, 6 bit 3, and row 7 holds bits
-# 0, 1 and 2 from the left
+# TRIM BANK
+# Rows 0 to 3 are bit 5, rows 4 and 5 bit 4, row 6 bit 3, and row 7 holds bits 2,
+# 1 and 0 from the left. Each unit cell holds its own switch under the MIM, with
+# a via stack from the switch's drain straight up to the unit's plate, a gate
+# line per bit above it and a substrate tap line below. Dummy switches close
+# every row.
 lassign $extent right low_y high_y
-set bank_x [expr {$riser_x(b0) - 34}]
-set bank_y [expr {$high_y + 4}]
 set step 3.0
-set groups {b5 {0 0 8 4} b4 {0 4 8 2} b3 {0 6 8 1} b0 {0 7 1 1} b1 {1 7 2 1} b2 {3 7 4 1}}
-set tap_offset {b5 0 b4 0 b3 0 b0 0.6 b1 0 b2 -0.6}
-foreach {net place} $groups {
-    lassign $place column row columns rows
-    for {set r $row} {$r < $row + $rows} {incr r} {
-        for {set c $column} {$c < $column + $columns} {incr c} {
-            unit [expr {$bank_x + $c * $step}] [expr {$bank_y + $r * $step}]
+set bank_x [expr {$riser_x(n) - 34}]
+set bank_y [expr {$high_y + 5}]
+set columns {t2 t2 t2 t2 t1 t1 t0 dummy}
+for {set row 0} {$row < 8} {incr row} {
+    set uy [expr {$bank_y + $row * $step}]
+    set bits [expr {$row < 4 ? [lrepeat 8 t5] : $row < 6 ? [lrepeat 8 t4] : $row < 7 ? [lrepeat 8 t3] : $columns}]
+    tap p [expr {$bank_x - 5.5}] [expr {$uy - 1.25}] [expr {$bank_x + 7 * $step + 3.5}] [expr {$uy - 0.95}]
+    set segments {}
+    foreach column {-1 0 1 2 3 4 5 6 7 8} {
+        set ux [expr {$bank_x + $column * $step}]
+        set bit [expr {$column < 0 || $column > 7 ? "dummy" : [lindex $bits $column]}]
+        set sx [expr {$ux - 0.5}]
+        set sy [expr {$uy + 0.3}]
+        mos xu${row}_$column sg13_lv_nmos 0.3 0.13 1 $sx $sy
+        rect m1 [expr {$sx + 0.125}] [expr {$sy - 0.1}] [expr {$sx + 0.385}] [expr {$uy - 1.1}]
+        if {$bit eq "dummy"} {
+            rect m1 [expr {$sx - 0.385}] [expr {$sy - 0.1}] [expr {$sx - 0.125}] [expr {$uy - 1.1}]
+            rect m1 [expr {$sx + 0.125}] [expr {$sy - 0.1}] [expr {$sx + 0.385}] [expr {$sy + 0.355}]
+            continue
         }
-        rect m5 [expr {$bank_x + $column * $step - 1.18}] [expr {$bank_y + $r * $step - 0.5}] \
-            [expr {$bank_x + ($column + $columns - 1) * $step + 1.18}] [expr {$bank_y + $r * $step + 0.5}]
+        unit $ux $uy
+        rect m1 [expr {$sx - 0.385}] [expr {$sy - 0.1}] [expr {$sx - 0.125}] [expr {$uy - 0.5}]
+        stack [expr {$sx - 0.355}] [expr {$uy - 0.5}] {via1 via2 via3 via4}
+        rect m1 [expr {$sx - 0.255}] [expr {$sy + 0.195}] [expr {$sx + 0.255}] [expr {$uy + 0.9}]
+        dict lappend segments $bit $sx
     }
-    set left [expr {$bank_x + $column * $step}]
-    rect m5 [expr {$left - 1.18}] [expr {$bank_y + $row * $step}] [expr {$left - 0.5}] \
-        [expr {$bank_y + ($row + $rows - 1) * $step}]
-    set tap_y [expr {$bank_y + $row * $step + [dict get $tap_offset $net]}]
-    stack $left $tap_y via4
-    riser_to $net $left $tap_y
+    foreach {bit xs} $segments {
+        set a [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set b [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect m1 $a [expr {$uy + 0.75}] $b [expr {$uy + 1.05}]
+        set bank_end($bit,$row) [list $b [expr {$uy + 0.9}]]
+    }
 }
+
+# gate lines of one bit joined at their right ends, substrate lines at the left
+foreach {bit rows} {t5 {0 1 2 3} t4 {4 5}} {
+    set ys {}
+    foreach row $rows {
+        lassign $bank_end($bit,$row) x y
+        stack $x $y via1
+        lappend ys $y
+    }
+    rect m2 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+}
+set strap_x [expr {$bank_x - 5.2}]
+for {set row 0} {$row < 8} {incr row} {
+    stack $strap_x [expr {$bank_y + $row * $step - 1.1}] via1
+}
+rect m2 [expr {$strap_x - 0.2}] [expr {$bank_y - 1.1}] [expr {$strap_x + 0.2}] [expr {$bank_y + 7 * $step - 1.1}]
+stack $strap_x [expr {$bank_y - 1.1}] {via2 via3}
+riser_to vss $strap_x [expr {$bank_y - 1.1}]
+
+# top plates on one TopMetal1 sheet, down to the n riser on its left
 rect m6 [expr {$bank_x - 4.5}] [expr {$bank_y - 1.5}] [expr {$bank_x + 7 * $step + 1.5}] [expr {$bank_y + 7 * $step + 1.5}]
 set pad_x [expr {$bank_x - 3.3}]
-set pad_y [expr {$bank_y + 3 * $step}]
+set pad_y [expr {$bank_y + 3 * $step + 1.5}]
 rect m5 [expr {$pad_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$pad_x + 0.5}] [expr {$pad_y + 0.5}]
 rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
 stack $pad_x $pad_y via4
@@ -549,10 +578,14 @@ rect m4 [expr {-$half_gap - $x}] [expr {$top - 0.3}] [expr {$half_gap + $x}] [ex
 set ports {track_a a low track track_b b low track phia a middle phi phib b middle phi
     topap a low topp topan a low topn topbp b low topp topbn b low topn
     vinp b low vinp vinn b low vinn vss b low vss vddc b high vddc}
-foreach bit {0 1 2 3 4 5} { lappend ports ta$bit a middle t$bit tb$bit b middle t$bit }
 foreach {name half side net} $ports {
     lassign [channel_point $side $net] a b y
     port $name [set $half] $y m2
+}
+foreach {bit row} {0 7 1 7 2 7 3 6 4 4 5 0} {
+    lassign $bank_end(t$bit,$row) x y
+    port ta$bit [expr {-$half_gap - $x + 0.15}] $y m1
+    port tb$bit [expr {$half_gap + $x - 0.15}] $y m1
 }
 foreach {name side} {clk_in middle clkb low} {
     lassign $centre_end($side,$name) x y
