@@ -21,8 +21,7 @@ xwp2 bottom_hold phi_late vddc vddc sg13_lv_pmos w=4u l=0.13u $ as xwp1
 * sampling device and its well
 xs out g vin cb sg13_lv_nmos w=20u l=0.13u ng=4         $ Ron under 60 ohm at slow
 xin vin g cb cb sg13_lv_nmos w=6u l=0.13u ng=2          $ ties the boot capacitor and the well to the input
-xwell cb vdd vss isolbox w=12u l=9u                     $ holds xs, xin, xk, two dummies and the well tap as placed
-xwg g vss cparasitic c=6f                               $ gate wire over xs, xin, xk, xtop and xc
+xwell cb vdd vss isolbox w=14.59u l=8.9u                $ drawn: xs, xin, xk, two dummies and the tap in 12.49 x 6.8 um
 
 * boot capacitor
 xcb ct cb cap_cmim w=22u l=22u                          $ about 750 fF, ten times the gate node
@@ -37,6 +36,6 @@ xk gp g cb cb sg13_lv_nmos w=1u l=0.13u                 $ holds gp at the input 
 
 * cascoded gate pull-down
 xc g vddc pd pd sg13_lv_nmos w=24u l=0.13u ng=3         $ cascode in its own well, keeps g - pd under 1.6 V
-xpwell pd vdd vss isolbox w=8u l=11.5u                  $ holds xc in 8 um fingers, two dummies and the well tap as placed
+xpwell pd vdd vss isolbox w=10.35u l=11.9u              $ drawn: xc in 8 um fingers, two dummies and the tap
 xp pd hold vss vss sg13_lv_nmos w=16u l=0.13u ng=2      $ sets the sampling edge
 .ends boot_switch

@@ -6,7 +6,6 @@
 xpre n x vdd vdd sg13_lv_pmos w=2u l=0.13u              $ precharge within a track phase
 xsw n x m vss sg13_lv_nmos w=12u l=0.13u                $ small drop at the starving current
 xst m vbn vss vss sg13_lv_nmos w=40u l=1u ng=20         $ N = 20 copies of the diode, R/N = 1.7 kohm per unit
-xwn n vss cparasitic c=12f                              $ trim node across the 63 units and its dummies
 
 * trip stage
 xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips at Vgs,n with six times I

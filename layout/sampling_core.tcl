@@ -422,14 +422,16 @@ set strap_x [expr {$bank_x - 5.2}]
 for {set row 0} {$row < 8} {incr row} {
     stack $strap_x [expr {$bank_y + $row * $step - 1.1}] via1
 }
-rect m2 [expr {$strap_x - 0.2}] [expr {$bank_y - 1.1}] [expr {$strap_x + 0.2}] [expr {$bank_y + 7 * $step - 1.1}]
-stack $strap_x [expr {$bank_y - 1.1}] {via2 via3}
-riser_to vss $strap_x [expr {$bank_y - 1.1}]
+# Both wires into the bank pass outside it, so that every unit sees the same
+# surroundings.
+rect m2 [expr {$strap_x - 0.2}] [expr {$bank_y - 2.6}] [expr {$strap_x + 0.2}] [expr {$bank_y + 7 * $step - 1.1}]
+stack $strap_x [expr {$bank_y - 2.6}] {via2 via3}
+riser_to vss $strap_x [expr {$bank_y - 2.6}]
 
-# top plates on one TopMetal1 sheet, down to the n riser on its left
-rect m6 [expr {$bank_x - 4.5}] [expr {$bank_y - 1.5}] [expr {$bank_x + 7 * $step + 1.5}] [expr {$bank_y + 7 * $step + 1.5}]
+# top plates on one TopMetal1 sheet, down to the n riser above the bank
+rect m6 [expr {$bank_x - 4.5}] [expr {$bank_y - 1.5}] [expr {$bank_x + 7 * $step + 1.5}] [expr {$bank_y + 7 * $step + 3.5}]
 set pad_x [expr {$bank_x - 3.3}]
-set pad_y [expr {$bank_y + 3 * $step + 1.5}]
+set pad_y [expr {$bank_y + 7 * $step + 2.5}]
 rect m5 [expr {$pad_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$pad_x + 0.5}] [expr {$pad_y + 0.5}]
 rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
 stack $pad_x $pad_y via4
