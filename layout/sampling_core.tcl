@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampling_core.tcl
-
 drc off
 units microns
 snap internal
@@ -38,10 +36,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Source and drain columns of a generated MOS, counted from the left, and the
-# top edge of its gate strap.
+# source and drain columns of a generated MOS, counted from the left
 proc column {x l nf k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.38)} }
-proc gate_y {y w} { expr {$y + $w / 2.0 + 0.125} }
 
 # substrate or well tap strip with its metal
 proc tap {kind x1 y1 x2 y2} {
@@ -51,10 +47,10 @@ proc tap {kind x1 y1 x2 y2} {
         [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
-proc via {kind x y} {
+proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect $kind [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
@@ -192,7 +188,7 @@ proc row_block {cell devices low middle high} {
             foreach stub $stubs($side,$net) {
                 lassign $stub sx sy
                 rect m1 [expr {$sx - 0.13}] [expr {min($sy, $y)}] [expr {$sx + 0.13}] [expr {max($sy, $y)}]
-                via via1 $sx $y
+                via1 $sx $y
                 lappend xs $sx
             }
             if {[info exists riser_x($net)]} {
