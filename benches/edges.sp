@@ -33,9 +33,8 @@ vtb3 tb3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtb4 tb4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtb5 tb5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
-* LEVELS FOR THE MEASURES
+* LEVEL FOR THE MEASURES
 vhalf half_level 0 {vdd/2}
-vgate gate_level 0 {vcm+0.45}
 
 * INPUT AND LOADS
 vcmp vcm_source 0 {vcm}
@@ -51,9 +50,9 @@ xdut clk_in track_a track_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
 + vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 sampling_core
 
 * SWEEP
-* The sampling edge is the p-side switch gate falling through vcm + 0.45 V. Only
-* the labelled top-cell nets can be probed on the extracted core, so the edge is
-* taken on phia and phib, the switch drivers' input, at vddc/2.
+* The edge is taken where phia and phib, the switch drivers' inputs, fall through
+* vddc/2. They are ports, so every extracted netlist keeps them by name. The hold
+* drivers add the same delay at every code, so the range is that of the gates.
 .control
 set num_threads=1
 setplot new
