@@ -22,144 +22,145 @@ xp4 phi o3 vdd vdd sg13_lv_pmos w=20u l=0.13u           $ twice the NMOS
 
 * Each unit is the smallest cap_cmim that meets the MIM area rule (1.15 um, 2.2 fF)
 * and an instance of its own, so that each draws its own mismatch. Every unit has
-* its own switch to vss right under it, so that the wiring on its lower plate
-* stays a fixed fraction of the unit in every bank.
+* its own switch to vss right under it, on the upper plate, so that the node the
+* switch opens carries almost nothing but the unit. The lower plates are the trim
+* node, whose capacitance to the substrate only adds to the delay at code 0.
 
 * bank 0, 1 unit
 xb0n0 b0u0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u          $ 0.3 um a unit, Ron*C of a few ps
-xb0c0 n b0u0 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb0c0 b0u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 
 * bank 1, 2 units
 xb1n0 b1u0 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb1c0 n b1u0 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb1c0 b1u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb1n1 b1u1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb1c1 n b1u1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb1c1 b1u1 n cap_cmim w=1.15u l=1.15u mm_ok=1
 
 * bank 2, 4 units
 xb2n0 b2u0 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb2c0 n b2u0 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb2c0 b2u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb2n1 b2u1 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb2c1 n b2u1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb2c1 b2u1 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb2n2 b2u2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb2c2 n b2u2 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb2c2 b2u2 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb2n3 b2u3 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb2c3 n b2u3 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb2c3 b2u3 n cap_cmim w=1.15u l=1.15u mm_ok=1
 
 * bank 3, 8 units
 xb3n0 b3u0 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c0 n b3u0 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c0 b3u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb3n1 b3u1 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c1 n b3u1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c1 b3u1 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb3n2 b3u2 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c2 n b3u2 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c2 b3u2 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb3n3 b3u3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c3 n b3u3 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c3 b3u3 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb3n4 b3u4 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c4 n b3u4 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c4 b3u4 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb3n5 b3u5 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c5 n b3u5 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c5 b3u5 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb3n6 b3u6 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c6 n b3u6 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c6 b3u6 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb3n7 b3u7 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb3c7 n b3u7 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb3c7 b3u7 n cap_cmim w=1.15u l=1.15u mm_ok=1
 
 * bank 4, 16 units
 xb4n0 b4u0 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c0 n b4u0 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c0 b4u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n1 b4u1 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c1 n b4u1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c1 b4u1 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n2 b4u2 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c2 n b4u2 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c2 b4u2 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n3 b4u3 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c3 n b4u3 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c3 b4u3 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n4 b4u4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c4 n b4u4 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c4 b4u4 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n5 b4u5 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c5 n b4u5 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c5 b4u5 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n6 b4u6 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c6 n b4u6 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c6 b4u6 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n7 b4u7 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c7 n b4u7 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c7 b4u7 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n8 b4u8 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c8 n b4u8 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c8 b4u8 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n9 b4u9 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c9 n b4u9 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c9 b4u9 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n10 b4u10 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c10 n b4u10 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c10 b4u10 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n11 b4u11 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c11 n b4u11 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c11 b4u11 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n12 b4u12 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c12 n b4u12 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c12 b4u12 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n13 b4u13 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c13 n b4u13 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c13 b4u13 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n14 b4u14 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c14 n b4u14 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c14 b4u14 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb4n15 b4u15 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb4c15 n b4u15 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb4c15 b4u15 n cap_cmim w=1.15u l=1.15u mm_ok=1
 
 * bank 5, 32 units
 xb5n0 b5u0 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c0 n b5u0 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c0 b5u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n1 b5u1 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c1 n b5u1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c1 b5u1 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n2 b5u2 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c2 n b5u2 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c2 b5u2 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n3 b5u3 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c3 n b5u3 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c3 b5u3 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n4 b5u4 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c4 n b5u4 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c4 b5u4 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n5 b5u5 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c5 n b5u5 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c5 b5u5 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n6 b5u6 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c6 n b5u6 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c6 b5u6 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n7 b5u7 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c7 n b5u7 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c7 b5u7 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n8 b5u8 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c8 n b5u8 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c8 b5u8 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n9 b5u9 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c9 n b5u9 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c9 b5u9 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n10 b5u10 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c10 n b5u10 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c10 b5u10 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n11 b5u11 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c11 n b5u11 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c11 b5u11 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n12 b5u12 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c12 n b5u12 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c12 b5u12 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n13 b5u13 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c13 n b5u13 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c13 b5u13 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n14 b5u14 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c14 n b5u14 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c14 b5u14 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n15 b5u15 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c15 n b5u15 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c15 b5u15 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n16 b5u16 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c16 n b5u16 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c16 b5u16 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n17 b5u17 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c17 n b5u17 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c17 b5u17 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n18 b5u18 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c18 n b5u18 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c18 b5u18 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n19 b5u19 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c19 n b5u19 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c19 b5u19 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n20 b5u20 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c20 n b5u20 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c20 b5u20 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n21 b5u21 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c21 n b5u21 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c21 b5u21 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n22 b5u22 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c22 n b5u22 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c22 b5u22 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n23 b5u23 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c23 n b5u23 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c23 b5u23 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n24 b5u24 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c24 n b5u24 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c24 b5u24 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n25 b5u25 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c25 n b5u25 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c25 b5u25 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n26 b5u26 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c26 n b5u26 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c26 b5u26 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n27 b5u27 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c27 n b5u27 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c27 b5u27 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n28 b5u28 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c28 n b5u28 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c28 b5u28 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n29 b5u29 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c29 n b5u29 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c29 b5u29 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n30 b5u30 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c30 n b5u30 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c30 b5u30 n cap_cmim w=1.15u l=1.15u mm_ok=1
 xb5n31 b5u31 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xb5c31 n b5u31 cap_cmim w=1.15u l=1.15u mm_ok=1
+xb5c31 b5u31 n cap_cmim w=1.15u l=1.15u mm_ok=1
 .ends delay_trim

@@ -364,43 +364,55 @@ proc riser_to {net x y} {
 
 # TRIM BANK
 # Rows 0 to 3 are bit 5, rows 4 and 5 bit 4, row 6 bit 3, and row 7 holds bits 2,
-# 1 and 0 from the left. Each unit cell holds its own switch under the MIM, with
-# a via stack from the switch's drain straight up to the unit's plate, a gate
-# line per bit above it and a substrate tap line below. Dummy switches close
-# every row.
+# 1 and 0 from the left. The lower plates of all units are one Metal5 sheet, the
+# trim node n. Each unit's upper plate has a TopMetal1 pad of its own, which
+# drops through a hole in the sheet to its own 0.3 um switch right below, so the
+# node that the switch opens carries almost nothing but the unit. A gate line
+# per bit and a substrate tap line run along every row, and dummy switches
+# close each row.
 lassign $extent right low_y high_y
-set step 3.0
+set step 3.3
+set row_step 5.4
 set bank_x [expr {$riser_x(n) - 34}]
-set bank_y [expr {$high_y + 5}]
+set bank_y [expr {$high_y + 7}]
+set bank_top [expr {$bank_y + 7 * $row_step + 1.7}]
+rect m5 [expr {$bank_x - 3.5}] [expr {$bank_y - 3.2}] [expr {$bank_x + 7 * $step + 2}] $bank_top
 set columns {t2 t2 t2 t2 t1 t1 t0 dummy}
 for {set row 0} {$row < 8} {incr row} {
-    set uy [expr {$bank_y + $row * $step}]
+    set uy [expr {$bank_y + $row * $row_step}]
     set bits [expr {$row < 4 ? [lrepeat 8 t5] : $row < 6 ? [lrepeat 8 t4] : $row < 7 ? [lrepeat 8 t3] : $columns}]
-    tap p [expr {$bank_x - 5.5}] [expr {$uy - 1.25}] [expr {$bank_x + 7 * $step + 3.5}] [expr {$uy - 0.95}]
+    tap p [expr {$bank_x - 5.5}] [expr {$uy - 2.75}] [expr {$bank_x + 8 * $step + 2}] [expr {$uy - 2.45}]
     set segments {}
     foreach column {-1 0 1 2 3 4 5 6 7 8} {
         set ux [expr {$bank_x + $column * $step}]
         set bit [expr {$column < 0 || $column > 7 ? "dummy" : [lindex $bits $column]}]
-        set sx [expr {$ux - 0.5}]
-        set sy [expr {$uy + 0.3}]
+        set sx [expr {$ux + 0.955}]
+        set sy [expr {$uy - 1.2}]
         mos xu${row}_$column sg13_lv_nmos 0.3 0.13 1 $sx $sy
-        rect m1 [expr {$sx + 0.125}] [expr {$sy - 0.1}] [expr {$sx + 0.385}] [expr {$uy - 1.1}]
+        rect m1 [expr {$sx + 0.125}] [expr {$sy - 0.1}] [expr {$sx + 0.385}] [expr {$uy - 2.6}]
         if {$bit eq "dummy"} {
-            rect m1 [expr {$sx - 0.385}] [expr {$sy - 0.1}] [expr {$sx - 0.125}] [expr {$uy - 1.1}]
+            rect m1 [expr {$sx - 0.385}] [expr {$sy - 0.1}] [expr {$sx - 0.125}] [expr {$uy - 2.6}]
             rect m1 [expr {$sx + 0.125}] [expr {$sy - 0.1}] [expr {$sx + 0.385}] [expr {$sy + 0.355}]
             continue
         }
-        unit $ux $uy
-        rect m1 [expr {$sx - 0.385}] [expr {$sy - 0.1}] [expr {$sx - 0.125}] [expr {$uy - 0.5}]
-        stack [expr {$sx - 0.355}] [expr {$uy - 0.5}] {via1 via2 via3 via4}
-        rect m1 [expr {$sx - 0.255}] [expr {$sy + 0.195}] [expr {$sx + 0.255}] [expr {$uy + 0.9}]
+
+        # MIM on the sheet, its own upper plate down to the switch's drain
+        rect mimcc [expr {$ux - 0.575}] [expr {$uy - 0.575}] [expr {$ux + 0.575}] [expr {$uy + 0.575}]
+        rect m6 [expr {$ux - 0.82}] [expr {$uy - 2.82}] [expr {$ux + 0.82}] [expr {$uy + 0.82}]
+        box [expr {$ux - 0.8}] [expr {$uy - 2.75}] [expr {$ux + 1.25}] [expr {$uy - 1.25}]
+        erase m5
+        rect m5 [expr {$ux - 0.5}] [expr {$uy - 2.45}] [expr {$ux + 0.95}] [expr {$uy - 1.55}]
+        rect via5 [expr {$ux - 0.31}] [expr {$uy - 2.31}] [expr {$ux + 0.31}] [expr {$uy - 1.69}]
+        stack [expr {$ux + 0.6}] [expr {$uy - 2.0}] {via1 via2 via3 via4}
+        rect m1 [expr {$sx - 0.385}] [expr {$sy - 0.1}] [expr {$sx - 0.125}] [expr {$uy - 2.0}]
+        rect m1 [expr {$sx - 0.255}] [expr {$sy + 0.195}] [expr {$sx + 0.255}] [expr {$uy - 0.6}]
         dict lappend segments $bit $sx
     }
     foreach {bit xs} $segments {
         set a [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set b [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        rect m1 $a [expr {$uy + 0.75}] $b [expr {$uy + 1.05}]
-        set bank_end($bit,$row) [list $b [expr {$uy + 0.9}]]
+        rect m1 $a [expr {$uy - 0.75}] $b [expr {$uy - 0.45}]
+        set bank_end($bit,$row) [list $b [expr {$uy - 0.6}]]
     }
 }
 
@@ -416,22 +428,16 @@ foreach {bit rows} {t5 {0 1 2 3} t4 {4 5}} {
 }
 set strap_x [expr {$bank_x - 5.2}]
 for {set row 0} {$row < 8} {incr row} {
-    stack $strap_x [expr {$bank_y + $row * $step - 1.1}] via1
+    stack $strap_x [expr {$bank_y + $row * $row_step - 2.6}] via1
 }
-# Both wires into the bank pass outside it, so that every unit sees the same
-# surroundings.
-rect m2 [expr {$strap_x - 0.2}] [expr {$bank_y - 2.6}] [expr {$strap_x + 0.2}] [expr {$bank_y + 7 * $step - 1.1}]
-stack $strap_x [expr {$bank_y - 2.6}] {via2 via3}
-riser_to vss $strap_x [expr {$bank_y - 2.6}]
+rect m2 [expr {$strap_x - 0.2}] [expr {$bank_y - 4.0}] [expr {$strap_x + 0.2}] [expr {$bank_y + 7 * $row_step - 2.6}]
+stack $strap_x [expr {$bank_y - 4.0}] {via2 via3}
+riser_to vss $strap_x [expr {$bank_y - 4.0}]
 
-# top plates on one TopMetal1 sheet, down to the n riser above the bank
-rect m6 [expr {$bank_x - 4.5}] [expr {$bank_y - 1.5}] [expr {$bank_x + 7 * $step + 1.5}] [expr {$bank_y + 7 * $step + 3.5}]
-set pad_x [expr {$bank_x - 3.3}]
-set pad_y [expr {$bank_y + 7 * $step + 2.5}]
-rect m5 [expr {$pad_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$pad_x + 0.5}] [expr {$pad_y + 0.5}]
-rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
-stack $pad_x $pad_y via4
-riser_to n $pad_x $pad_y
+# the sheet down to the n riser
+set pad_y [expr {$bank_y + 3 * $row_step + 2.5}]
+stack [expr {$bank_x - 2.5}] $pad_y via4
+riser_to n [expr {$bank_x - 2.5}] $pad_y
 
 # boot capacitors: bottom plate out on the left, top plate down to a TopVia1 pad
 foreach side {p n} offset {-3 3} depth {3 4.4} {
@@ -565,7 +571,7 @@ foreach {side net} {middle clkr middle vbn middle vbp low vss high vddc} {
 link low vinp
 link low vinn
 lassign $channel_end(riser,vdd) x y
-set top [expr {$channel_high + 30}]
+set top [expr {$channel_high + 52}]
 foreach end [list [expr {-$half_gap - $x}] [expr {$half_gap + $x}]] {
     rect m3 [expr {$end - 0.15}] $y [expr {$end + 0.15}] $top
     stack $end $top via3
