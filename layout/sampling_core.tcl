@@ -367,21 +367,33 @@ proc riser_to {net x y} {
 # 1 and 0 from the left. The lower plates of all units are one Metal5 sheet, the
 # trim node n. Each unit's upper plate has a TopMetal1 pad of its own, which
 # drops through a hole in the sheet to its own 0.3 um switch right below, so the
-# node that the switch opens carries almost nothing but the unit. A gate line
-# per bit and a substrate tap line run along every row, and dummy switches
-# close each row.
+# node that the switch opens carries almost nothing but the unit. A TopMetal1
+# grid on n runs between the pads: without it a pad couples 0.3 fF to its
+# neighbour, and the weight of a bank then depends on the state of the banks
+# around it. A gate line per bit and a substrate tap line run along every row,
+# and dummy switches close each row.
 lassign $extent right low_y high_y
-set step 3.3
-set row_step 5.4
-set bank_x [expr {$riser_x(n) - 34}]
-set bank_y [expr {$high_y + 7}]
-set bank_top [expr {$bank_y + 7 * $row_step + 1.7}]
-rect m5 [expr {$bank_x - 3.5}] [expr {$bank_y - 3.2}] [expr {$bank_x + 7 * $step + 2}] $bank_top
+set step 6.6
+set row_step 8.6
+set bank_x [expr {$riser_x(n) - 5 * $step - 3.9}]
+set bank_y [expr {$high_y + 10}]
+rect m5 [expr {$bank_x - $step / 2 - 1.4}] [expr {$bank_y - 5.3 - 1.4}] \
+    [expr {$bank_x + 7.5 * $step + 1.4}] [expr {$bank_y + 7 * $row_step + 3.3 + 1.4}]
+for {set k -1} {$k < 8} {incr k} {
+    set gx [expr {$bank_x + $k * $step + $step / 2}]
+    set gy [expr {$bank_y + $k * $row_step + 3.3}]
+    rect m6 [expr {$gx - 0.82}] [expr {$bank_y - 5.3 - 0.82}] [expr {$gx + 0.82}] [expr {$bank_y + 7 * $row_step + 4.12}]
+    rect m6 [expr {$bank_x - $step / 2 - 0.82}] [expr {$gy - 0.82}] [expr {$bank_x + 7.5 * $step + 0.82}] [expr {$gy + 0.82}]
+    for {set j -1} {$j < 8} {incr j} {
+        set vx [expr {$bank_x + $j * $step + $step / 2}]
+        rect via5 [expr {$vx - 0.31}] [expr {$gy - 0.31}] [expr {$vx + 0.31}] [expr {$gy + 0.31}]
+    }
+}
 set columns {t2 t2 t2 t2 t1 t1 t0 dummy}
 for {set row 0} {$row < 8} {incr row} {
     set uy [expr {$bank_y + $row * $row_step}]
     set bits [expr {$row < 4 ? [lrepeat 8 t5] : $row < 6 ? [lrepeat 8 t4] : $row < 7 ? [lrepeat 8 t3] : $columns}]
-    tap p [expr {$bank_x - 5.5}] [expr {$uy - 2.75}] [expr {$bank_x + 8 * $step + 2}] [expr {$uy - 2.45}]
+    tap p [expr {$bank_x - $step - 2}] [expr {$uy - 2.75}] [expr {$bank_x + 8 * $step + 2}] [expr {$uy - 2.45}]
     set segments {}
     foreach column {-1 0 1 2 3 4 5 6 7 8} {
         set ux [expr {$bank_x + $column * $step}]
@@ -426,7 +438,7 @@ foreach {bit rows} {t5 {0 1 2 3} t4 {4 5}} {
     }
     rect m2 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
 }
-set strap_x [expr {$bank_x - 5.2}]
+set strap_x [expr {$bank_x - $step - 1.7}]
 for {set row 0} {$row < 8} {incr row} {
     stack $strap_x [expr {$bank_y + $row * $row_step - 2.6}] via1
 }
@@ -480,19 +492,21 @@ lassign $centre_extent right low_y high_y
 
 # bias resistor: vddc at its lower end, vbn at its upper end
 set resistor_x [expr {$right + 3}]
+set resistor_length 38
+set resistor_end [expr {$resistor_length / 2.0 + 0.24}]
 set resistor_y [expr {$high_y + 40}]
 box 0 0 0 0
-magic::gencell sg13g2::rppd xr w 0.5 l 66 m 1 guard 0 bar 0
+magic::gencell sg13g2::rppd xr w 0.5 l $resistor_length m 1 guard 0 bar 0
 select cell xr
 set def [instance list celldef]
 delete
 getcell $def child 0 0 parent $resistor_x $resistor_y
 identify xr
 select clear
-stack $resistor_x [expr {$resistor_y + 33.24}] {via2 via3}
-riser_to vbn $resistor_x [expr {$resistor_y + 33.24}]
-stack $resistor_x [expr {$resistor_y - 33.24}] {via2 via3}
-riser_to vddc $resistor_x [expr {$resistor_y - 33.24}]
+stack $resistor_x [expr {$resistor_y + $resistor_end}] {via2 via3}
+riser_to vbn $resistor_x [expr {$resistor_y + $resistor_end}]
+stack $resistor_x [expr {$resistor_y - $resistor_end}] {via2 via3}
+riser_to vddc $resistor_x [expr {$resistor_y - $resistor_end}]
 
 # 1 pF on vbn and 25 fF from vbp to vddc, top plates first
 foreach {name size top bottom offset} {xcn 26 vbn vss 0 xcp 4 vbp vddc 24} {
@@ -571,7 +585,7 @@ foreach {side net} {middle clkr middle vbn middle vbp low vss high vddc} {
 link low vinp
 link low vinn
 lassign $channel_end(riser,vdd) x y
-set top [expr {$channel_high + 52}]
+set top [expr {$channel_high + 85}]
 foreach end [list [expr {-$half_gap - $x}] [expr {$half_gap + $x}]] {
     rect m3 [expr {$end - 0.15}] $y [expr {$end + 0.15}] $top
     stack $end $top via3
