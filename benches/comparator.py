@@ -1,0 +1,466 @@
+#!/usr/bin/env python3
+"""Comparator of one channel: resolve time, power and noise at each corner, offsets over the decisions per mismatch sample."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# CONVERSION
+WEIGHTS = (236, 126, 68, 37, 20, 11, 6, 4, 2, 1)
+REDUNDANCY = (40, 24, 14, 8, 5, 3, 2)      # units after decisions 1 to 7
+UNIT_V = 0.8 / 1024                        # one unit of the DAC, input-referred
+LSB_MV = 1.5625
+CLOCK_PERIOD = 2.5e-9
+EDGE = 50e-12
+
+# RESOLVE
+RESOLVE_COMMON_MODES = (0.2, 0.3, 0.4, 0.5, 0.52, 0.54, 0.56, 0.6)
+RESOLVE_MV = 1.0
+STEP_UNITS = 8                            # bottom-plate step between the two decisions of a case
+DAC_UNIT_FF = 2.1
+DAC_SIDE_UNITS = 512
+DAC_GATE_FF_PER_UNIT = 0.15
+
+# OFFSETS
+OFFSET_SPAN_MV = 40.96
+OFFSET_STEPS = 11                          # 0.04 mV at the end
+LATE_SHARE_LSB = 0.15                      # of the 0.5 LSB that decisions 8 to 11 share
+SETTLED_FRACTION = 0.9                     # of vdd, for a decision read at the end of the high phase
+
+
+def decision_common_modes():
+    """Input common mode at each of the eleven decisions of a monotonic conversion."""
+    sums = np.concatenate(([0], np.cumsum(WEIGHTS)))
+    return tuple(0.6 - UNIT_V * s for s in sums)
+
+
+def bisect(decide, count, steps, span):
+    """Offsets by bisection, for count inputs at once.
+
+    decide(trials) takes one trial input per channel and returns True where the comparator called it
+    positive. The offset is the input at which the decision flips, so a positive call moves the upper
+    bound down. Returns the middles of the last intervals.
+    """
+    if count < 1 or steps < 1 or span <= 0:
+        raise ValueError("bisection needs an input, a step and a positive span")
+    low = np.full(count, -float(span))
+    high = np.full(count, float(span))
+    for _ in range(steps):
+        trial = (low + high) / 2
+        positive = np.asarray(decide(trial))
+        if positive.shape != trial.shape or positive.dtype != bool:
+            raise ValueError("a bisection step came back without one decision per input")
+        high = np.where(positive, trial, high)
+        low = np.where(positive, low, trial)
+    middle = (low + high) / 2
+    if np.any(np.abs(middle) >= span * (1 - 2.0 ** -steps) - 1e-12):
+        raise ValueError("an offset lies at the end of the bisection span")
+    return middle
+
+
+def offset_changes(offsets_mv):
+    """Offset changes against decision 11: largest share of redundancy over 1 to 7, largest in LSB over 8 to 11."""
+    offsets = np.asarray(offsets_mv, dtype=float)
+    if offsets.shape != (11,) or not np.all(np.isfinite(offsets)):
+        raise ValueError("eleven finite offsets are needed, one for each decision")
+    change = offsets - offsets[10]
+    ratios = np.abs(change[:7]) / (np.array(REDUNDANCY) * LSB_MV)
+    late = np.abs(change[7:11]) / LSB_MV
+    return float(ratios.max()), int(ratios.argmax()) + 1, float(late.max()), int(late.argmax()) + 8
+
+
+def crossing(time, value, level, start, stop):
+    """First time in (start, stop) at which value rises through level, or None."""
+    inside = np.flatnonzero((time > start) & (time < stop))
+    if len(inside) < 2:
+        raise ValueError("no waveform points in the window")
+    above = value[inside] > level
+    if above[0]:
+        return time[inside[0]]
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if len(rises) == 0:
+        return None
+    k = inside[rises[0]]
+    return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def resolve_time(table, vdd, edge_start):
+    """Time from the rising clock edge after edge_start to the wanted output, or None when late or wrong.
+
+    table columns: time, clk, wanted output, other output. The wanted output must cross vdd/2 while clk
+    is high, stay high until the end of the record, and the other one must stay low throughout.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 10:
+        raise ValueError("a resolve record needs time, clk, wanted and other columns")
+    time, clock, wanted, other = table.T
+    half = vdd / 2
+    rise = crossing(time, clock, half, edge_start, time[-1])
+    if rise is None:
+        raise ValueError("no rising clock edge in the record")
+    fall = crossing(time, -clock, -half, rise, time[-1])
+    if fall is None:
+        raise ValueError("the clock does not fall after its edge")
+    settled = crossing(time, wanted, half, rise, fall)
+    if settled is None or wanted[-1] < half:
+        return None
+    if np.any(other[time > edge_start] > half):
+        return None
+    return settled - rise
+
+
+def worst(values, labels):
+    """Largest value and its label; None stands for a failed case and wins."""
+    if len(values) == 0 or len(values) != len(labels):
+        raise ValueError("one label for each value is needed")
+    for value, label in zip(values, labels):
+        if value is None:
+            return None, label
+        if not math.isfinite(value):
+            raise ValueError(f"a non-finite value at {label}")
+    k = int(np.argmax(values))
+    return values[k], labels[k]
+
+
+# SIMULATION
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_CORNER")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        sys.exit("comparator: not set: " + " ".join(missing))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vref": float(os.environ["SIGNOFF_VREF"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def ngspice(folder, name, text):
+    (folder / f"{name}.cir").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR", "singular matrix")
+    if run.returncode != 0 or any(b in log for b in bad):
+        print(log[-3000:])
+        sys.exit(f"comparator: ngspice failed in {name}")
+    return log
+
+
+def cap_side(unit_count):
+    """cap_cmim of a square area holding about unit_count DAC units."""
+    area = unit_count * DAC_UNIT_FF / 1.5
+    return math.sqrt(area)
+
+
+def resolve_deck(env, cases, step_v):
+    vdd, vref = env["vdd"], env["vref"]
+    step_side = cap_side(STEP_UNITS)
+    main_side = cap_side(DAC_SIDE_UNITS - STEP_UNITS)
+    lines = [
+        "* comparator resolve bench",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        ".param samplep=0.6 samplen=0.6 stepp=0 stepn=0",
+        "",
+        "* SUPPLIES",
+        "* The comparator has its own source, so that its current is measured alone.",
+        f"vdd vdd 0 {vdd}",
+        f"vbuf vbuf 0 {vdd}",
+        f"vref vref 0 {vref}",
+        "",
+        "* CLOCK",
+        "* 400 MHz from 50 ohm through two inverters; rising edges at 1.0 and 3.5 ns",
+        f"vclk clocksource 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
+        "rclk clocksource clockin 50",
+        "xcb1 clockmid clockin 0 0 sg13_lv_nmos w=2u l=0.13u",
+        "xcb2 clockmid clockin vbuf vbuf sg13_lv_pmos w=4u l=0.13u",
+        "xcb3 clk clockmid 0 0 sg13_lv_nmos w=4u l=0.13u",
+        "xcb4 clk clockmid vbuf vbuf sg13_lv_pmos w=8u l=0.13u",
+        "xwclk clk 0 cparasitic c=20f",
+        "",
+        "* CONTROLS",
+        "* clr at power-up, sel11 for the first decision and sel1 for the second, changed on the falling",
+        "* edge between them and 0.3 ns late, as the logic's bridges are",
+        f"vclr clrsource 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+        f"ven ensource 0 {vdd}",
+        f"vsel11 sel11source 0 pwl(0 {vdd} 2.55n {vdd} 2.6n 0)",
+        f"vsel1 sel1source 0 pwl(0 0 2.55n 0 2.6n {vdd})",
+        "vseloff seloffsource 0 0",
+        "xbclr clrsource clr vbuf 0 logic_buffer",
+        "xben ensource en vbuf 0 logic_buffer",
+        "xbsel11 sel11source sel11 vbuf 0 logic_buffer",
+        "xbsel1 sel1source sel1 vbuf 0 logic_buffer",
+        "xbseloff seloffsource seloff vbuf 0 logic_buffer",
+        "",
+        "* FLOATING DAC",
+        "* Each top plate is sampled through a transmission gate that opens at 0.5 ns, and then floats on",
+        "* a capacitor of the DAC's size. The step capacitor's bottom plate falls after the first",
+        "* decision, as a DAC bit would, and moves that side down by step_v.",
+    ]
+    for side in ("p", "n"):
+        top = f"in{side}"
+        lines += [
+            f"vsample{side} sample{side} 0 {{sample{side}}}",
+            f"rsample{side} sample{side} feed{side} 60",
+            f"xtgn{side} feed{side} track {top} 0 sg13_lv_nmos w=4u l=0.13u",
+            f"xtgp{side} feed{side} trackb {top} vbuf sg13_lv_pmos w=8u l=0.13u",
+            f"xmain{side} {top} bottom{side} cap_cmim w={main_side:.3f}u l={main_side:.3f}u",
+            f"rmain{side} vref bottom{side} 5",
+            f"xstep{side} {top} stepbottom{side} cap_cmim w={step_side:.3f}u l={step_side:.3f}u",
+            f"vstep{side} stepdrive{side} 0 pwl(0 {vref} 2.0n {vref} 2.05n {{{vref}-step{side}*{vref}}})",
+            f"rstep{side} stepdrive{side} stepbottom{side} 200",
+        ]
+    lines += [
+        f"vtrack track 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)",
+        f"vtrackb trackb 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+        "",
+        "* COMPARATOR AND ITS LOADS",
+        "xdut inp inn clk en clr sel1 seloff seloff seloff seloff seloff seloff seloff seloff seloff sel11",
+        "+ dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 vdd 0 comparator",
+    ]
+    for k, weight in enumerate(WEIGHTS, start=1):
+        load = DAC_GATE_FF_PER_UNIT * weight + (6.0 if k == 1 else 3.0)
+        lines.append(f"xlp{k} dp{k} 0 cparasitic c={load:.2f}f")
+        lines.append(f"xln{k} dn{k} 0 cparasitic c={load:.2f}f")
+    lines += [
+        "* decision 11 goes to a logic buffer's input and its wire",
+        "xlp11 dp11 0 cparasitic c=5f",
+        "xln11 dn11 0 cparasitic c=5f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for k, case in enumerate(cases):
+        lines += [
+            f"alterparam samplep={case['samplep']:.7f}",
+            f"alterparam samplen={case['samplen']:.7f}",
+            f"alterparam stepp={case['stepp']}",
+            f"alterparam stepn={case['stepn']}",
+            "reset",
+            "tran 20p 5.2n 0 50p",
+            f"wrdata resolve{k}.txt v(clk) v(dp1) v(dn1) v(dp11) v(dn11) v(inp) v(inn) i(vdd)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def resolve_cases(step_v):
+    """Both signs at each common mode, each after a first decision of the opposite sign."""
+    cases = []
+    for common in RESOLVE_COMMON_MODES:
+        for sign in (1, -1):
+            first = -sign * (step_v - RESOLVE_MV * 1e-3)
+            before = common + step_v / 2
+            cases.append({
+                "common": common, "sign": sign,
+                "samplep": before + first / 2, "samplen": before - first / 2,
+                "stepp": 1 if sign < 0 else 0, "stepn": 1 if sign > 0 else 0,
+            })
+    return cases
+
+
+def step_voltage(env):
+    """Top-plate step from the step capacitor, measured on the floating DAC at 0.4 V."""
+    probe = [{"common": 0.4, "sign": 1, "samplep": 0.4, "samplen": 0.4, "stepp": 0, "stepn": 1}]
+    deck = resolve_deck(env, probe, 0.0).replace("tran 20p 5.2n 0 50p", "tran 20p 3.5n 0 50p")
+    ngspice(env["folder"], "step", deck)
+    table = np.loadtxt(env["folder"] / "resolve0.txt")
+    time, inp, inn = table[:, 0], table[:, 6], table[:, 7]
+    before = np.interp(1.9e-9, time, inp - inn)
+    after = np.interp(3.45e-9, time, inp - inn)
+    step = after - before
+    if not 0.005 < step < 0.03:
+        sys.exit(f"comparator: the DAC step measured {step * 1e3:.2f} mV, outside its expected range")
+    return step
+
+
+def run_resolve(env):
+    folder, vdd = env["folder"], env["vdd"]
+    step_v = step_voltage(env)
+    cases = resolve_cases(step_v)
+    ngspice(folder, "resolve", resolve_deck(env, cases, step_v))
+    times, labels, inputs, powers = [], [], [], []
+    for k, case in enumerate(cases):
+        table = np.loadtxt(folder / f"resolve{k}.txt")
+        if table.ndim != 2 or table.shape[1] != 9:
+            sys.exit(f"comparator: resolve{k}.txt has an unexpected shape")
+        time = table[:, 0]
+        columns = {"clk": 1, "dp1": 2, "dn1": 3, "dp11": 4, "dn11": 5, "inp": 6, "inn": 7, "ivdd": 8}
+        wanted, other = ("dp1", "dn1") if case["sign"] > 0 else ("dn1", "dp1")
+        first = "dn11" if case["sign"] > 0 else "dp11"
+        label = f"{case['common']:.2f} V, {'+' if case['sign'] > 0 else '-'}{RESOLVE_MV:g} mV"
+        if np.interp(2.2e-9, time, table[:, columns[first]]) < vdd / 2:
+            sys.exit(f"comparator: the first decision at {label} did not come out opposite")
+        applied = np.interp(3.45e-9, time, table[:, columns["inp"]] - table[:, columns["inn"]]) * 1e3
+        if not 0.9 * RESOLVE_MV < case["sign"] * applied < 1.1 * RESOLVE_MV:
+            sys.exit(f"comparator: {applied:.3f} mV reached the inputs at {label}")
+        record = table[:, [0, columns["clk"], columns[wanted], columns[other]]]
+        record = record[time > 3.2e-9]
+        value = resolve_time(record, vdd, 3.3e-9)
+        times.append(None if value is None else value * 1e9)
+        labels.append(label)
+        inputs.append(applied)
+        window = (time > 0.95e-9) & (time < 0.95e-9 + 2 * CLOCK_PERIOD)
+        charge = -np.trapezoid(table[window, columns["ivdd"]], time[window])
+        powers.append(charge * vdd / (2 * CLOCK_PERIOD))
+    return times, labels, inputs, powers, step_v
+
+
+# NOISE
+
+def noise_deck(env, common, path):
+    """Input-referred noise density of one preamp, frozen halfway through its integration."""
+    vdd = env["vdd"]
+    if path == "pmos":
+        held, level = ("xdut.dq1", "xdut.dq2"), 0.3
+    else:
+        held, level = ("xdut.di1", "xdut.di2"), vdd - 0.3
+    lines = [
+        "* comparator preamp noise",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f"vdd vdd 0 {vdd}",
+        f"vclk clk 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vinp inp 0 dc {common} ac 1",
+        f"vinn inn 0 {common}",
+        "xdut inp inn clk en setp setn vdd 0 comparator_core",
+        "* the preamp's outputs are held where they are halfway to the latch, and their",
+        "* currents read as a voltage",
+        f"vhold1 hold1 0 {level}",
+        f"vhold2 hold2 0 {level}",
+        "hsense sense 0 vhold1 1k",
+        "hsense2 sense2 0 vhold2 1k",
+    ]
+    text = "\n".join(lines)
+    text += "\n.control\nset num_threads=1\n"
+    text += f"noise v(sense,sense2) vinp dec 20 1meg 1t\n"
+    text += "setplot noise1\nwrdata noise_" + path + ".txt inoise_spectrum\n.endc\n.end\n"
+    return text
+
+
+# OFFSETS
+
+def offsets_deck(env, trials):
+    """One transient with the decisions of a conversion in order, each at its own trial input."""
+    vdd = env["vdd"]
+    commons = decision_common_modes()
+    first_edge = 1.0e-9
+    # cycle 8 of the frame has no comparison, so decision 8 follows an idle cycle as in the macro
+    edges = [first_edge + k * CLOCK_PERIOD for k in range(7)] + [first_edge + (8 + k) * CLOCK_PERIOD for k in range(4)]
+    stop = edges[-1] + CLOCK_PERIOD
+    points_p, points_n = [], []
+    for k, (edge, common, trial) in enumerate(zip(edges, commons, trials)):
+        change = edge - 1.0e-9
+        for points, sign in ((points_p, 1), (points_n, -1)):
+            value = common + sign * trial * 1e-3 / 2
+            if k == 0:
+                points.append(f"0 {value:.7f}")
+            else:
+                points.append(f"{change:.4e} {points[-1].split()[-1]} {change + EDGE:.4e} {value:.7f}")
+    enable = (f"pwl(0 {vdd} {edges[6] + 1.3e-9:.4e} {vdd} {edges[6] + 1.35e-9:.4e} 0 "
+              f"{edges[7] - 1.2e-9:.4e} 0 {edges[7] - 1.15e-9:.4e} {vdd})")
+    lines = [
+        "* comparator offsets over one conversion",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f"vdd vdd 0 {vdd}",
+        f"vclk clk 0 pulse(0 {vdd} {first_edge} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
+        f"ven en 0 {enable}",
+        f"vp sourcep 0 pwl({' '.join(points_p)})",
+        f"vn sourcen 0 pwl({' '.join(points_n)})",
+        "* the top plates through the sampling switch's resistance",
+        "rp sourcep inp 60",
+        "rn sourcen inn 60",
+        "xcp inp 0 cap_cmim w=26.5u l=26.5u",
+        "xcn inn 0 cap_cmim w=26.5u l=26.5u",
+        "xdut inp inn clk en setp setn vdd 0 comparator_core",
+        "* eleven set stacks and their wire",
+        "xsetp setp 0 cparasitic c=18f",
+        "xsetn setn 0 cparasitic c=18f",
+        ".control",
+        "set num_threads=1",
+        f"tran 50p {stop:.4e}",
+        "set wr_singlescale",
+        "wrdata offsets.txt v(clk) v(setp) v(setn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", edges
+
+
+def read_decisions(path, edges, vdd):
+    """Sign of each decision near the end of its high phase; a decision that has not settled fails."""
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise ValueError(f"{path} has an unexpected shape")
+    time, positive, negative = table[:, 0], table[:, 2], table[:, 3]
+    calls = []
+    for edge in edges:
+        at = edge + 1.15e-9
+        high = np.interp(at, time, positive)
+        low = np.interp(at, time, negative)
+        if max(high, low) < SETTLED_FRACTION * vdd:
+            raise ValueError(f"no decision had settled {1.15:.2f} ns after the edge at {edge * 1e9:.2f} ns")
+        calls.append(high > low)
+    return np.array(calls)
+
+
+def run_offsets(env):
+    folder = env["folder"]
+    state = {"step": 0}
+
+    def decide(trials):
+        deck, edges = offsets_deck(env, trials)
+        name = f"offsets{state['step']}"
+        ngspice(folder, name, deck)
+        (folder / "offsets.txt").rename(folder / f"{name}.txt")
+        state["step"] += 1
+        return read_decisions(folder / f"{name}.txt", edges, env["vdd"])
+
+    return bisect(decide, 11, OFFSET_STEPS, OFFSET_SPAN_MV)
+
+
+def main():
+    env = environment()
+    if env["seed"]:
+        offsets = run_offsets(env)
+        ratio, ratio_at, late, late_at = offset_changes(offsets)
+        print("figures from the schematic netlist of the comparator core, mismatch sample " + env["seed"])
+        for k, (common, value) in enumerate(zip(decision_common_modes(), offsets), start=1):
+            print(f"decision {k} at {common:.4f} V: offset {value:+.2f} mV")
+        print(f"offset_mv = {offsets[10]:.3f}")
+        print(f"offset_ratio = {ratio:.4f}")
+        print(f"offset_ratio_decision = {ratio_at}")
+        print(f"late_offset_lsb = {late:.4f}")
+        print(f"late_offset_decision = {late_at}")
+        return
+    times, labels, inputs, powers, step_v = run_resolve(env)
+    print("figures from the schematic netlist of the comparator, its bit latches and the bench's floating DAC")
+    for label, value in zip(labels, times):
+        print(f"{label}: " + ("late or wrong" if value is None else f"{value:.3f} ns"))
+    value, label = worst(times, labels)
+    if value is None:
+        print(f"resolve_ns = 99")
+        print(f"the decision at {label} came late or wrong")
+        return
+    print(f"resolve_ns = {value:.4f}")
+    print(f"slowest case: {label}")
+    print(f"power_uw = {1e6 * np.mean(powers):.2f}")
+
+
+if __name__ == "__main__":
+    main()
