@@ -31,6 +31,7 @@ DAC_GATE_FF_PER_UNIT = 0.15
 OFFSET_SPAN_MV = 40.96
 OFFSET_STEPS = 11                          # 0.04 mV at the end
 LATE_SHARE_LSB = 0.15                      # of the 0.5 LSB that decisions 8 to 11 share
+NOISE_SWING = 0.5                          # preamp output movement up to the latch taking over
 SETTLED_FRACTION = 0.9                     # of vdd, for a decision read at the end of the high phase
 
 
@@ -107,6 +108,8 @@ def resolve_time(table, vdd, edge_start):
     fall = crossing(time, -clock, -half, rise, time[-1])
     if fall is None:
         raise ValueError("the clock does not fall after its edge")
+    if np.interp(rise, time, wanted) > half:
+        return None
     settled = crossing(time, wanted, half, rise, fall)
     if settled is None or wanted[-1] < half:
         return None
@@ -251,7 +254,8 @@ def resolve_deck(env, cases, step_v):
             f"alterparam stepn={case['stepn']}",
             "reset",
             "tran 20p 5.2n 0 50p",
-            f"wrdata resolve{k}.txt v(clk) v(dp1) v(dn1) v(dp11) v(dn11) v(inp) v(inn) i(vdd)",
+            f"wrdata resolve{k}.txt v(clk) v(dp1) v(dn1) v(dp11) v(dn11) v(inp) v(inn) i(vdd) "
+            "v(xdut.xcore.dq1) v(xdut.xcore.dq2) v(xdut.xcore.di1) v(xdut.xcore.di2)",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -291,11 +295,18 @@ def run_resolve(env):
     folder, vdd = env["folder"], env["vdd"]
     step_v = step_voltage(env)
     cases = resolve_cases(step_v)
+    # Equal inputs leave the symmetric schematic balanced for most of a cycle, as a decision that
+    # comes too late would. Its bit latches may take one side or none, never both.
+    cases.append({"common": 0.4, "sign": 0, "samplep": 0.4, "samplen": 0.4, "stepp": 0, "stepn": 0})
     ngspice(folder, "resolve", resolve_deck(env, cases, step_v))
-    times, labels, inputs, powers = [], [], [], []
+    times, labels, inputs, powers, windows = [], [], [], [], {}
+    late = np.loadtxt(folder / f"resolve{len(cases) - 1}.txt")
+    both = [(late[:, 2] > vdd / 2) & (late[:, 3] > vdd / 2), (late[:, 4] > vdd / 2) & (late[:, 5] > vdd / 2)]
+    exclusive = not any(np.any(b) for b in both)
+    cases.pop()
     for k, case in enumerate(cases):
         table = np.loadtxt(folder / f"resolve{k}.txt")
-        if table.ndim != 2 or table.shape[1] != 9:
+        if table.ndim != 2 or table.shape[1] != 13:
             sys.exit(f"comparator: resolve{k}.txt has an unexpected shape")
         time = table[:, 0]
         columns = {"clk": 1, "dp1": 2, "dn1": 3, "dp11": 4, "dn11": 5, "inp": 6, "inn": 7, "ivdd": 8}
@@ -305,7 +316,7 @@ def run_resolve(env):
         if np.interp(2.2e-9, time, table[:, columns[first]]) < vdd / 2:
             sys.exit(f"comparator: the first decision at {label} did not come out opposite")
         applied = np.interp(3.45e-9, time, table[:, columns["inp"]] - table[:, columns["inn"]]) * 1e3
-        if not 0.9 * RESOLVE_MV < case["sign"] * applied < 1.1 * RESOLVE_MV:
+        if not 0.85 * RESOLVE_MV < case["sign"] * applied < 1.02 * RESOLVE_MV:
             sys.exit(f"comparator: {applied:.3f} mV reached the inputs at {label}")
         record = table[:, [0, columns["clk"], columns[wanted], columns[other]]]
         record = record[time > 3.2e-9]
@@ -316,40 +327,99 @@ def run_resolve(env):
         window = (time > 0.95e-9) & (time < 0.95e-9 + 2 * CLOCK_PERIOD)
         charge = -np.trapezoid(table[window, columns["ivdd"]], time[window])
         powers.append(charge * vdd / (2 * CLOCK_PERIOD))
-    return times, labels, inputs, powers, step_v
+        if case["sign"] > 0 and case["common"] in (0.2, 0.6):
+            path = "pmos" if case["common"] == 0.2 else "nmos"
+            later = time > 3.2e-9
+            first, second = (9, 10) if path == "pmos" else (11, 12)
+            windows[path] = integration_time(time[later], table[later, 1], table[later, first],
+                                             table[later, second], vdd, path == "pmos")
+    return times, labels, inputs, powers, exclusive, windows
 
 
 # NOISE
 
+def probe_core(netlist_text):
+    """The netlist's comparator core with its preamp outputs brought out as ports, for .noise only."""
+    start = netlist_text.find(".subckt comparator_core ")
+    end = netlist_text.find(".ends comparator_core", start)
+    if start < 0 or end < 0:
+        raise ValueError("no comparator_core in the netlist")
+    body = netlist_text[start:end].split("\n")
+    body[0] = body[0].replace(".subckt comparator_core ", ".subckt comparator_probe dq1 dq2 di1 di2 ", 1)
+    return "\n".join(body) + "\n.ends comparator_probe\n"
+
+
 def noise_deck(env, common, path):
-    """Input-referred noise density of one preamp, frozen halfway through its integration."""
+    """Input-referred noise density of one preamp, its outputs held halfway through their swing."""
     vdd = env["vdd"]
-    if path == "pmos":
-        held, level = ("xdut.dq1", "xdut.dq2"), 0.3
-    else:
-        held, level = ("xdut.di1", "xdut.di2"), vdd - 0.3
+    middle = NOISE_SWING / 2
+    dq_level, di_level = (middle, vdd) if path == "pmos" else (middle, vdd - middle)
+    sense = "vdq" if path == "pmos" else "vdi"
     lines = [
         "* comparator preamp noise",
         f'.include "{env["header"]}"',
-        f'.include "{env["netlist"]}"',
+        probe_core(Path(env["netlist"]).read_text()),
         f"vdd vdd 0 {vdd}",
         f"vclk clk 0 {vdd}",
         f"ven en 0 {vdd}",
         f"vinp inp 0 dc {common} ac 1",
         f"vinn inn 0 {common}",
-        "xdut inp inn clk en setp setn vdd 0 comparator_core",
-        "* the preamp's outputs are held where they are halfway to the latch, and their",
-        "* currents read as a voltage",
-        f"vhold1 hold1 0 {level}",
-        f"vhold2 hold2 0 {level}",
-        "hsense sense 0 vhold1 1k",
-        "hsense2 sense2 0 vhold2 1k",
+        "xdut dq1 dq2 di1 di2 inp inn clk en setp setn vdd 0 comparator_probe",
+        f"vdq1 dq1 0 {dq_level}",
+        f"vdq2 dq2 0 {dq_level}",
+        f"vdi1 di1 0 {di_level}",
+        f"vdi2 di2 0 {di_level}",
+        "* the held outputs' currents, read as a differential voltage",
+        f"hsense1 sense1 0 {sense}1 1k",
+        f"hsense2 sense2 0 {sense}2 1k",
+        ".control",
+        "set num_threads=1",
+        "noise v(sense1,sense2) vinp dec 10 1meg 1t",
+        "setplot noise1",
+        f"wrdata noise_{path}.txt inoise_spectrum",
+        ".endc",
+        ".end",
     ]
-    text = "\n".join(lines)
-    text += "\n.control\nset num_threads=1\n"
-    text += f"noise v(sense,sense2) vinp dec 20 1meg 1t\n"
-    text += "setplot noise1\nwrdata noise_" + path + ".txt inoise_spectrum\n.endc\n.end\n"
-    return text
+    return "\n".join(lines) + "\n"
+
+
+def integrated_noise(frequency, density, window):
+    """rms of an input-referred density (V/sqrt(Hz)) seen through an integration of length window (s)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 3:
+        raise ValueError("one density for each frequency is needed")
+    if window <= 0 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise ValueError("a positive window and finite densities at rising frequencies are needed")
+    shape = np.sinc(frequency * window) ** 2
+    return float(np.sqrt(np.trapezoid(density ** 2 * shape, frequency)))
+
+
+def integration_time(time, clock, first, second, vdd, rising):
+    """Time from the clock edge until the preamp's common mode has moved by NOISE_SWING."""
+    edge = crossing(time, clock, vdd / 2, time[0], time[-1])
+    if edge is None:
+        raise ValueError("no clock edge in the record")
+    common = (np.asarray(first) + np.asarray(second)) / 2
+    start = common[0]
+    if rising:
+        moved = crossing(time, common, start + NOISE_SWING, edge, time[-1])
+    else:
+        moved = crossing(time, -common, -(start - NOISE_SWING), edge, time[-1])
+    if moved is None:
+        raise ValueError("the preamp never moved by its swing")
+    return moved - edge
+
+
+def run_noise(env, windows):
+    results = {}
+    for path, common in (("pmos", 0.2), ("nmos", 0.6)):
+        ngspice(env["folder"], f"noise_{path}", noise_deck(env, common, path))
+        table = np.loadtxt(env["folder"] / f"noise_{path}.txt")
+        if table.ndim != 2 or table.shape[1] != 2:
+            sys.exit(f"comparator: noise_{path}.txt has an unexpected shape")
+        results[path] = integrated_noise(table[:, 0], table[:, 1], windows[path])
+    return results
 
 
 # OFFSETS
@@ -448,18 +518,29 @@ def main():
         print(f"late_offset_lsb = {late:.4f}")
         print(f"late_offset_decision = {late_at}")
         return
-    times, labels, inputs, powers, step_v = run_resolve(env)
+    times, labels, inputs, powers, exclusive, windows = run_resolve(env)
+    noise = run_noise(env, windows)
     print("figures from the schematic netlist of the comparator, its bit latches and the bench's floating DAC")
-    for label, value in zip(labels, times):
-        print(f"{label}: " + ("late or wrong" if value is None else f"{value:.3f} ns"))
+    for label, value, applied in zip(labels, times, inputs):
+        print(f"{label} ({applied:+.3f} mV at the inputs): " + ("late or wrong" if value is None else f"{value:.3f} ns"))
+    print("equal inputs: " + ("no bit latch had both sides set" if exclusive else "a bit latch had both sides set"))
+    print(f"power_uw = {1e6 * np.mean(powers):.2f}")
+    print("noise: an estimate from .noise of each preamp held halfway through its integration and seen")
+    print("through that integration's window, because ngspice's devices make no noise in transient")
+    for path, common in (("pmos", 0.2), ("nmos", 0.6)):
+        print(f"{path} pair at {common} V: {1e6 * noise[path]:.1f} uV rms over {1e9 * windows[path]:.3f} ns")
+    print(f"noise_uv = {1e6 * max(noise.values()):.1f}")
     value, label = worst(times, labels)
+    if not exclusive:
+        print("resolve_ns = 99")
+        print("a balanced comparator set both sides of a bit latch")
+        return
     if value is None:
         print(f"resolve_ns = 99")
         print(f"the decision at {label} came late or wrong")
         return
     print(f"resolve_ns = {value:.4f}")
     print(f"slowest case: {label}")
-    print(f"power_uw = {1e6 * np.mean(powers):.2f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ xgn1 nclk clk gatemid vss sg13_lv_nmos w=3u l=0.13u      $ stacked, so wider tha
 xgn2 gatemid en vss vss sg13_lv_nmos w=3u l=0.13u
 
 * PMOS preamp, integrates dq1/dq2 up from vss
-xpt ptail nclk vdd vdd sg13_lv_pmos w=2u l=0.13u         $ narrow on purpose: near 0.2 V it lowers the pair's Vov, which triples the gain ahead of the latch
+xpt ptail nclk vdd vdd sg13_lv_pmos w=3u l=0.13u         $ narrow on purpose: near 0.2 V it lowers the pair's Vov and so raises the gain ahead of the latch
 xp1 dq1 inp ptail vdd sg13_lv_pmos w=10u l=0.2u          $ 2.2 mV pair sigma; with the NMOS pair about 18 fF of input in reset
 xp2 dq2 inn ptail vdd sg13_lv_pmos w=10u l=0.2u
 xpr1 dq1 nclk vss vss sg13_lv_nmos w=1u l=0.13u          $ empties dq within the low phase
@@ -38,16 +38,22 @@ xlt1 ltail clk ltailmid vss sg13_lv_nmos w=4u l=0.13u
 xlt2 ltailmid en vss vss sg13_lv_nmos w=4u l=0.13u
 xln1 lp ln ltail vss sg13_lv_nmos w=3u l=0.3u            $ long, for a latch offset the preamp gain can hide
 xln2 ln lp ltail vss sg13_lv_nmos w=3u l=0.3u
-xlp1 lp ln vdd vdd sg13_lv_pmos w=1u l=0.2u              $ only restores the winner
-xlp2 ln lp vdd vdd sg13_lv_pmos w=1u l=0.2u
+xlp1 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u             $ pulls the winner back up for xdp
+xlp2 ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlh1 lp dq1 vdd vdd sg13_lv_pmos w=6u l=0.13u            $ must outpull the latch until dq rises, or the latch decides alone
 xlh2 ln dq2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * outputs, low in reset, the winner's rises
-xsp setp ln vdd vdd sg13_lv_pmos w=2u l=0.13u            $ eleven set stacks and their wire, about 18 fF
-xsn setp ln vss vss sg13_lv_nmos w=1u l=0.13u
-xtp setn lp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xtn setn lp vss vss sg13_lv_nmos w=1u l=0.13u
+* xdp conducts only once lp stands a threshold above ln. A latch that is still balanced when clk
+* falls sits near 0.45 V on both sides, where plain inverters would set both bits.
+xdp setpb lp ln vss sg13_lv_nmos w=2u l=0.13u            $ wider loads the latch more than it gains
+xdn setnb ln lp vss sg13_lv_nmos w=2u l=0.13u
+xrp setpb clk vdd vdd sg13_lv_pmos w=1u l=0.13u          $ off while clk is high, so it never fights xdp; setp must be low before the pointer moves
+xrn setnb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsp setp setpb vdd vdd sg13_lv_pmos w=3u l=0.13u         $ eleven set stacks and their wire, about 15 fF; skewed to rise early
+xsn setp setpb vss vss sg13_lv_nmos w=0.8u l=0.13u
+xtp setn setnb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xtn setn setnb vss vss sg13_lv_nmos w=0.8u l=0.13u
 .ends comparator_core
 
 * BIT LATCH
@@ -55,15 +61,15 @@ xtn setn lp vss vss sg13_lv_nmos w=1u l=0.13u
 * comparator has a decision out, so it listens only while clk and en are high. xp and xn are held
 * low by the keepers once set; while clear they hold their charge, because nothing else pulls them
 * down for the tens of nanoseconds between clears and the clear PMOS leaks up.
-.subckt bit_latch setp setn sel clrb dp dn vdd vss wp=0.6 wn=0.3
-xsp1 xp setp midp vss sg13_lv_nmos w=1u l=0.13u          $ 11 of these load setp
-xsp2 midp sel vss vss sg13_lv_nmos w=1u l=0.13u
+.subckt bit_latch setp setn sel clrb dp dn vdd vss wp=0.6 wn=0.3 ws=0.7
+xsp1 xp setp midp vss sg13_lv_nmos w={ws*1e-6} l=0.13u   $ 11 of these load setp
+xsp2 midp sel vss vss sg13_lv_nmos w={ws*1e-6} l=0.13u
 xcp xp clrb vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ clears within one low phase against the keeper
 xop dp xp vdd vdd sg13_lv_pmos w={wp*1e-6} l=0.13u
 xon dp xp vss vss sg13_lv_nmos w={wn*1e-6} l=0.13u
 xkp xp dp vss vss sg13_lv_nmos w=0.15u l=0.5u            $ keeper, weak against the clear
-xsn1 xn setn midn vss sg13_lv_nmos w=1u l=0.13u
-xsn2 midn sel vss vss sg13_lv_nmos w=1u l=0.13u
+xsn1 xn setn midn vss sg13_lv_nmos w={ws*1e-6} l=0.13u
+xsn2 midn sel vss vss sg13_lv_nmos w={ws*1e-6} l=0.13u
 xcn xn clrb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xo2p dn xn vdd vdd sg13_lv_pmos w={wp*1e-6} l=0.13u
 xo2n dn xn vss vss sg13_lv_nmos w={wn*1e-6} l=0.13u
@@ -80,10 +86,10 @@ xcp clrb clr vdd vdd sg13_lv_pmos w=2u l=0.13u           $ 22 clear PMOS
 xcn clrb clr vss vss sg13_lv_nmos w=1u l=0.13u
 
 * bit latches, output stage sized for 0.15 fF per unit of weight and the wire
-xb1 setp setn sel1 clrb dp1 dn1 vdd vss bit_latch wp=4 wn=2         $ 236 units and 6 fF of wire, 41 fF
-xb2 setp setn sel2 clrb dp2 dn2 vdd vss bit_latch wp=2 wn=1         $ 126 units and 3 fF, 22 fF
-xb3 setp setn sel3 clrb dp3 dn3 vdd vss bit_latch wp=1.2 wn=0.6     $ 68 units and 3 fF, 13 fF
-xb4 setp setn sel4 clrb dp4 dn4 vdd vss bit_latch wp=0.8 wn=0.4     $ 37 units and 3 fF, 9 fF
+xb1 setp setn sel1 clrb dp1 dn1 vdd vss bit_latch wp=4 wn=2 ws=2      $ 236 units and 6 fF of wire, 41 fF
+xb2 setp setn sel2 clrb dp2 dn2 vdd vss bit_latch wp=2 wn=1 ws=1.5    $ 126 units and 3 fF, 22 fF
+xb3 setp setn sel3 clrb dp3 dn3 vdd vss bit_latch wp=1.2 wn=0.6 ws=1  $ 68 units and 3 fF, 13 fF
+xb4 setp setn sel4 clrb dp4 dn4 vdd vss bit_latch wp=0.8 wn=0.4       $ 37 units and 3 fF, 9 fF
 xb5 setp setn sel5 clrb dp5 dn5 vdd vss bit_latch
 xb6 setp setn sel6 clrb dp6 dn6 vdd vss bit_latch
 xb7 setp setn sel7 clrb dp7 dn7 vdd vss bit_latch

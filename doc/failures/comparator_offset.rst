@@ -1,23 +1,22 @@
-Comparator offset of about 11 mV
-================================
+Comparator offset moved with the common mode
+============================================
 
 What failed
-   The input-referred offset has a sigma of 11.2 mV at 0.6 V and 10.5 mV at 0.2 V of common mode
-   (comparator bench, typ, 3 mismatch samples, schematic), about 7 LSB. Decision 1 is taken at
-   0.6 V and the later ones lower down, so the difference between the two moves the transitions
-   near mid-scale.
+   The first comparator's offset at 0.2 V differed from that at 0.6 V by 10.8 mV (median) and
+   30 mV (worst) over 20 mismatch samples at typ (schematic). Decision 1 ran on the NMOS pair and
+   the later decisions on the PMOS pair through a weak fold, and the latch alone added 6.5 to
+   10.6 mV, so each path carried its own large offset.
 
 Cause
-   The kit's mismatch was turned off group by group in a stand-alone deck (typ, 8 seeds, schematic,
-   an earlier sizing with a 16 um latch tail).
-   The NMOS pair gives 5.8 mV at 0.6 V. The PMOS pair and the fold give 4.9 mV each at 0.2 V. The
-   latch gives 6.5 mV at 0.6 V and 10.6 mV at 0.2 V, mostly from its PMOS pair and the devices that
-   hold its outputs low. Every one of these has a 0.13 um gate, where the kit's absolute length sigma
-   of 2 nm alone gives 1.5% of drive mismatch, and the preamps give the latch little gain before di
-   runs out. The input pairs stay small, because each input already loads its top plate with about
-   12 fF in reset (AC run of the comparator alone, typ, schematic).
+   Neither preamp gave the latch much gain. In the first cut the latch started regenerating at
+   the clock edge while the preamp nodes had hardly moved, and every latch device had a 0.13 um
+   gate, where the kit's 2 nm length sigma alone is 1.5% of drive. The same topology with a
+   stronger fold and no cross-coupled pair on dq (stand-alone deck, typ, 6 seeds, schematic)
+   emptied dq and di before the latch took over and still gave 8 mV sigma at 0.2 V.
 
 Fix
-   None yet. The offset row is reported and gates nothing, and the model carries the offset at each
-   common mode into the SNDR row. Longer gates in the latch trade directly against the resolve row:
-   0.2 um on the latch's PMOS pair added about 150 ps at slow_cold (stand-alone deck, schematic).
+   The PMOS pair now drives the latch directly through the hold-up devices xlh1/xlh2, and the NMOS
+   pair is folded onto the same nodes, so decisions 3 to 11 see one input pair and one latch. A
+   narrow PMOS tail lowers the pair's Vov near 0.2 V, which raises the gain ahead of the latch,
+   and the latch NMOS pair has 0.3 um gates. The offset change against decision 11 is checked per
+   sample by the comparator bench (rows comparator_offset_change and comparator_late_offset).
