@@ -26,6 +26,8 @@ STEP_UNITS = 8                            # bottom-plate step between the two de
 DAC_UNIT_FF = 2.1
 DAC_SIDE_UNITS = 512
 DAC_GATE_FF_PER_UNIT = 0.15
+# sg13g2_dfrbp_1 clock to output, from the kit's Liberty (typical, slow and fast), as the adc bench
+BRIDGE_DELAY = {"tt": 0.287e-9, "ss": 0.429e-9, "ff": 0.195e-9}
 
 # OFFSETS
 OFFSET_SPAN_MV = 40.96
@@ -146,6 +148,7 @@ def environment():
         "vref": float(os.environ["SIGNOFF_VREF"]),
         "corner": os.environ["SIGNOFF_CORNER"],
         "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
     }
 
 
@@ -169,6 +172,9 @@ def cap_side(unit_count):
 
 def resolve_deck(env, cases, step_v):
     vdd, vref = env["vdd"], env["vref"]
+    if env["process"] not in BRIDGE_DELAY:
+        sys.exit(f"comparator: no Liberty delay for process {env['process']}")
+    move = 2.25e-9 + BRIDGE_DELAY[env["process"]]
     step_side = cap_side(STEP_UNITS)
     main_side = cap_side(DAC_SIDE_UNITS - STEP_UNITS)
     lines = [
@@ -195,11 +201,11 @@ def resolve_deck(env, cases, step_v):
         "",
         "* CONTROLS",
         "* clr at power-up, sel11 for the first decision and sel1 for the second, changed on the falling",
-        "* edge between them and 0.3 ns late, as the logic's bridges are",
+        "* edge between them and as late as the logic's bridges are at this corner",
         f"vclr clrsource 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
         f"ven ensource 0 {vdd}",
-        f"vsel11 sel11source 0 pwl(0 {vdd} 2.55n {vdd} 2.6n 0)",
-        f"vsel1 sel1source 0 pwl(0 0 2.55n 0 2.6n {vdd})",
+        f"vsel11 sel11source 0 pwl(0 {vdd} {move:.4e} {vdd} {move + EDGE:.4e} 0)",
+        f"vsel1 sel1source 0 pwl(0 0 {move:.4e} 0 {move + EDGE:.4e} {vdd})",
         "vseloff seloffsource 0 0",
         "xbclr clrsource clr vbuf 0 logic_buffer",
         "xben ensource en vbuf 0 logic_buffer",
@@ -313,14 +319,13 @@ def run_resolve(env):
         wanted, other = ("dp1", "dn1") if case["sign"] > 0 else ("dn1", "dp1")
         first = "dn11" if case["sign"] > 0 else "dp11"
         label = f"{case['common']:.2f} V, {'+' if case['sign'] > 0 else '-'}{RESOLVE_MV:g} mV"
-        if np.interp(2.2e-9, time, table[:, columns[first]]) < vdd / 2:
-            sys.exit(f"comparator: the first decision at {label} did not come out opposite")
+        opposite = np.interp(2.2e-9, time, table[:, columns[first]]) > vdd / 2
         applied = np.interp(3.45e-9, time, table[:, columns["inp"]] - table[:, columns["inn"]]) * 1e3
         if not 0.85 * RESOLVE_MV < case["sign"] * applied < 1.02 * RESOLVE_MV:
             sys.exit(f"comparator: {applied:.3f} mV reached the inputs at {label}")
         record = table[:, [0, columns["clk"], columns[wanted], columns[other]]]
         record = record[time > 3.2e-9]
-        value = resolve_time(record, vdd, 3.3e-9)
+        value = resolve_time(record, vdd, 3.3e-9) if opposite else None
         times.append(None if value is None else value * 1e9)
         labels.append(label)
         inputs.append(applied)
@@ -522,7 +527,7 @@ def main():
     noise = run_noise(env, windows)
     print("figures from the schematic netlist of the comparator, its bit latches and the bench's floating DAC")
     for label, value, applied in zip(labels, times, inputs):
-        print(f"{label} ({applied:+.3f} mV at the inputs): " + ("late or wrong" if value is None else f"{value:.3f} ns"))
+        print(f"{label} ({applied:+.3f} mV at the inputs): " + ("late or wrong, or the first decision was" if value is None else f"{value:.3f} ns"))
     print("equal inputs: " + ("no bit latch had both sides set" if exclusive else "a bit latch had both sides set"))
     print(f"power_uw = {1e6 * np.mean(powers):.2f}")
     print("noise: an estimate from .noise of each preamp held halfway through its integration and seen")
