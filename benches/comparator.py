@@ -30,8 +30,8 @@ DAC_GATE_FF_PER_UNIT = 0.15
 BRIDGE_DELAY = {"tt": 0.287e-9, "ss": 0.429e-9, "ff": 0.195e-9}
 
 # OFFSETS
-OFFSET_SPAN_MV = 40.96
-OFFSET_STEPS = 11                          # 0.04 mV at the end
+OFFSET_SPAN_MV = 20.48
+OFFSET_STEPS = 10                          # 0.04 mV at the end
 LATE_SHARE_LSB = 0.15                      # of the 0.5 LSB that decisions 8 to 11 share
 NOISE_SWING = 0.5                          # preamp output movement up to the latch taking over
 SETTLED_FRACTION = 0.9                     # of vdd, for a decision read at the end of the high phase
