@@ -321,11 +321,12 @@ def run_resolve(env):
         label = f"{case['common']:.2f} V, {'+' if case['sign'] > 0 else '-'}{RESOLVE_MV:g} mV"
         opposite = np.interp(2.2e-9, time, table[:, columns[first]]) > vdd / 2
         applied = np.interp(3.45e-9, time, table[:, columns["inp"]] - table[:, columns["inn"]]) * 1e3
-        if not 0.85 * RESOLVE_MV < case["sign"] * applied < 1.02 * RESOLVE_MV:
-            sys.exit(f"comparator: {applied:.3f} mV reached the inputs at {label}")
+        # Kickback left on the floating top plates by the first decision may shrink the input, which
+        # only makes the test harder. A case that ends up far from 1 mV counts as failed.
+        fair = 0.85 * RESOLVE_MV < case["sign"] * applied < 1.02 * RESOLVE_MV
         record = table[:, [0, columns["clk"], columns[wanted], columns[other]]]
         record = record[time > 3.2e-9]
-        value = resolve_time(record, vdd, 3.3e-9) if opposite else None
+        value = resolve_time(record, vdd, 3.3e-9) if opposite and fair else None
         times.append(None if value is None else value * 1e9)
         labels.append(label)
         inputs.append(applied)
@@ -527,7 +528,7 @@ def main():
     noise = run_noise(env, windows)
     print("figures from the schematic netlist of the comparator, its bit latches and the bench's floating DAC")
     for label, value, applied in zip(labels, times, inputs):
-        print(f"{label} ({applied:+.3f} mV at the inputs): " + ("late or wrong, or the first decision was" if value is None else f"{value:.3f} ns"))
+        print(f"{label} ({applied:+.3f} mV at the inputs): " + ("late or wrong, or the first decision or the input was" if value is None else f"{value:.3f} ns"))
     print("equal inputs: " + ("no bit latch had both sides set" if exclusive else "a bit latch had both sides set"))
     print(f"power_uw = {1e6 * np.mean(powers):.2f}")
     print("noise: an estimate from .noise of each preamp held halfway through its integration and seen")
