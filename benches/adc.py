@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole-macro conversion: oloroso with its logic from power-up, an 11 MHz sine, 16 output codes."""
 
-import math
 import os
 import subprocess
 import sys
@@ -16,26 +15,52 @@ from oloroso import sinefit  # noqa: E402
 
 # CONDITIONS
 CLOCK_HZ = 400e6
+PERIOD_S = 1 / CLOCK_HZ
 SIGNAL_HZ = 11e6
 SAMPLES = 16
 BACKOFF_DB = -1.0
-GAIN_GUESS = 0.97          # span is 1.6 Vpp x Ct/(Ct+Cp); the fit reports the real gain
+SPAN_GUESS = 0.97          # keeps -1 dBFS inside a span shrunk by Cp; the gain is fitted against what is applied
 FULL_SCALE_VPP = 1.6
-LSB_V = FULL_SCALE_VPP / 1024
+FIRST_EDGE_S = 2e-9
 RESET_RELEASE_NS = 12.0
-SETTLE_CODES = 4           # codes dropped after power-up: the trim bias settles through its 1 pF
+SETTLE_CODES = 2           # the first two codes after reset were never sampled
 TRIM_CODE = 32
 EDGE_S = 50e-12
+LATENCY_EDGES = 14         # sampling edge to the output register, in rising edges
+
+# PACKAGE AND SOURCES
+SUPPLY_R = 0.5
+SUPPLY_L = 1e-9
+REFERENCE_R = 5.0
+REFERENCE_L = 1e-9
+
+# The logic is not in the netlist, so its supply current is drawn by the bench. The estimate is the
+# logic's 2 mW budget at 1.2 V and 400 MHz, about 100 flip-flops and their clock tree, taken as a
+# triangle after every rising edge of the clock source.
+LOGIC_ESTIMATE_W = 2e-3
+LOGIC_RISE_S = 50e-12
+LOGIC_FALL_S = 200e-12
+
+# p-side switch gate of each channel; its fall past the input's level is the sampling instant
+GATE_NODES = {"a": "xdut.xcore.xswap.g", "b": "xdut.xcore.xswbp.g"}
+GATE_OVER_INPUT_V = 0.45   # about the switch's threshold, so the input's level cancels
 
 # sg13g2_dfrbp_1 CLK to Q rise, 0.0966 ns clock slew and 23.4 fF load, from the kit's Liberty
 # (sg13g2_stdcell_typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C)
 CLOCK_TO_OUTPUT_S = {"tt": 0.287e-9, "ss": 0.429e-9, "ff": 0.195e-9}
 
+COLUMNS = ["dvalid", "dchan"] + [f"dout{k}" for k in range(9, -1, -1)] + [
+    "vinp", "vinn", "clk_in", "gate_a", "gate_b", "i_vdd", "i_vddc", "i_vref"]
+
+
+class BenchError(RuntimeError):
+    """A run or a record that the bench cannot judge."""
+
 
 def corner():
     process = os.environ["SIGNOFF_PROCESS"]
     if process not in CLOCK_TO_OUTPUT_S:
-        sys.exit(f"adc: no Liberty delay for process {process}")
+        raise BenchError(f"no Liberty delay for process {process}")
     return {
         "process": process,
         "vdd": float(os.environ["SIGNOFF_VDD"]),
@@ -47,17 +72,33 @@ def corner():
     }
 
 
-def amplitude_per_side(vref):
-    return 0.5 * FULL_SCALE_VPP * (vref / 0.8) * GAIN_GUESS * 10 ** (BACKOFF_DB / 20) / 2
+def lsb_v(vref):
+    return FULL_SCALE_VPP * (vref / 0.8) / 1024
 
 
-def deck(c, stop_s):
+def applied_amplitude_v(vref):
+    """Differential peak of the applied sine."""
+    return 0.5 * FULL_SCALE_VPP * (vref / 0.8) * SPAN_GUESS * 10 ** (BACKOFF_DB / 20)
+
+
+def logic_peak_a(vdd):
+    charge = LOGIC_ESTIMATE_W / vdd / CLOCK_HZ
+    return 2 * charge / (LOGIC_RISE_S + LOGIC_FALL_S)
+
+
+def stop_time_s():
+    # reset leaves the synchroniser 2 edges after its release; channel B's first sample is on edge 8
+    # of the first frame and reaches the pins LATENCY_EDGES later, one code each 8 edges after it
+    edges = 2 + 8 + LATENCY_EDGES + 8 * (SETTLE_CODES + SAMPLES - 2) + 3
+    return FIRST_EDGE_S + RESET_RELEASE_NS * 1e-9 + edges * PERIOD_S
+
+
+def deck(c, stop_s, options=""):
     vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
-    period = 1 / CLOCK_HZ
-    first_edge = 2e-9
-    amplitude = amplitude_per_side(vref)
+    amplitude = applied_amplitude_v(vref) / 2
     trim = " ".join([f"ta{k}" for k in range(6)] + [f"tb{k}" for k in range(6)])
     dout = " ".join(f"dout{k}" for k in range(9, -1, -1))
+    peak = logic_peak_a(vdd)
     lines = [
         "* oloroso conversion bench",
         f'.include "{c["header"]}"',
@@ -65,14 +106,26 @@ def deck(c, stop_s):
         f'.include "{ROOT}/circuit/channel.sp"',
         f'.include "{ROOT}/circuit/oloroso.sp"',
         "",
-        "* SUPPLIES FROM POWER-UP",
-        f"vvdd vdd 0 pwl(0 0 1n {vdd})",
-        f"vref_src vref_bench 0 pwl(0 0 1n {vref})",
-        "rref vref_bench vref_wire 5",
-        "lref vref_wire vref 1n",
+        "* SUPPLIES FROM POWER-UP, each pin through its package",
+        f"vvdd vdd_src 0 pwl(0 0 1n {vdd})",
+        f"rvdd vdd_src vdd_wire {SUPPLY_R}",
+        f"lvdd vdd_wire vdd {SUPPLY_L}",
+        f"vvddc vddc_src 0 pwl(0 0 1n {vdd})",
+        f"rvddc vddc_src vddc_wire {SUPPLY_R}",
+        f"lvddc vddc_wire vddc {SUPPLY_L}",
+        "",
+        "* REFERENCE, one source and a bond wire to each pin",
+        f"vref_src vref_src 0 pwl(0 0 1n {vref})",
+        f"rref_a vref_src vref_a_wire {REFERENCE_R}",
+        f"lref_a vref_a_wire vref_a {REFERENCE_L}",
+        f"rref_b vref_src vref_b_wire {REFERENCE_R}",
+        f"lref_b vref_b_wire vref_b {REFERENCE_L}",
+        "",
+        "* LOGIC SUPPLY CURRENT ESTIMATE",
+        f"ilogic vdd 0 pulse(0 {peak:.6g} {FIRST_EDGE_S} {LOGIC_RISE_S} {LOGIC_FALL_S} 0 {PERIOD_S})",
         "",
         "* CLOCK, 50 ohm source",
-        f"vclk clk_src 0 pulse(0 {vdd} {first_edge} {EDGE_S} {EDGE_S} {period / 2 - EDGE_S} {period})",
+        f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {PERIOD_S / 2 - EDGE_S} {PERIOD_S})",
         "rclk clk_src clk_in 50",
         "",
         "* RESET",
@@ -93,8 +146,9 @@ def deck(c, stop_s):
     lines += [
         "",
         "* MACRO",
-        f"xdut vinp vinn clk_in rst_n {trim} vref {dout} dvalid dchan vdd 0 oloroso",
-        "* output pins load",
+        f"xdut vinp vinn clk_in rst_n {trim} vref_a vref_b {dout} dvalid dchan vddc vdd 0 oloroso",
+        "",
+        "* OUTPUT PIN LOADS",
     ]
     for name in dout.split() + ["dvalid", "dchan"]:
         lines.append(f"cl_{name} {name} 0 10f")
@@ -107,14 +161,15 @@ def deck(c, stop_s):
         "",
         ".control",
         "set num_threads=1",
-        "* ngspice cuts trtol to 1 for the logic's bridges; the logic's events are breakpoints anyway",
-        "set xtrtol=7",
+        options,
         "* uic: every node starts at 0 V and the supplies ramp, which is the power-up",
         f"tran 5p {stop_s} 0 250p uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata adc_wave.txt v(dvalid) v(dchan) " + " ".join(f"v({n})" for n in dout.split())
-        + " v(vinp) v(vinn) i(vvdd) i(vref_src)",
+        + f" v(vinp) v(vinn) v(clk_in) v({GATE_NODES['a']}) v({GATE_NODES['b']})"
+        + " i(vvdd) i(vvddc) i(vref_src)",
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -126,73 +181,153 @@ def build_logic(folder):
     subprocess.run(["iverilog", "-g2012", "-s", "sar_logic", "-o", str(folder / "logic.vvp"), *sources], check=True)
 
 
-def read_codes(path, vdd):
-    """Codes at the middle of each dvalid pulse, with their channel and the rising edge that opened them."""
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 17:
-        sys.exit(f"adc: {path} has an unexpected shape {table.shape}")
-    time, valid, channel = table[:, 0], table[:, 1] > vdd / 2, table[:, 2] > vdd / 2
-    bits = table[:, 3:13] > vdd / 2
+# RECORD
+
+def read_wave(path):
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.ndim != 2 or table.shape[1] != len(COLUMNS) + 1 or len(table) < 10:
+        raise BenchError(f"{path} has an unexpected shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds a non-finite value")
+    wave = {"time": table[:, 0]}
+    wave.update({name: table[:, k + 1] for k, name in enumerate(COLUMNS)})
+    return wave
+
+
+def read_codes(wave, vdd):
+    """(time of the dvalid rise, channel, code) for each dvalid pulse, read in its middle."""
+    time = wave["time"]
+    valid = wave["dvalid"] > vdd / 2
+    channel = wave["dchan"] > vdd / 2
+    bits = np.column_stack([wave[f"dout{k}"] for k in range(9, -1, -1)]) > vdd / 2
     rises = np.flatnonzero(~valid[:-1] & valid[1:]) + 1
     codes = []
     for start in rises:
-        middle = np.searchsorted(time, time[start] + 1.25e-9)
+        middle = np.searchsorted(time, time[start] + PERIOD_S / 2)
         if middle >= len(time):
             break
         value = int(sum(int(bit) << (9 - k) for k, bit in enumerate(bits[middle])))
-        codes.append((time[start], int(channel[middle]), value))
-    return codes, table
+        codes.append((float(time[start]), int(channel[middle]), value))
+    return codes
 
 
-def average_power_mw(table, start, stop, volts, column):
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_delays(wave, gate, vdd, launches):
+    """Delay from each launching clk_in edge to the switch's turn-off, the gate falling through
+    GATE_OVER_INPUT_V above the input. A launch is a time up to half a period after its clk_in edge,
+    and each edge must be followed by exactly one turn-off within a period."""
+    clock = crossings(wave["time"], wave["clk_in"], vdd / 2, rising=True)
+    offs = crossings(wave["time"], wave[gate] - wave["vinp"], GATE_OVER_INPUT_V, rising=False)
+    delays = []
+    for launch in launches:
+        before = clock[(clock <= launch) & (clock > launch - PERIOD_S / 2)]
+        if len(before) != 1:
+            raise BenchError(f"no clk_in edge within half a period before {launch * 1e9:.3f} ns")
+        edge = before[0]
+        after = offs[(offs > edge) & (offs < edge + PERIOD_S)]
+        if len(after) != 1:
+            raise BenchError(f"{len(after)} switch turn-offs within a period of the clk_in edge at {edge * 1e9:.3f} ns")
+        delays.append(after[0] - edge)
+    return np.array(delays)
+
+
+def edge_spread_ps(delays):
+    if len(delays) < 2:
+        raise BenchError("an edge spread needs two samples or more")
+    return float(np.ptp(delays) * 1e12)
+
+
+def average_power_mw(wave, start, stop, volts, column):
     """Mean power drawn from one source between two times; ngspice's branch current flows into the source."""
-    inside = (table[:, 0] >= start) & (table[:, 0] <= stop)
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
     if inside.sum() < 10:
-        sys.exit("adc: too few time points in the power window")
-    time, current = table[inside, 0], table[inside, column]
-    return -volts * np.trapezoid(current, time) / (time[-1] - time[0]) * 1e3
+        raise BenchError("too few time points in the power window")
+    current = wave[column][inside]
+    return -volts * np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
+
+
+def simulate(c, options=""):
+    folder = c["folder"]
+    build_logic(folder)
+    (folder / "adc.cir").write_text(deck(c, stop_time_s(), options))
+    run = subprocess.run(["ngspice", "-b", "adc.cir"], cwd=folder, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    (folder / "ngspice.log").write_text(text)
+    if run.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text \
+            or not (folder / "adc_wave.txt").exists():
+        print(text[-3000:])
+        raise BenchError("ngspice failed")
+    return read_wave(folder / "adc_wave.txt")
+
+
+def judge(wave, c):
+    vdd = c["vdd"]
+    codes = read_codes(wave, vdd)
+    if len(codes) < SETTLE_CODES + SAMPLES:
+        raise BenchError(f"only {len(codes)} codes came out, {SETTLE_CODES + SAMPLES} needed")
+    kept = codes[SETTLE_CODES:SETTLE_CODES + SAMPLES]
+    channels = np.array([ch for _, ch, _ in kept])
+    if sorted(set(channels.tolist())) != [0, 1] or np.any(channels[1:] == channels[:-1]):
+        raise BenchError(f"codes came from channels {channels.tolist()}, alternating A and B expected")
+
+    # CODES
+    launches = np.array([t for t, _, _ in kept]) - LATENCY_EDGES * PERIOD_S
+    values = np.array([v for _, _, v in kept], dtype=float)
+    lsb = lsb_v(c["vref"])
+    fit = sinefit.fit(values, launches, SIGNAL_HZ)
+    error, gain = sinefit.code_error(values, launches, SIGNAL_HZ, applied_amplitude_v(c["vref"]) / lsb)
+    residual = values - (fit.amplitude * np.cos(2 * np.pi * SIGNAL_HZ * launches + fit.phase) + fit.offset)
+
+    # SAMPLING EDGES
+    spreads = {}
+    for channel, name in enumerate("ab"):
+        chosen = channels == channel
+        spreads[name] = edge_spread_ps(edge_delays(wave, f"gate_{name}", vdd, launches[chosen]))
+
+    # POWER
+    window = (launches[0], launches[0] + SAMPLES * 2 * PERIOD_S * 4)
+    logic = LOGIC_ESTIMATE_W * 1e3
+    supply = average_power_mw(wave, *window, vdd, "i_vdd") + average_power_mw(wave, *window, vdd, "i_vddc") - logic
+    reference = average_power_mw(wave, *window, c["vref"], "i_vref")
+    return {
+        "codes": list(zip(launches, channels, values.astype(int))),
+        "code_error_lsb": error,
+        "gain": gain,
+        "largest_residual_lsb": float(np.max(np.abs(residual))),
+        "edge_spread_a_ps": spreads["a"],
+        "edge_spread_b_ps": spreads["b"],
+        "edge_spread_ps": max(spreads.values()),
+        "supply_mw": supply,
+        "reference_mw": reference,
+        "transistor_mw": supply + reference,
+        "logic_estimate_mw": logic,
+    }
 
 
 def main():
-    c = corner()
-    folder = c["folder"]
-    build_logic(folder)
-    period = 1 / CLOCK_HZ
-    first_edge = 2e-9
-    # reset leaves the synchroniser 2 edges after its release; a code leaves 13 edges after its sampling
-    # edge, and the first usable code is channel B's, sampled on edge 8 of the first frame
-    stop = first_edge + RESET_RELEASE_NS * 1e-9 + (2 + 8 + 13 + 8 * (SETTLE_CODES + SAMPLES - 2) + 3) * period
-    (folder / "adc.cir").write_text(deck(c, stop))
-    run = subprocess.run(["ngspice", "-b", "adc.cir"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    text = run.stdout + run.stderr
-    if run.returncode != 0 or "rror" in text and "simulation(s) aborted" in text or "Timestep too small" in text:
-        print(text[-3000:])
-        sys.exit("adc: ngspice failed")
-    codes, table = read_codes(folder / "adc_wave.txt", c["vdd"])
-    if len(codes) < SETTLE_CODES + SAMPLES:
-        sys.exit(f"adc: only {len(codes)} codes came out, {SETTLE_CODES + SAMPLES} needed")
-    kept = codes[SETTLE_CODES:SETTLE_CODES + SAMPLES]
-    # A code leaves the register 13 rising edges after its sampling edge (edge 0 to edge 13 of its frame).
-    sample_times = np.array([t - 13 * period for t, _, _ in kept])
-    values_lsb = np.array([v for _, _, v in kept], dtype=float)
-    with open(folder / "codes.txt", "w") as out:
-        for (t, ch, v), ts in zip(kept, sample_times):
-            out.write(f"{ts:.6e} {ch} {v}\n")
-    ideal_amplitude = 2 * amplitude_per_side(c["vref"]) / GAIN_GUESS / LSB_V
-    error, gain = sinefit.code_error(values_lsb, sample_times, SIGNAL_HZ, ideal_amplitude)
-    channels = sorted({ch for _, ch, _ in kept})
-    if channels != [0, 1]:
-        sys.exit(f"adc: codes came from channels {channels}, both expected")
+    try:
+        c = corner()
+        result = judge(simulate(c), c)
+    except BenchError as problem:
+        sys.exit(f"adc: {problem}")
+    with open(c["folder"] / "codes.txt", "w") as out:
+        for time, channel, value in result.pop("codes"):
+            out.write(f"{time:.6e} {channel} {value}\n")
     print("figures from the schematic netlist of every block, logic in Icarus through d_cosim")
-    print(f"code_error_lsb = {error:.4f}")
-    print(f"gain = {gain:.4f}")
-    window = (sample_times[0], sample_times[0] + SAMPLES / (CLOCK_HZ / 8))
-    supply = average_power_mw(table, *window, c["vdd"], 15)
-    reference = average_power_mw(table, *window, c["vref"], 16)
-    print(f"supply_mw = {supply:.4f}")
-    print(f"reference_mw = {reference:.4f}")
-    print(f"transistor_mw = {supply + reference:.4f}")
+    print("supply_mw leaves out the logic's estimated current, which the bench draws from vdd")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

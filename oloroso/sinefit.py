@@ -36,7 +36,7 @@ def fit(codes, times, freq):
     """Three-parameter least-squares sine fit at a known frequency.
 
     Fits code[n] ~ A*cos(w*t[n]) + B*sin(w*t[n]) + C as in IEEE Std 1241 and
-    returns a SineFit, whose residual_rms is taken over all n samples.
+    returns a SineFit. residual_rms divides by n - 3, the degrees of freedom left by the fit.
     """
     codes, times = _check(codes, times, freq)
 
@@ -52,14 +52,14 @@ def fit(codes, times, freq):
     phase = np.arctan2(-b, a) - 2.0 * np.pi * freq * times[0]
     phase = float(np.angle(np.exp(1j * phase)))
     return SineFit(float(np.hypot(a, b)), phase, float(c),
-                   float(np.sqrt(np.mean(residual ** 2))))
+                   float(np.sqrt(np.sum(residual ** 2) / (len(codes) - 3))))
 
 
 def code_error(codes, times, freq, ideal_amplitude_lsb):
     """Return (code_error_lsb, gain) of a converted sine.
 
     code_error_lsb is the rms residual of the fit and gain is the fitted
-    amplitude over ideal_amplitude_lsb.
+    amplitude over ideal_amplitude_lsb, the applied amplitude in LSB.
     """
     if not (np.isfinite(ideal_amplitude_lsb) and ideal_amplitude_lsb > 0.0):
         raise SineFitError(f"ideal amplitude {ideal_amplitude_lsb} LSB must be positive")

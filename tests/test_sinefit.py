@@ -46,10 +46,14 @@ def test_noncoherent_sine_is_recovered():
     assert residual < 1e-6
 
 
+# the fit leaves n - 3 degrees of freedom
+DOF = np.sqrt(SAMPLES / (SAMPLES - 3))
+
+
 def test_square_wave_error_gives_its_rms():
     square = np.where(np.arange(SAMPLES) % 8 < 4, 1.0, -1.0)
     error, gain = sinefit.code_error(_sine() + square, _times(), FREQUENCY, 400.0)
-    assert error == pytest.approx(1.0, rel=1e-9)
+    assert error == pytest.approx(DOF, rel=1e-9)
     assert gain == pytest.approx(1.0, rel=1e-9)
 
 
@@ -57,7 +61,7 @@ def test_unequal_square_wave_gives_its_rms():
     # +2 for a quarter of the samples and -2/3 for the rest has zero mean
     square = np.where(np.arange(SAMPLES) % 8 < 2, 2.0, -2.0 / 3.0)
     error, _ = sinefit.code_error(_sine() + square, _times(), FREQUENCY, 400.0)
-    assert error == pytest.approx(np.sqrt((4.0 + 3 * 4.0 / 9.0) / 4), rel=1e-9)
+    assert error == pytest.approx(DOF * np.sqrt((4.0 + 3 * 4.0 / 9.0) / 4), rel=1e-9)
 
 
 @pytest.mark.parametrize("scale", [2.0, 0.5])
@@ -65,6 +69,29 @@ def test_gain_catches_a_factor_of_two(scale):
     error, gain = sinefit.code_error(_sine(400.0 * scale), _times(), FREQUENCY, 400.0)
     assert gain == pytest.approx(scale, rel=1e-9)
     assert error < 1e-6
+
+
+def test_rms_divides_by_n_minus_three():
+    # four samples leave one degree of freedom, so the rms is the residual's root sum of squares
+    times = np.array([0.0, 0.3, 0.55, 0.9])
+    frequency = 0.4
+    residual = np.array([1.0, -1.0, 1.0, -1.0])
+    angle = 2 * np.pi * frequency * times
+    design = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
+    residual = residual - design @ np.linalg.lstsq(design, residual, rcond=None)[0]
+    result = sinefit.fit(3.0 * np.cos(angle) + 5.0 + residual, times, frequency)
+    assert result.residual_rms == pytest.approx(np.sqrt(np.sum(residual ** 2)), rel=1e-9)
+
+
+@pytest.mark.parametrize("span_vpp", [1.55, 1.6, 1.65])
+def test_gain_against_a_known_span(span_vpp):
+    # an ideal quantizer of a 1.55 Vpp span gives 1.6/1.55 times the codes of a 1.6 Vpp one
+    applied_vpp = 1.4
+    volts = 0.5 * applied_vpp * np.cos(2 * np.pi * FREQUENCY * _times() + 0.4)
+    codes = np.clip(np.floor(volts / span_vpp * 1024 + 512), 0, 1023)
+    error, gain = sinefit.code_error(codes, _times(), FREQUENCY, 0.5 * applied_vpp / (1.6 / 1024))
+    assert gain == pytest.approx(1.6 / span_vpp, rel=2e-3)
+    assert error == pytest.approx(np.sqrt(1 / 12), rel=0.1)
 
 
 def test_sign_swap_is_caught():
@@ -127,7 +154,7 @@ def test_command_prints_both_figures(tmp_path):
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert set(figures) == {"code_error_lsb", "gain"}
-    assert float(figures["code_error_lsb"]) == pytest.approx(1.0, rel=1e-5)
+    assert float(figures["code_error_lsb"]) == pytest.approx(DOF, rel=1e-5)
     assert float(figures["gain"]) == pytest.approx(2.0, rel=1e-5)
 
 
