@@ -169,7 +169,7 @@ def deck(c, stop_s, options=""):
         "wrdata adc_wave.txt v(dvalid) v(dchan) " + " ".join(f"v({n})" for n in dout.split())
         + f" v(vinp) v(vinn) v(clk_in) v({GATE_NODES['a']}) v({GATE_NODES['b']})"
         + " i(vvdd) i(vvddc) i(vref_src)",
-        "rusage time",
+        "rusage all",
         ".endc",
         ".end",
     ]

@@ -9,20 +9,8 @@ xcha topap topan clkb en_a clr_a sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8
 xchb topbp topbn clkb en_b clr_b selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 dpb1 dpb2 dpb3 dpb4 dpb5 dpb6 dpb7 dpb8 dpb9 dpb10 dpb11 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6 dnb7 dnb8 dnb9 dnb10 dnb11 vref_b vdd vss channel
 
 * REFERENCE DECOUPLING
-* 39 pF a channel on its own pin. It stays under the 120 to 285 pF band in which the bond wire's
-* 5 ohm and 1 nH leave the most droop at the next decision.
-xdecra0 vref_a vss cap_cmim w=65u l=65u
-xdecra1 vref_a vss cap_cmim w=65u l=65u
-xdecra2 vref_a vss cap_cmim w=65u l=65u
-xdecra3 vref_a vss cap_cmim w=65u l=65u
-xdecra4 vref_a vss cap_cmim w=65u l=65u
-xdecra5 vref_a vss cap_cmim w=65u l=65u
-xdecrb0 vref_b vss cap_cmim w=65u l=65u
-xdecrb1 vref_b vss cap_cmim w=65u l=65u
-xdecrb2 vref_b vss cap_cmim w=65u l=65u
-xdecrb3 vref_b vss cap_cmim w=65u l=65u
-xdecrb4 vref_b vss cap_cmim w=65u l=65u
-xdecrb5 vref_b vss cap_cmim w=65u l=65u
+xdecra vref_a vss vref_decap
+xdecrb vref_b vss vref_decap
 
 * SUPPLY DECOUPLING
 * vddc carries the clock path alone, so its ripple follows the clock and not the codes
@@ -118,3 +106,4 @@ xwclk clkb vss cparasitic c=20f
 xwtrka trk_a vss cparasitic c=8f
 xwtrkb trk_b vss cparasitic c=8f
 .ends oloroso
+

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""DAC settling and reference error of the SAR channels against each decision's redundancy."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from gen_capdac import WEIGHTS, redundancy  # noqa: E402
+
+# TIMING
+PERIOD_S = 2.5e-9
+EDGE_S = 50e-12
+# Bit loop at slow_cold: comparator 1.0 ns and bit latch 0.1 ns from the rising edge to the driver's
+# input. Every corner takes it, so faster corners are judged with the same margin. The reference's
+# ring is also tried with the fastest loop, because its phase at the next decision moves with it.
+LOOP_S = 1.1e-9
+FAST_LOOP_S = 0.4e-9
+LATCH_R = 300.0            # about the bit latch's output inverter
+CLEAR_EDGES = 13.5         # bit latches cleared on the falling edge after edge 13
+CLEAR_DELAY_S = 0.43e-9    # slowest Liberty clock-to-output of the logic
+DECISION_EDGES = (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12)
+FRAME_EDGES = 16
+CHANNEL_B_EDGES = 8
+
+# DAC STEPS ALONE
+STEP_GAP_S = 10e-9         # each step settles fully before the next one
+STEPS_START_S = 3e-9
+
+# REFERENCE
+REFERENCE_R = 5.0
+REFERENCE_L = 1e-9
+FRAMES = 3
+FRAMES_START_S = 3e-9
+
+# BUDGET
+# The comparator's offset change is booked at 0.3 of each decision's redundancy and is judged by the
+# comparator's own rows. Noise is booked at 4 sigma of its 300 uV rms budget.
+OFFSET_SHARE = 0.3
+NOISE_BOOKED_V = 4 * 300e-6
+LSB_V = 1.6 / 1024
+TOP_PARASITIC_F = 25e-15   # comparator inputs and switch junction, estimate
+
+SIDES = ("p", "n")
+
+# reference pins: name, channel (0 is A) and the loop time of its steps
+PAIRS = (("a", 0, LOOP_S), ("b", 1, LOOP_S), ("c", 0, FAST_LOOP_S), ("d", 1, FAST_LOOP_S))
+
+
+class BenchError(RuntimeError):
+    """A run or a record that the bench cannot judge."""
+
+
+def edge_time(edge):
+    return edge * PERIOD_S
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def step_wave(times_high, times_low, vdd):
+    """Points of a driver input that rises at each time of times_high and falls at each of times_low."""
+    events = sorted([(t, vdd) for t in times_high] + [(t, 0.0) for t in times_low])
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for t, target in events:
+        if target == level:
+            continue
+        points += [(t, level), (t + EDGE_S, target)]
+        level = target
+    return points
+
+
+def dac_instance(name, vref_node, top_ic, vref, lines):
+    lines.append(f"* {name.upper()}")
+    for side in SIDES:
+        bottoms = " ".join(f"{name}b{side}{k}" for k in range(1, len(WEIGHTS) + 1))
+        lines.append(f"x{name}dac{side} {name}top{side} {bottoms} 0 capdac")
+        lines.append(f"x{name}cp{side} {name}top{side} 0 cparasitic c={TOP_PARASITIC_F * 1e15:g}f")
+        for k in range(1, len(WEIGHTS) + 1):
+            lines.append(f"x{name}drv{side}{k} {name}d{side}{k} {name}b{side}{k} {vref_node} 0 dac_driver "
+                         + driver_sizes(k))
+    # start as after tracking, so the first steps see no power-up
+    lines.append(f".ic v({name}topp)={top_ic} v({name}topn)={top_ic}")
+    for side in SIDES:
+        lines.append(".ic " + " ".join(f"v({name}b{side}{k})={vref}" for k in range(1, len(WEIGHTS) + 1)))
+
+
+def driver_sizes(bit):
+    """Driver widths of a bit as the channel netlist gives them."""
+    for line in (ROOT / "circuit" / "channel.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == f"xdrvp{bit}":
+            return " ".join(f for f in fields if f.startswith(("wn=", "wp=")))
+    raise BenchError(f"no driver of bit {bit} in circuit/channel.sp")
+
+
+def step_times():
+    """Driver input rise of step k (k = 1..10) and the instants at which that step is judged:
+    the next decision, and just before the following step (settled)."""
+    table = []
+    for k in range(1, len(WEIGHTS) + 1):
+        start = STEPS_START_S + (k - 1) * STEP_GAP_S
+        to_next = edge_time(DECISION_EDGES[k]) - edge_time(DECISION_EDGES[k - 1]) - LOOP_S
+        table.append((start, start + to_next, start + STEP_GAP_S - 0.2e-9))
+    return table
+
+
+def frame_decisions(channel, frame):
+    """Rising edges (s) of one frame's sampling and its eleven decisions."""
+    origin = FRAMES_START_S + (frame * FRAME_EDGES + channel * CHANNEL_B_EDGES) * PERIOD_S
+    return origin, [origin + edge_time(e) for e in DECISION_EDGES]
+
+
+def deck(c):
+    vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
+    lines = [
+        "* DAC settling and reference error",
+        f'.include "{c["header"]}"',
+        f'.include "{c["netlist"]}"',
+        "",
+        "* SOURCES",
+        f"vref_src vref_src 0 {vref}",
+    ]
+    for name, _, _ in PAIRS:
+        lines += [
+            f"rref_{name} vref_src vref_{name}_wire {REFERENCE_R}",
+            f"lref_{name} vref_{name}_wire vref_{name} {REFERENCE_L}",
+            f"xdec{name} vref_{name} 0 vref_decap",
+            f".ic v(vref_{name})={vref}",
+        ]
+    lines.append("")
+
+    # one channel's steps, one at a time, on the reference source itself
+    dac_instance("s", "vref_src", vcm, vref, lines)
+    for k, (start, _, _) in enumerate(step_times(), start=1):
+        lines.append(f"vs{k} ss{k} 0 {pwl(step_wave([start], [], vdd))}")
+        lines.append(f"rs{k} ss{k} sdp{k} {LATCH_R}")
+        lines.append(f"vsn{k} sdn{k} 0 0")
+
+    # both channels converting a full-scale input on their own reference pins, once for each loop time
+    for name, channel, loop in PAIRS:
+        dac_instance(name, f"vref_{name}", vcm, vref, lines)
+        for k in range(1, len(WEIGHTS) + 1):
+            rises, falls = [], []
+            for frame in range(FRAMES):
+                origin, decisions = frame_decisions(channel, frame)
+                rises.append(decisions[k - 1] + loop)
+                falls.append(origin + CLEAR_EDGES * PERIOD_S + CLEAR_DELAY_S)
+            lines.append(f"v{name}{k} {name}s{k} 0 {pwl(step_wave(rises, falls, vdd))}")
+            lines.append(f"r{name}{k} {name}s{k} {name}dp{k} {LATCH_R}")
+            lines.append(f"v{name}n{k} {name}dn{k} 0 0")
+
+    stop = max(step_times()[-1][2], frame_decisions(1, FRAMES - 1)[1][-1]) + 1e-9
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.6e} 0 100p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata settling_wave.txt v(stopp) v(stopn) " + " ".join(f"v(vref_{name})" for name, _, _ in PAIRS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# RECORD
+
+def read_wave(path):
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.ndim != 2 or table.shape[1] != 3 + len(PAIRS) or len(table) < 10:
+        raise BenchError(f"{path} has an unexpected shape {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError(f"{path} holds a non-finite value or unordered times")
+    wave = {"time": table[:, 0], "top": table[:, 1] - table[:, 2]}
+    wave.update({f"vref_{name}": table[:, 3 + k] for k, (name, _, _) in enumerate(PAIRS)})
+    return wave
+
+
+def at(wave, name, time):
+    if not wave["time"][0] <= time <= wave["time"][-1]:
+        raise BenchError(f"{time * 1e9:.3f} ns lies outside the record")
+    return float(np.interp(time, wave["time"], wave[name]))
+
+
+def dac_errors(wave):
+    """Unsettled error of each step at the next decision, in LSB of the top plate's own steps.
+    Index j - 2 holds decision j's error, from step j - 1 (decisions 2..11)."""
+    table = step_times()
+    settled = [at(wave, "top", table[0][0] - 0.2e-9)] + [at(wave, "top", end) for _, _, end in table]
+    lsb = (settled[0] - settled[-1]) / sum(WEIGHTS)
+    if not lsb > 0:
+        raise BenchError("the DAC's steps did not move its top plates down")
+    errors = [abs(at(wave, "top", judged) - settled[k + 1]) / lsb for k, (_, judged, _) in enumerate(table)]
+    return np.array(errors), lsb
+
+
+def reference_errors(wave, vref):
+    """Worst reference error over both channels and loop times at each decision of the last frame, in
+    LSB, against the reference at that frame's sampling edge. A unit's bottom plate moving by vref is
+    one LSB, and up to 511 units can sit at vref on one side only."""
+    worst = np.zeros(len(DECISION_EDGES))
+    for name, channel, _ in PAIRS:
+        origin, decisions = frame_decisions(channel, FRAMES - 1)
+        start = at(wave, f"vref_{name}", origin)
+        for j, instant in enumerate(decisions):
+            error = abs(at(wave, f"vref_{name}", instant) - start) * (sum(WEIGHTS) / vref)
+            worst[j] = max(worst[j], error)
+    return worst
+
+
+def budget(dac_lsb, reference_lsb, noise_lsb, redundancy_units=None):
+    """Figures of decisions 1..11 from the DAC error of decisions 2..11 and the reference error of 1..11."""
+    redundancy_units = np.array(redundancy(WEIGHTS) + (0,) if redundancy_units is None else redundancy_units, float)
+    if len(dac_lsb) != 10 or len(reference_lsb) != 11 or len(redundancy_units) != 11:
+        raise BenchError("ten DAC errors and eleven reference errors are needed")
+    dac = np.concatenate([[0.0], dac_lsb])
+    early = redundancy_units[:7]
+    if np.any(early <= 0):
+        raise BenchError("decisions 1 to 7 need redundancy")
+    return {
+        "dac_ratio": float(np.max(dac[1:7] / early[1:])),
+        "dac_late_lsb": float(np.max(dac[7:])),
+        "budget_ratio": float(np.max((dac[:7] + reference_lsb[:7] + OFFSET_SHARE * early + noise_lsb) / early)),
+        "ref_error_lsb": float(np.max(reference_lsb)),
+    }
+
+
+def corner():
+    return {
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vref": float(os.environ["SIGNOFF_VREF"]),
+        "vcm": float(os.environ["SIGNOFF_VCM"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def main():
+    c = corner()
+    folder = c["folder"]
+    try:
+        (folder / "settling.cir").write_text(deck(c))
+        run = subprocess.run(["ngspice", "-b", "settling.cir"], cwd=folder, capture_output=True, text=True)
+        text = run.stdout + run.stderr
+        (folder / "ngspice.log").write_text(text)
+        if run.returncode != 0 or "simulation(s) aborted" in text or not (folder / "settling_wave.txt").exists():
+            print(text[-3000:])
+            raise BenchError("ngspice failed")
+        wave = read_wave(folder / "settling_wave.txt")
+        dac, lsb = dac_errors(wave)
+        reference = reference_errors(wave, c["vref"])
+        figures = budget(dac, reference, NOISE_BOOKED_V / LSB_V)
+    except BenchError as problem:
+        sys.exit(f"settling: {problem}")
+    print("figures from the schematic netlists of the capacitor DAC, its drivers and the reference decap")
+    print(f"top_plate_lsb_mv = {lsb * 1e3:.4f}")
+    for j in range(2, 12):
+        print(f"dac_error_{j}_lsb = {dac[j - 2]:.4f}")
+    for j in range(1, 12):
+        print(f"ref_error_{j}_lsb = {reference[j - 1]:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

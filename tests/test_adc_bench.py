@@ -1,0 +1,133 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("adc_bench", ROOT / "benches" / "adc.py")
+adc = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(adc)
+
+PERIOD = adc.PERIOD_S
+VDD = 1.2
+
+
+def ramp_wave(time, starts, low, high, width):
+    """Signal at low that ramps to high over width at each start and back after half a period."""
+    signal = np.full_like(time, low)
+    for start in starts:
+        rising = np.clip((time - start) / width, 0, 1)
+        falling = np.clip((time - start - PERIOD / 2) / width, 0, 1)
+        signal += (high - low) * (rising - falling)
+    return signal
+
+
+# CROSSINGS
+
+def test_crossings_interpolate_both_directions():
+    time = np.linspace(0, 10, 11)
+    signal = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 4], dtype=float)
+    assert adc.crossings(time, signal, 1.5, rising=True) == pytest.approx([1.5, 7.5])
+    assert adc.crossings(time, signal, 1.5, rising=False) == pytest.approx([4.5])
+
+
+# SAMPLING EDGES
+
+def edge_record(delays, gate_start_v=1.8):
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    launches = [PERIOD * (1 + 2 * k) for k in range(len(delays))]
+    clock = ramp_wave(time, [t - 25e-12 for t in np.arange(0, 12 * PERIOD, PERIOD)], 0, VDD, 50e-12)
+    gate = np.zeros_like(time)
+    for launch, delay in zip(launches, delays):
+        # high while tracking, falls over 40 ps so that it crosses 0.45 V over the input at the delay
+        fall = launch + delay - 40e-12 * (gate_start_v - 0.45) / gate_start_v
+        rising = np.clip((time - (launch - 1.5e-9)) / 40e-12, 0, 1)
+        falling = np.clip((time - fall) / 40e-12, 0, 1)
+        gate += gate_start_v * (rising - falling) * (time < fall + 40e-12)
+    wave = {"time": time, "clk_in": clock, "gate_a": gate, "vinp": np.zeros_like(time)}
+    return wave, np.array(launches) + 0.3e-9
+
+
+def test_edge_delays_and_their_spread():
+    delays = [1.1e-9, 1.1002e-9, 1.0999e-9, 1.1001e-9]
+    wave, launches = edge_record(delays)
+    measured = adc.edge_delays(wave, "gate_a", VDD, launches)
+    assert measured == pytest.approx(delays, abs=0.02e-12)
+    assert adc.edge_spread_ps(measured) == pytest.approx(0.3, abs=0.03)
+
+
+@pytest.mark.parametrize("delays", [[1.0e-9, 1.0005e-9], [1.0005e-9, 1.0e-9]])
+def test_edge_spread_in_both_orders(delays):
+    wave, launches = edge_record(delays)
+    assert adc.edge_spread_ps(adc.edge_delays(wave, "gate_a", VDD, launches)) == pytest.approx(0.5, abs=0.03)
+
+
+def test_edge_without_a_turn_off_fails():
+    wave, launches = edge_record([1.1e-9, 1.1e-9])
+    wave["gate_a"] = np.zeros_like(wave["time"])
+    with pytest.raises(adc.BenchError):
+        adc.edge_delays(wave, "gate_a", VDD, launches)
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(adc.BenchError):
+        adc.edge_spread_ps(np.array([1e-9]))
+
+
+# CODES
+
+def code_record(codes):
+    time = np.arange(0, (len(codes) + 2) * 8 * PERIOD, 10e-12)
+    wave = {"time": time, "dvalid": np.zeros_like(time), "dchan": np.zeros_like(time)}
+    for k in range(10):
+        wave[f"dout{k}"] = np.zeros_like(time)
+    for n, (channel, code) in enumerate(codes):
+        inside = (time >= (n + 1) * 8 * PERIOD) & (time < (n + 1) * 8 * PERIOD + PERIOD)
+        wave["dvalid"][inside] = VDD
+        wave["dchan"][inside] = VDD * channel
+        for k in range(10):
+            wave[f"dout{k}"][inside] = VDD * ((code >> k) & 1)
+    return wave
+
+
+def test_codes_are_read_with_their_channel_and_bit_order():
+    codes = [(0, 1), (1, 512), (0, 1023), (1, 0), (0, 341)]
+    read = adc.read_codes(code_record(codes), VDD)
+    assert [(channel, value) for _, channel, value in read] == codes
+    assert read[1][0] == pytest.approx(2 * 8 * PERIOD, abs=20e-12)
+
+
+def test_a_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "adc_wave.txt"
+    path.write_text("time dvalid\n0 0\n1e-9 1.2\n")
+    with pytest.raises(adc.BenchError):
+        adc.read_wave(path)
+
+
+def test_a_missing_wave_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        adc.read_wave(tmp_path / "absent.txt")
+
+
+# POWER AND SOURCES
+
+def test_power_of_a_constant_current():
+    time = np.linspace(0, 100e-9, 1001)
+    wave = {"time": time, "i_vdd": np.full_like(time, -1e-3)}
+    assert adc.average_power_mw(wave, 10e-9, 90e-9, 1.2, "i_vdd") == pytest.approx(1.2)
+    wave["i_vdd"] = -wave["i_vdd"]
+    assert adc.average_power_mw(wave, 10e-9, 90e-9, 1.2, "i_vdd") == pytest.approx(-1.2)
+
+
+def test_logic_estimate_draws_its_budget():
+    # a triangle each clock period whose charge is 2 mW / vdd / 400 MHz
+    peak = adc.logic_peak_a(1.2)
+    charge = peak * (adc.LOGIC_RISE_S + adc.LOGIC_FALL_S) / 2
+    assert charge * adc.CLOCK_HZ * 1.2 == pytest.approx(2e-3)
+
+
+def test_gain_is_judged_against_the_applied_amplitude():
+    # -1 dBFS of a 0.97 span, so an ideal 1.6 Vpp converter reads exactly that many LSB
+    amplitude_lsb = adc.applied_amplitude_v(0.8) / adc.lsb_v(0.8)
+    assert amplitude_lsb == pytest.approx(512 * 0.97 * 10 ** (-1 / 20))

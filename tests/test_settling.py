@@ -1,0 +1,119 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("settling_bench", ROOT / "benches" / "settling.py")
+settling = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(settling)
+
+WEIGHTS = settling.WEIGHTS
+NOISE = 0.768
+REDUNDANCY = np.array(settling.redundancy(WEIGHTS) + (0,), float)
+
+
+# STIMULUS
+
+def test_step_wave_rises_and_falls_in_order():
+    points = settling.step_wave([5e-9, 1e-9], [3e-9], 1.2)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    assert points[-1][1] == 1.2
+    assert [v for _, v in points] == [0, 0, 1.2, 1.2, 0, 0, 1.2]
+
+
+def test_decisions_skip_edge_eight():
+    origin, decisions = settling.frame_decisions(0, 0)
+    edges = np.round((np.array(decisions) - origin) / settling.PERIOD_S).astype(int)
+    assert edges.tolist() == [1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12]
+    origin_b, _ = settling.frame_decisions(1, 0)
+    assert origin_b - origin == pytest.approx(8 * settling.PERIOD_S)
+
+
+def test_driver_sizes_come_from_the_channel():
+    assert settling.driver_sizes(1).startswith("wn=")
+    assert "wp=" in settling.driver_sizes(10)
+
+
+# DAC ERROR
+
+def dac_record(lsb_v, unsettled_lsb):
+    """Top plate that steps down by each weight and is unsettled_lsb short of it at the next decision."""
+    table = settling.step_times()
+    time = np.linspace(0, table[-1][2] + 1e-9, 200001)
+    top = np.full_like(time, 0.6)
+    for (start, judged, _), weight, short in zip(table, WEIGHTS, unsettled_lsb):
+        tau = (judged - start) / np.log(weight / short)
+        after = time >= start
+        top[after] -= weight * lsb_v * (1 - np.exp(-(time[after] - start) / tau))
+    return {"time": time, "top": top}
+
+
+def test_dac_errors_known_answer():
+    unsettled = np.array([3.0, 2.0, 1.0, 0.5, 0.4, 0.3, 0.2, 0.1, 0.05, 0.02])
+    errors, lsb = settling.dac_errors(dac_record(1.5e-3, unsettled))
+    assert lsb == pytest.approx(1.5e-3, rel=1e-3)
+    assert errors == pytest.approx(unsettled, rel=0.02)
+
+
+def test_dac_errors_refuse_a_top_plate_that_rises():
+    record = dac_record(1.5e-3, np.full(10, 0.1))
+    record["top"] = 1.2 - record["top"]
+    with pytest.raises(settling.BenchError):
+        settling.dac_errors(record)
+
+
+# REFERENCE ERROR
+
+def reference_record(droop_v, decision):
+    time = np.linspace(0, 160e-9, 160001)
+    wave = {"time": time}
+    for name, channel, _ in settling.PAIRS:
+        wave[f"vref_{name}"] = np.full_like(time, 0.8)
+    _, decisions = settling.frame_decisions(1, settling.FRAMES - 1)
+    near = np.abs(time - decisions[decision - 1]) < 0.2e-9
+    wave["vref_b"][near] -= droop_v
+    return wave
+
+
+def test_reference_error_known_answer():
+    errors = settling.reference_errors(reference_record(0.4e-3, 3), 0.8)
+    assert errors[2] == pytest.approx(0.4e-3 * 511 / 0.8, rel=1e-3)
+    assert np.count_nonzero(errors) == 1
+
+
+# BUDGET
+
+def test_budget_known_answer():
+    dac = np.zeros(10)
+    dac[0] = 4.8           # decision 2, 0.2 of its 24 units
+    dac[8] = 0.1           # decision 10
+    reference = np.zeros(11)
+    reference[6] = 0.2     # decision 7
+    figures = settling.budget(dac, reference, NOISE)
+    assert figures["dac_ratio"] == pytest.approx(4.8 / 24)
+    assert figures["dac_late_lsb"] == pytest.approx(0.1)
+    assert figures["ref_error_lsb"] == pytest.approx(0.2)
+    assert figures["budget_ratio"] == pytest.approx((0.2 + 0.3 * 2 + NOISE) / 2)
+
+
+@pytest.mark.parametrize("first,second", [(0, 5), (5, 0)])
+def test_budget_picks_the_worst_in_both_orders(first, second):
+    dac = np.zeros(10)
+    dac[first] = 0.3 * REDUNDANCY[first + 1]
+    dac[second] = 0.1 * REDUNDANCY[second + 1]
+    assert settling.budget(dac, np.zeros(11), NOISE)["dac_ratio"] == pytest.approx(0.3)
+
+
+def test_budget_refuses_short_inputs():
+    with pytest.raises(settling.BenchError):
+        settling.budget(np.zeros(9), np.zeros(11), NOISE)
+
+
+def test_a_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "settling_wave.txt"
+    path.write_text("time top\n0 0.6\n1e-9 nan\n")
+    with pytest.raises(settling.BenchError):
+        settling.read_wave(path)
