@@ -23,7 +23,7 @@ SPAN_GUESS = 0.97          # keeps -1 dBFS inside a span shrunk by Cp; the gain 
 FULL_SCALE_VPP = 1.6
 FIRST_EDGE_S = 2e-9
 RESET_RELEASE_NS = 12.0
-SETTLE_CODES = 2           # the first two codes after reset were never sampled
+SETTLE_CODES = 4           # two codes after reset were never sampled, and the trim bias settles over two more
 TRIM_CODE = 32
 EDGE_S = 50e-12
 LATENCY_EDGES = 14         # sampling edge to the output register, in rising edges
@@ -35,11 +35,11 @@ REFERENCE_R = 5.0
 REFERENCE_L = 1e-9
 
 # The logic is not in the netlist, so its supply current is drawn by the bench. The estimate is the
-# logic's 2 mW budget at 1.2 V and 400 MHz, about 100 flip-flops and their clock tree, taken as a
-# triangle after every rising edge of the clock source.
+# logic's 2 mW budget at 1.2 V and 400 MHz, about 100 flip-flops and their clock tree, drawn as a
+# raised sine at the clock frequency that peaks just after each rising edge. A sine sets no
+# breakpoints, where a pulse would add three time steps a cycle.
 LOGIC_ESTIMATE_W = 2e-3
-LOGIC_RISE_S = 50e-12
-LOGIC_FALL_S = 200e-12
+LOGIC_PEAK_DELAY_S = 0.25e-9
 
 # p-side switch gate of each channel; its fall past the input's level is the sampling instant
 GATE_NODES = {"a": "xdut.xcore.xswap.g", "b": "xdut.xcore.xswbp.g"}
@@ -50,7 +50,7 @@ GATE_OVER_INPUT_V = 0.45   # about the switch's threshold, so the input's level 
 CLOCK_TO_OUTPUT_S = {"tt": 0.287e-9, "ss": 0.429e-9, "ff": 0.195e-9}
 
 COLUMNS = ["dvalid", "dchan"] + [f"dout{k}" for k in range(9, -1, -1)] + [
-    "vinp", "vinn", "clk_in", "gate_a", "gate_b", "i_vdd", "i_vddc", "i_vref"]
+    "vinp", "vinn", "clk_in", "gate_a", "gate_b", "vdd", "vddc", "vref_a", "vref_b", "i_vdd", "i_vddc", "i_vref"]
 
 
 class BenchError(RuntimeError):
@@ -81,9 +81,8 @@ def applied_amplitude_v(vref):
     return 0.5 * FULL_SCALE_VPP * (vref / 0.8) * SPAN_GUESS * 10 ** (BACKOFF_DB / 20)
 
 
-def logic_peak_a(vdd):
-    charge = LOGIC_ESTIMATE_W / vdd / CLOCK_HZ
-    return 2 * charge / (LOGIC_RISE_S + LOGIC_FALL_S)
+def logic_mean_a(vdd):
+    return LOGIC_ESTIMATE_W / vdd
 
 
 def stop_time_s():
@@ -98,7 +97,9 @@ def deck(c, stop_s, options=""):
     amplitude = applied_amplitude_v(vref) / 2
     trim = " ".join([f"ta{k}" for k in range(6)] + [f"tb{k}" for k in range(6)])
     dout = " ".join(f"dout{k}" for k in range(9, -1, -1))
-    peak = logic_peak_a(vdd)
+    mean = logic_mean_a(vdd)
+    # sin() starts at its delay, so a quarter period before the peak
+    logic_start = FIRST_EDGE_S + LOGIC_PEAK_DELAY_S - PERIOD_S / 4
     lines = [
         "* oloroso conversion bench",
         f'.include "{c["header"]}"',
@@ -122,7 +123,7 @@ def deck(c, stop_s, options=""):
         f"lref_b vref_b_wire vref_b {REFERENCE_L}",
         "",
         "* LOGIC SUPPLY CURRENT ESTIMATE",
-        f"ilogic vdd 0 pulse(0 {peak:.6g} {FIRST_EDGE_S} {LOGIC_RISE_S} {LOGIC_FALL_S} 0 {PERIOD_S})",
+        f"ilogic vdd 0 sin({mean:.6g} {mean:.6g} {CLOCK_HZ:.6g} {logic_start:.6g})",
         "",
         "* CLOCK, 50 ohm source",
         f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {PERIOD_S / 2 - EDGE_S} {PERIOD_S})",
@@ -158,16 +159,18 @@ def deck(c, stop_s, options=""):
         f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
         f'.model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay={CLOCK_TO_OUTPUT_S[c["process"]]}',
         f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise={EDGE_S} t_fall={EDGE_S}",
+        f".model logic_out_inverted dac_bridge out_low={vdd} out_high=0 t_rise={EDGE_S} t_fall={EDGE_S}",
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         options,
         "* uic: every node starts at 0 V and the supplies ramp, which is the power-up",
         f"tran 5p {stop_s} 0 250p uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata adc_wave.txt v(dvalid) v(dchan) " + " ".join(f"v({n})" for n in dout.split())
-        + f" v(vinp) v(vinn) v(clk_in) v({GATE_NODES['a']}) v({GATE_NODES['b']})"
+        + f" v(vinp) v(vinn) v(clk_in) v({GATE_NODES['a']}) v({GATE_NODES['b']}) v(vdd) v(vddc) v(vref_a) v(vref_b)"
         + " i(vvdd) i(vvddc) i(vref_src)",
         "rusage all",
         ".endc",

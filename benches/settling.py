@@ -24,6 +24,8 @@ FAST_LOOP_S = 0.4e-9
 LATCH_R = 300.0            # about the bit latch's output inverter
 CLEAR_EDGES = 13.5         # bit latches cleared on the falling edge after edge 13
 CLEAR_DELAY_S = 0.43e-9    # slowest Liberty clock-to-output of the logic
+TRACK_EDGES = 13           # the switch closes on edge 13 and opens on edge 16, the next frame's 0
+SWITCH_W = "20u"           # as the sampling switch, gate at vcm + vdd as its bootstrap gives
 DECISION_EDGES = (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12)
 FRAME_EDGES = 16
 CHANNEL_B_EDGES = 8
@@ -77,9 +79,11 @@ def step_wave(times_high, times_low, vdd):
     return points
 
 
-def dac_instance(name, vref_node, top_ic, vref, lines):
+def dac_instance(name, vref_node, top_ic, vref, lines, track=None):
     lines.append(f"* {name.upper()}")
     for side in SIDES:
+        if track:
+            lines.append(f"x{name}sw{side} {name}top{side} {track} vcm_src 0 sg13_lv_nmos w={SWITCH_W} l=0.13u")
         bottoms = " ".join(f"{name}b{side}{k}" for k in range(1, len(WEIGHTS) + 1))
         lines.append(f"x{name}dac{side} {name}top{side} {bottoms} 0 capdac")
         lines.append(f"x{name}cp{side} {name}top{side} 0 cparasitic c={TOP_PARASITIC_F * 1e15:g}f")
@@ -118,6 +122,17 @@ def frame_decisions(channel, frame):
     return origin, [origin + edge_time(e) for e in DECISION_EDGES]
 
 
+def track_wave(channel, high):
+    """Switch gate of a channel: on from the start until its first sampling edge, then from edge 13 to
+    edge 16 of every frame."""
+    points = [(0.0, high)]
+    for frame in range(FRAMES):
+        origin, _ = frame_decisions(channel, frame)
+        closing = origin + TRACK_EDGES * PERIOD_S
+        points += [(origin, high), (origin + EDGE_S, 0.0), (closing, 0.0), (closing + EDGE_S, high)]
+    return points
+
+
 def deck(c):
     vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
     lines = [
@@ -144,9 +159,12 @@ def deck(c):
         lines.append(f"rs{k} ss{k} sdp{k} {LATCH_R}")
         lines.append(f"vsn{k} sdn{k} 0 0")
 
-    # both channels converting a full-scale input on their own reference pins, once for each loop time
+    # both channels converting a full-scale input on their own reference pins, once for each loop
+    # time; each tracks vcm between conversions, so its reset draws the charge it draws in the macro
+    lines.append(f"vvcm vcm_src 0 {vcm}")
     for name, channel, loop in PAIRS:
-        dac_instance(name, f"vref_{name}", vcm, vref, lines)
+        dac_instance(name, f"vref_{name}", vcm, vref, lines, track=f"{name}trk")
+        lines.append(f"v{name}trk {name}trk 0 {pwl(track_wave(channel, vdd + vcm))}")
         for k in range(1, len(WEIGHTS) + 1):
             rises, falls = [], []
             for frame in range(FRAMES):

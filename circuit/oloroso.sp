@@ -64,11 +64,12 @@ xdecd30 vdd vss cap_cmim w=65u l=65u
 xdecd31 vdd vss cap_cmim w=65u l=65u
 
 * LOGIC
-* The sequencer runs in Icarus through d_cosim. The bench defines the models logic_in, logic and
-* logic_out, whose delay is the kit's Liberty clock-to-output at its corner.
+* The sequencer runs in Icarus through d_cosim. The bench defines the models logic_in, logic,
+* logic_out and logic_out_inverted, whose delay is the kit's Liberty clock-to-output at its corner.
+* The analog side is driven through logic_out_inverted and one inverter each.
 abridge_in [clkb rst_n dpa1 dpa2 dpa3 dpa4 dpa5 dpa6 dpa7 dpa8 dpa9 dpa10 dpa11 dna1 dna2 dna3 dna4 dna5 dna6 dna7 dna8 dna9 dna10 dna11 dpb1 dpb2 dpb3 dpb4 dpb5 dpb6 dpb7 dpb8 dpb9 dpb10 dpb11 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6 dnb7 dnb8 dnb9 dnb10 dnb11] [d_clkb d_rst_n d_dpa1 d_dpa2 d_dpa3 d_dpa4 d_dpa5 d_dpa6 d_dpa7 d_dpa8 d_dpa9 d_dpa10 d_dpa11 d_dna1 d_dna2 d_dna3 d_dna4 d_dna5 d_dna6 d_dna7 d_dna8 d_dna9 d_dna10 d_dna11 d_dpb1 d_dpb2 d_dpb3 d_dpb4 d_dpb5 d_dpb6 d_dpb7 d_dpb8 d_dpb9 d_dpb10 d_dpb11 d_dnb1 d_dnb2 d_dnb3 d_dnb4 d_dnb5 d_dnb6 d_dnb7 d_dnb8 d_dnb9 d_dnb10 d_dnb11] logic_in
 alogic [d_clkb d_rst_n d_dpa1 d_dpa2 d_dpa3 d_dpa4 d_dpa5 d_dpa6 d_dpa7 d_dpa8 d_dpa9 d_dpa10 d_dpa11 d_dna1 d_dna2 d_dna3 d_dna4 d_dna5 d_dna6 d_dna7 d_dna8 d_dna9 d_dna10 d_dna11 d_dpb1 d_dpb2 d_dpb3 d_dpb4 d_dpb5 d_dpb6 d_dpb7 d_dpb8 d_dpb9 d_dpb10 d_dpb11 d_dnb1 d_dnb2 d_dnb3 d_dnb4 d_dnb5 d_dnb6 d_dnb7 d_dnb8 d_dnb9 d_dnb10 d_dnb11] [d_trka d_ena d_clra d_sela1 d_sela2 d_sela3 d_sela4 d_sela5 d_sela6 d_sela7 d_sela8 d_sela9 d_sela10 d_sela11 d_trkb d_enb d_clrb d_selb1 d_selb2 d_selb3 d_selb4 d_selb5 d_selb6 d_selb7 d_selb8 d_selb9 d_selb10 d_selb11 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid d_dchan] logic
-abridge_out [d_trka d_ena d_clra d_sela1 d_sela2 d_sela3 d_sela4 d_sela5 d_sela6 d_sela7 d_sela8 d_sela9 d_sela10 d_sela11 d_trkb d_enb d_clrb d_selb1 d_selb2 d_selb3 d_selb4 d_selb5 d_selb6 d_selb7 d_selb8 d_selb9 d_selb10 d_selb11] [l_trka l_ena l_clra l_sela1 l_sela2 l_sela3 l_sela4 l_sela5 l_sela6 l_sela7 l_sela8 l_sela9 l_sela10 l_sela11 l_trkb l_enb l_clrb l_selb1 l_selb2 l_selb3 l_selb4 l_selb5 l_selb6 l_selb7 l_selb8 l_selb9 l_selb10 l_selb11] logic_out
+abridge_out [d_trka d_ena d_clra d_sela1 d_sela2 d_sela3 d_sela4 d_sela5 d_sela6 d_sela7 d_sela8 d_sela9 d_sela10 d_sela11 d_trkb d_enb d_clrb d_selb1 d_selb2 d_selb3 d_selb4 d_selb5 d_selb6 d_selb7 d_selb8 d_selb9 d_selb10 d_selb11] [l_trka l_ena l_clra l_sela1 l_sela2 l_sela3 l_sela4 l_sela5 l_sela6 l_sela7 l_sela8 l_sela9 l_sela10 l_sela11 l_trkb l_enb l_clrb l_selb1 l_selb2 l_selb3 l_selb4 l_selb5 l_selb6 l_selb7 l_selb8 l_selb9 l_selb10 l_selb11] logic_out_inverted
 abridge_pins [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid d_dchan] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid dchan] logic_out
 
 * BUFFERS TO THE ANALOG PINS

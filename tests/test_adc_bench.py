@@ -121,10 +121,8 @@ def test_power_of_a_constant_current():
 
 
 def test_logic_estimate_draws_its_budget():
-    # a triangle each clock period whose charge is 2 mW / vdd / 400 MHz
-    peak = adc.logic_peak_a(1.2)
-    charge = peak * (adc.LOGIC_RISE_S + adc.LOGIC_FALL_S) / 2
-    assert charge * adc.CLOCK_HZ * 1.2 == pytest.approx(2e-3)
+    assert adc.logic_mean_a(1.2) * 1.2 == pytest.approx(2e-3)
+    assert adc.logic_mean_a(1.08) * 1.08 == pytest.approx(2e-3)
 
 
 def test_gain_is_judged_against_the_applied_amplitude():

@@ -24,6 +24,16 @@ def test_step_wave_rises_and_falls_in_order():
     assert [v for _, v in points] == [0, 0, 1.2, 1.2, 0, 0, 1.2]
 
 
+def test_track_opens_on_each_sampling_edge():
+    points = settling.track_wave(1, 1.8)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    origin, _ = settling.frame_decisions(1, 0)
+    assert np.interp(origin - 1e-12, times, [v for _, v in points]) == 1.8
+    assert np.interp(origin + 1e-9, times, [v for _, v in points]) == 0.0
+    assert np.interp(origin + 13.5 * settling.PERIOD_S, times, [v for _, v in points]) == 1.8
+
+
 def test_decisions_skip_edge_eight():
     origin, decisions = settling.frame_decisions(0, 0)
     edges = np.round((np.array(decisions) - origin) / settling.PERIOD_S).astype(int)
