@@ -23,7 +23,7 @@ SPAN_GUESS = 0.97          # keeps -1 dBFS inside a span shrunk by Cp; the gain 
 FULL_SCALE_VPP = 1.6
 FIRST_EDGE_S = 2e-9
 RESET_RELEASE_NS = 12.0
-SETTLE_CODES = 4           # two codes after reset were never sampled, and the trim bias settles over two more
+SETTLE_CODES = 5           # two codes after reset were never sampled, and the trim bias settles over three more
 TRIM_CODE = 32
 EDGE_S = 50e-12
 LATENCY_EDGES = 14         # sampling edge to the output register, in rising edges
@@ -41,8 +41,10 @@ REFERENCE_L = 1e-9
 LOGIC_ESTIMATE_W = 2e-3
 LOGIC_PEAK_DELAY_S = 0.25e-9
 
-# p-side switch gate of each channel; its fall past the input's level is the sampling instant
+# p-side switch gate of each channel; its fall past the input's level is the sampling instant. The
+# phase that drives the switches is timed as well, to tell the clock path from the switch.
 GATE_NODES = {"a": "xdut.xcore.xswap.g", "b": "xdut.xcore.xswbp.g"}
+PHASE_NODES = {"a": "xdut.phia", "b": "xdut.phib"}
 GATE_OVER_INPUT_V = 0.45   # about the switch's threshold, so the input's level cancels
 
 # sg13g2_dfrbp_1 CLK to Q rise, 0.0966 ns clock slew and 23.4 fF load, from the kit's Liberty
@@ -50,7 +52,7 @@ GATE_OVER_INPUT_V = 0.45   # about the switch's threshold, so the input's level 
 CLOCK_TO_OUTPUT_S = {"tt": 0.287e-9, "ss": 0.429e-9, "ff": 0.195e-9}
 
 COLUMNS = ["dvalid", "dchan"] + [f"dout{k}" for k in range(9, -1, -1)] + [
-    "vinp", "vinn", "clk_in", "gate_a", "gate_b", "vdd", "vddc", "vref_a", "vref_b", "i_vdd", "i_vddc", "i_vref"]
+    "vinp", "vinn", "clk_in", "gate_a", "gate_b", "phase_a", "phase_b", "vdd", "vddc", "vref_a", "vref_b", "i_vdd", "i_vddc", "i_vref"]
 
 
 class BenchError(RuntimeError):
@@ -164,13 +166,16 @@ def deck(c, stop_s, options=""):
         ".control",
         "set num_threads=1",
         "option klu",
+        "* reltol 3e-4 gave the same 16 codes as 1e-4 in the typical run at 0.68 of its time",
+        "option reltol=3e-4",
         options,
         "* uic: every node starts at 0 V and the supplies ramp, which is the power-up",
         f"tran 5p {stop_s} 0 250p uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata adc_wave.txt v(dvalid) v(dchan) " + " ".join(f"v({n})" for n in dout.split())
-        + f" v(vinp) v(vinn) v(clk_in) v({GATE_NODES['a']}) v({GATE_NODES['b']}) v(vdd) v(vddc) v(vref_a) v(vref_b)"
+        + f" v(vinp) v(vinn) v(clk_in) v({GATE_NODES['a']}) v({GATE_NODES['b']})"
+        + f" v({PHASE_NODES['a']}) v({PHASE_NODES['b']}) v(vdd) v(vddc) v(vref_a) v(vref_b)"
         + " i(vvdd) i(vvddc) i(vref_src)",
         "rusage all",
         ".endc",
@@ -225,12 +230,16 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def edge_delays(wave, gate, vdd, launches):
+def edge_delays(wave, gate, vdd, launches, phase=False):
     """Delay from each launching clk_in edge to the switch's turn-off, the gate falling through
-    GATE_OVER_INPUT_V above the input. A launch is a time up to half a period after its clk_in edge,
-    and each edge must be followed by exactly one turn-off within a period."""
+    GATE_OVER_INPUT_V above the input, or with phase set, to the switch phase falling through vdd/2.
+    A launch is a time up to half a period after its clk_in edge, and each edge must be followed by
+    exactly one turn-off within a period."""
     clock = crossings(wave["time"], wave["clk_in"], vdd / 2, rising=True)
-    offs = crossings(wave["time"], wave[gate] - wave["vinp"], GATE_OVER_INPUT_V, rising=False)
+    if phase:
+        offs = crossings(wave["time"], wave[gate], vdd / 2, rising=False)
+    else:
+        offs = crossings(wave["time"], wave[gate] - wave["vinp"], GATE_OVER_INPUT_V, rising=False)
     delays = []
     for launch in launches:
         before = clock[(clock <= launch) & (clock > launch - PERIOD_S / 2)]
@@ -293,10 +302,11 @@ def judge(wave, c):
     residual = values - (fit.amplitude * np.cos(2 * np.pi * SIGNAL_HZ * launches + fit.phase) + fit.offset)
 
     # SAMPLING EDGES
-    spreads = {}
+    spreads, phases = {}, {}
     for channel, name in enumerate("ab"):
         chosen = channels == channel
         spreads[name] = edge_spread_ps(edge_delays(wave, f"gate_{name}", vdd, launches[chosen]))
+        phases[name] = edge_spread_ps(edge_delays(wave, f"phase_{name}", vdd, launches[chosen], phase=True))
 
     # POWER
     window = (launches[0], launches[0] + SAMPLES * 2 * PERIOD_S * 4)
@@ -311,6 +321,8 @@ def judge(wave, c):
         "edge_spread_a_ps": spreads["a"],
         "edge_spread_b_ps": spreads["b"],
         "edge_spread_ps": max(spreads.values()),
+        "phase_spread_a_ps": phases["a"],
+        "phase_spread_b_ps": phases["b"],
         "supply_mw": supply,
         "reference_mw": reference,
         "transistor_mw": supply + reference,

@@ -63,6 +63,15 @@ def test_edge_spread_in_both_orders(delays):
     assert adc.edge_spread_ps(adc.edge_delays(wave, "gate_a", VDD, launches)) == pytest.approx(0.5, abs=0.03)
 
 
+def test_phase_is_timed_at_half_supply():
+    delays = [1.05e-9, 1.0502e-9]
+    wave, launches = edge_record(delays, gate_start_v=VDD)
+    wave["phase_a"] = wave["gate_a"]
+    # a 40 ps fall from vdd passes vdd/2 5 ps before it passes 0.45 V over a 0 V input
+    measured = adc.edge_delays(wave, "phase_a", VDD, launches, phase=True)
+    assert measured - np.array(delays) == pytest.approx([-40e-12 * (0.6 - 0.45) / 1.2] * 2, abs=0.02e-12)
+
+
 def test_edge_without_a_turn_off_fails():
     wave, launches = edge_record([1.1e-9, 1.1e-9])
     wave["gate_a"] = np.zeros_like(wave["time"])
