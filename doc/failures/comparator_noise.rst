@@ -17,9 +17,11 @@ Attempts
    - 8 fF more on each dq node (comparator bench at typ and slow, schematic, not kept): the PMOS
      estimate fell from 405 to 377 uV at typ, the resolve time at slow rose from 0.869 to 0.886 ns,
      and the NMOS estimate stayed at 390 to 422 uV.
+   - 16 fF more on each dq node and 10 fF on each di node (same benches, not kept): 353 uV for the
+     PMOS pair and 322 to 344 uV for the NMOS pair, while the resolve time at slow rose to 0.957 ns.
 
 Fix
-   None yet. Going below 300 uV needs about 1.8 times the integrating charge on dq and di, which
-   costs about 0.1 ns at slow. The estimate is also pessimistic, because the preamps keep
+   None yet. Going below 300 uV would take more than twice the integrating charge on dq and di,
+   which the resolve row at slow cannot pay for. The estimate is also pessimistic, because the preamps keep
    integrating while the latch regenerates. With 420 uV in place of 300 uV the budget's total
    noise grows from 690 to about 750 uV rms, which still leaves SNDR near 56.5 dB.
