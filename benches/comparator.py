@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Comparator of one channel: resolve time, power and noise at each corner, offsets over the decisions per mismatch sample."""
 
 import math
 import os
@@ -9,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # CONVERSION
 WEIGHTS = (236, 126, 68, 37, 20, 11, 6, 4, 2, 1)
@@ -32,9 +30,10 @@ BRIDGE_DELAY = {"tt": 0.287e-9, "ss": 0.429e-9, "ff": 0.195e-9}
 # OFFSETS
 OFFSET_SPAN_MV = 20.48
 OFFSET_STEPS = 10                          # 0.04 mV at the end
-LATE_SHARE_LSB = 0.15                      # of the 0.5 LSB that decisions 8 to 11 share
-NOISE_SWING = 0.5                          # preamp output movement up to the latch taking over
 SETTLED_FRACTION = 0.9                     # of vdd, for a decision read at the end of the high phase
+
+# NOISE
+NOISE_SWING = 0.5                          # preamp output movement up to the latch taking over
 
 
 def decision_common_modes():
@@ -46,7 +45,7 @@ def decision_common_modes():
 def bisect(decide, count, steps, span):
     """Offsets by bisection, for count inputs at once.
 
-    decide(trials) takes one trial input per channel and returns True where the comparator called it
+    decide(trials) takes one trial input for each and returns True where the comparator called it
     positive. The offset is the input at which the decision flips, so a positive call moves the upper
     bound down. Returns the middles of the last intervals.
     """
