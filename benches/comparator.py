@@ -329,9 +329,10 @@ def run_resolve(env):
         times.append(None if value is None else value * 1e9)
         labels.append(label)
         inputs.append(applied)
-        window = (time > 0.95e-9) & (time < 0.95e-9 + 2 * CLOCK_PERIOD)
+        # one whole period around the first decision, its reset included
+        window = (time > 0.95e-9) & (time < 0.95e-9 + CLOCK_PERIOD)
         charge = -np.trapezoid(table[window, columns["ivdd"]], time[window])
-        powers.append(charge * vdd / (2 * CLOCK_PERIOD))
+        powers.append(charge * vdd / CLOCK_PERIOD)
         if case["sign"] > 0 and case["common"] in (0.2, 0.6):
             path = "pmos" if case["common"] == 0.2 else "nmos"
             later = time > 3.2e-9
