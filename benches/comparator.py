@@ -24,6 +24,7 @@ STEP_UNITS = 8                            # bottom-plate step between the two de
 DAC_UNIT_FF = 2.1
 DAC_SIDE_UNITS = 512
 DAC_GATE_FF_PER_UNIT = 0.15
+CLEARED_FRACTION = 0.2                    # of vdd; a cleared side above this has begun to flip
 # sg13g2_dfrbp_1 clock to output, from the kit's Liberty (typical, slow and fast), as the adc bench
 BRIDGE_DELAY = {"tt": 0.287e-9, "ss": 0.429e-9, "ff": 0.195e-9}
 
@@ -96,7 +97,8 @@ def resolve_time(table, vdd, edge_start):
     """Time from the rising clock edge after edge_start to the wanted output, or None when late or wrong.
 
     table columns: time, clk, wanted output, other output. The wanted output must cross vdd/2 while clk
-    is high, stay high until the end of the record, and the other one must stay low throughout.
+    is high and stay high until the end of the record. The wanted output at the edge, and the other one
+    throughout, must stay below CLEARED_FRACTION of vdd.
     """
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] != 4 or len(table) < 10:
@@ -109,12 +111,13 @@ def resolve_time(table, vdd, edge_start):
     fall = crossing(time, -clock, -half, rise, time[-1])
     if fall is None:
         raise ValueError("the clock does not fall after its edge")
-    if np.interp(rise, time, wanted) > half:
+    cleared = CLEARED_FRACTION * vdd
+    if np.interp(rise, time, wanted) > cleared:
         return None
     settled = crossing(time, wanted, half, rise, fall)
     if settled is None or wanted[-1] < half:
         return None
-    if np.any(other[time > edge_start] > half):
+    if np.any(other[time > edge_start] > cleared):
         return None
     return settled - rise
 

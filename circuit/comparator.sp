@@ -42,14 +42,15 @@ xlp1 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u             $ pulls the winner back
 xlp2 ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlh1 lp dq1 vdd vdd sg13_lv_pmos w=6u l=0.13u            $ must outpull the latch until dq rises, or the latch decides alone
 xlh2 ln dq2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xeq lp clk ln vdd sg13_lv_pmos w=2u l=0.13u             $ shorts lp to ln as clk falls, which turns xdp and xdn off before dq has emptied and the pointer moves
 
 * outputs, low in reset, the winner's rises
 * xdp conducts only once lp stands a threshold above ln. A latch that is still balanced when clk
 * falls sits near 0.45 V on both sides, where plain inverters would set both bits.
 xdp setpb lp ln vss sg13_lv_nmos w=2u l=0.13u            $ wider loads the latch more than it gains
 xdn setnb ln lp vss sg13_lv_nmos w=2u l=0.13u
-xrp setpb clk vdd vdd sg13_lv_pmos w=1u l=0.13u          $ off while clk is high, so it never fights xdp; setp must be low before the pointer moves
-xrn setnb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrp setpb clk vdd vdd sg13_lv_pmos w=2u l=0.13u          $ off while clk is high, so it never fights xdp; setp must be low before the pointer moves
+xrn setnb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xsp setp setpb vdd vdd sg13_lv_pmos w=3u l=0.13u         $ eleven set stacks and their wire, about 15 fF; skewed to rise early
 xsn setp setpb vss vss sg13_lv_nmos w=0.8u l=0.13u
 xtp setn setnb vdd vdd sg13_lv_pmos w=3u l=0.13u

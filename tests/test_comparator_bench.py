@@ -136,6 +136,21 @@ def test_resolve_time_refuses_a_bit_set_before_the_edge():
     assert bench.resolve_time(record(0.8e-9), 1.2, 0.5e-9) is None
 
 
+def test_resolve_time_refuses_a_cleared_side_that_creeps():
+    creeping = record(1.4e-9)
+    creeping[:, 3] = np.where(creeping[:, 0] > 0.6e-9, 0.3 * 1.2, 0.0)
+    assert bench.resolve_time(creeping, 1.2, 0.5e-9) is None
+    early = record(1.4e-9)
+    early[:, 2] = np.where(early[:, 0] < 1.1e-9, 0.3 * 1.2, early[:, 2])
+    assert bench.resolve_time(early, 1.2, 0.5e-9) is None
+
+
+def test_resolve_time_accepts_a_small_coupling_step():
+    coupled = record(1.4e-9)
+    coupled[:, 3] = np.where(coupled[:, 0] > 1.4e-9, 0.1 * 1.2, 0.0)
+    assert bench.resolve_time(coupled, 1.2, 0.5e-9) == pytest.approx(0.4e-9, abs=2e-12)
+
+
 def test_resolve_time_refuses_a_garbled_record():
     with pytest.raises(ValueError):
         bench.resolve_time(record(1.4e-9)[:, :3], 1.2, 0.5e-9)
