@@ -286,15 +286,20 @@ def resolve_cases(step_v):
 
 
 def step_voltage(env):
-    """Top-plate step from the step capacitor, measured on the floating DAC at 0.4 V."""
-    probe = [{"common": 0.4, "sign": 1, "samplep": 0.4, "samplen": 0.4, "stepp": 0, "stepn": 1}]
+    """Top-plate step from the step capacitor, measured on the floating DAC at 0.4 V.
+
+    Two runs differ only in the step, after the same first decision, so the kickback that the
+    decision leaves on the top plates drops out of the difference.
+    """
+    probe = [{"common": 0.4, "sign": 1, "samplep": 0.395, "samplen": 0.405, "stepp": 0, "stepn": step}
+             for step in (0, 1)]
     deck = resolve_deck(env, probe, 0.0).replace("tran 20p 5.2n 0 50p", "tran 20p 3.5n 0 50p")
     ngspice(env["folder"], "step", deck)
-    table = np.loadtxt(env["folder"] / "resolve0.txt")
-    time, inp, inn = table[:, 0], table[:, 6], table[:, 7]
-    before = np.interp(1.9e-9, time, inp - inn)
-    after = np.interp(3.45e-9, time, inp - inn)
-    step = after - before
+    differences = []
+    for k in range(2):
+        table = np.loadtxt(env["folder"] / f"resolve{k}.txt")
+        differences.append(np.interp(3.45e-9, table[:, 0], table[:, 6] - table[:, 7]))
+    step = differences[1] - differences[0]
     if not 0.005 < step < 0.03:
         sys.exit(f"comparator: the DAC step measured {step * 1e3:.2f} mV, outside its expected range")
     return step
