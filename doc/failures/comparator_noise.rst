@@ -2,8 +2,9 @@ Comparator noise above its 300 uV share
 =======================================
 
 What failed
-   The comparator bench estimates 341 to 422 uV rms input-referred noise over the four corners
-   (schematic), against the 300 uV that the noise budget gives the comparator.
+   The comparator bench estimates 340 to 420 uV rms input-referred noise over the four corners
+   and 387 to 440 uV over the crossed corners, the most at ff_hot_low (schematic), against the
+   300 uV that the noise budget gives the comparator.
 
 Cause
    The estimate takes each preamp's input-referred density from .noise with its outputs held
