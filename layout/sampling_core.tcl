@@ -492,7 +492,7 @@ lassign $centre_extent right low_y high_y
 
 # bias resistor: vddc at its lower end, vbn at its upper end
 set resistor_x [expr {$right + 3}]
-set resistor_length 38
+set resistor_length 32
 set resistor_end [expr {$resistor_length / 2.0 + 0.24}]
 set resistor_y [expr {$high_y + 40}]
 box 0 0 0 0
@@ -509,7 +509,7 @@ stack $resistor_x [expr {$resistor_y - $resistor_end}] {via2 via3}
 riser_to vddc $resistor_x [expr {$resistor_y - $resistor_end}]
 
 # 1 pF on vbn and 25 fF from vbp to vddc, top plates first
-foreach {name size top bottom offset} {xcn 26 vbn vss 0 xcp 4 vbp vddc 24} {
+foreach {name size top bottom offset} {xcn 26 vbn vss 8 xcp 4 vbp vddc 30} {
     set cap_x [expr {$resistor_x + 6 + $size / 2.0}]
     set cap_y [expr {$resistor_y + $offset}]
     cap $name $cap_x $cap_y $size
