@@ -25,6 +25,9 @@ xp4 phi o3 vdd vdd sg13_lv_pmos w=20u l=0.13u           $ twice the NMOS
 * its own switch to vss right under it, on the upper plate, so that the node the
 * switch opens carries almost nothing but the unit. The lower plates are the trim
 * node, whose capacitance to the substrate only adds to the delay at code 0.
+* As drawn, each upper plate also couples about 2.3 fF to the trim node and its grid,
+* which only the extracted netlist carries: a drawn unit is 3.6 fF, and the
+* schematic's steps are about 0.6 of the drawn ones.
 
 * bank 0, 1 unit
 xb0n0 b0u0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u          $ 0.3 um a unit, Ron*C of a few ps

@@ -12,4 +12,4 @@ Attempts
    - A Metal5 grid on vss between the plates made the steps uniform (0.97 to 1.14 of the mean) but took the unit down to 1.11 fF, which would have left about 40 ps of range at fast.
 
 Fix
-   The lower plates of all units are now one Metal5 sheet, the trim node itself, and each switch opens the unit's upper plate. That plate is a TopMetal1 pad of its own, dropped through a hole in the sheet to the switch below, and a TopMetal1 grid on the trim node runs between the pads. The scan now reads steps of 0.957 to 1.005 times the mean. The pads' coupling to the grid lies across the MIM and adds to it, so a unit is 3.61 fF as drawn, and the bias resistor went from 34 kohm to 20 kohm to keep the step.
+   The lower plates of all units are now one Metal5 sheet, the trim node itself, and each switch opens the unit's upper plate. That plate is a TopMetal1 pad of its own, dropped through a hole in the sheet to the switch below, and a TopMetal1 grid on the trim node runs between the pads. The scan now reads steps of 0.957 to 1.005 times the mean. The pads' coupling to the grid, about 2.3 fF, lies across the MIM and adds to it, so a unit is 3.61 fF as drawn, and the bias resistor went from 34 kohm to 17 kohm to keep the step under 5 ps at slow_cold.
