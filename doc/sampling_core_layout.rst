@@ -17,17 +17,20 @@ Floorplan
 Results
 -------
 
-The core measures 574.3 um x 224.0 um (0.129 mm2). The kit's DRC deck finds no error, and LVS matches 408 devices and 27 ports (``signoff run signoff/core.toml``). The edges bench runs on the extracted netlist (parasitics "c").
+The core measures 574.3 um x 279.0 um (0.160 mm2), most of it the clock buffer's and bias's column below the axis and the space it leaves. The kit's DRC deck finds no error, LVS matches 408 devices and 27 ports, and Magic extracts 3159 fF of wiring (``signoff run signoff/core.toml``, which also shows the planted layout fault caught by LVS). Every figure below comes from the extracted netlist (parasitics "c").
 
-========== ============================== ===========
-Corner     Range either side of code 32   Limit
-========== ============================== ===========
-typ        89.2 ps                        at least 60
-slow       117.4 ps                       at least 60
-slow_cold  113.5 ps                       at least 60
-fast       69.0 ps                        at least 60
-========== ============================== ===========
+========== ========================= ============== ============ =========
+Corner     Range either side of 32   Largest step   Mean step    Bench
+========== ========================= ============== ============ =========
+typ        99.5 ps                                                edges
+slow       122.1 ps                                               edges
+slow_cold  115.4 ps                  3.95 ps        3.76 ps       trim
+fast       79.5 ps                   2.73 ps        2.56 ps       trim
+========== ========================= ============== ============ =========
 
+No step is non-monotonic at fast or slow_cold. The limits are at least 60 ps of range and at most 5 ps of step.
+
+The edge on the extracted core comes 2.08 ns (code 0) to 2.31 ns (code 63) after the clock edge at slow_cold, against 1.24 to 1.48 ns on the schematic, so the switch opens only 0.2 to 0.4 ns before decision 1. The trim bench's transient stops at 10.6 ns, before channel B's edge at slow_cold, so its slow_cold figures above come from the same deck run to 13.1 ns. The typ and slow rows of the trim bench were not run on the extracted core.
 Isolated wells
 --------------
 
