@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/adc.toml
 BUILD := build
 
-.PHONY: setup all logic capdac test adc signoff clean
+.PHONY: setup all logic capdac layout test adc signoff clean
 
-all: logic capdac
+all: logic capdac layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,6 +20,10 @@ capdac:
 	mkdir -p $(BUILD)
 	$(PYTHON) tools/gen_capdac.py $(BUILD)/capdac.sp
 	cmp $(BUILD)/capdac.sp circuit/capdac.sp
+
+# the drawn sampling core and the views that LVS and extraction read
+layout:
+	sh layout/build.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests

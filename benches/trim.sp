@@ -66,7 +66,7 @@ while i < 64
   alterparam code = $&i
   reset
   save v(clk_in) v(xdut.xswap.g) v(xdut.xswbp.g) v(half_level) v(gate_level)
-  tran 10p 10.6n
+  tran 10p 13.1n
   let half = v(half_level)[0]
   let level = v(gate_level)[0]
   meas tran edge_a trig v(clk_in) val=$&half rise=3 targ v(xdut.xswap.g) val=$&level fall=1
