@@ -2,9 +2,16 @@ Design review
 =============
 
 The plan was read before any design work by reviewers who had no part in it and were given only the
-specification and the plan. A second reading of the plan added cases C1 to C4. Each row names the
-failing case, its severity, the fix, and the test or run that covers it now or the part of the plan
-that will. "Planned" means the covering part is not built yet and stands in ``signoff/pending``.
+specification and the plan. A second reading of the plan added cases C1 to C4. The first whole
+circuit was then read block by block in the same way (F1 to F9 and the minor points MF1 to MF9),
+and the plan repaired after it was read once more by a reviewer given only the specification and
+the repaired plan (P1 to P5). That last reading is the review of the architecture change that
+brought eleven decisions with sub-binary weights, a reference pin for each channel and the clock
+path's own supply pin.
+
+Each row names the failing case, its severity, the fix, and the test or run that covers it now or
+the part of the plan that will. "Planned" means the covering part is not built yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +126,156 @@ that will. "Planned" means the covering part is not built yet and stands in ``si
      - serious
      - A separate soa bench with a 1.1 V input peak through both switching edges, at every corner.
      - soa bench, project row ``switch_soa`` (vmax_v at most 1.6 V) at every corner.
+   * - F1
+     - With mismatch the comparator's offset moves with common mode by 10.8 mV median and 30 mV
+       worst between decision 1 and the later decisions, and a binary DAC has no redundancy, so a
+       third of parts fall below the SNDR row in a behavioural estimate.
+     - serious
+     - Eleven decisions and ten sub-binary weights within the same 512 units a side; the
+       comparator's offset change over the decisions' common modes held to its share of each
+       decision's redundancy.
+     - Weights 236, 126, 68, 37, 20, 11, 6, 4, 2, 1 (``tools/gen_capdac.py``), leaving 40, 24, 14,
+       8, 5, 3 and 2 units after decisions 1 to 7; code assembly in ``tests/test_logic.py``;
+       comparator rows ``comparator_offset_change`` and ``comparator_late_offset`` over 20 mismatch
+       samples; the SNDR row (planned with the model).
+   * - F2
+     - One vref for both channels puts A's reset charge into B's decisions 4 and 5 (-3.65 mV at
+       typ through 5 ohm and 1 nH), up to 2.2 LSB of residue error.
+     - serious
+     - A reference pin and decap for each channel, each fed from the one source through its own
+       5 ohm and 1 nH.
+     - ``vref_a`` and ``vref_b`` in ``circuit/oloroso.sp``; settling bench row ``reference_error``
+       (at most 0.25 LSB, every corner).
+   * - F3
+     - The sampling edge moves 0.85 ps/mV (typ) to 1.94 ps/mV (slow_cold) with the shared supply,
+       which also carries the comparators, drivers and logic, so code-dependent ripple becomes
+       timing error.
+     - serious
+     - The clock path on its own pin vddc with on-macro decoupling; every supply pin through
+       1 nH and 0.5 ohm in the adc bench; the logic's current drawn from its estimate.
+     - ``vddc`` in ``circuit/sampling_core.sp``; the adc bench feeds every supply through 1 nH and
+       0.5 ohm and draws the logic's estimated current; row ``edge_spread`` (at most 0.3 ps, every
+       corner).
+   * - F4
+     - The thd bench's late read was not at decision 10, and its DAC never switched.
+     - serious
+     - Bottom plates driven through each sample's own conversion sequence by the real drivers;
+       reads at the edge, at decision 10 and after the plates return to vref.
+     - thd bench (``benches/thd.py``): THD at the edge and after the conversion, the residue at
+       decision 10 and the charge lost, printed at slow and slow_cold.
+   * - F5
+     - The isolated wells could not hold their devices (the cascode's inner well 3.9 by 1.9 um for
+       24 um of width), so layout could not follow the netlist.
+     - serious
+     - Each isolbox sized from a trial placement of what it holds, then the soa bench rerun.
+     - Isolboxes as drawn (14.59 by 8.90 um and 10.35 by 11.90 um) in the schematic; soa bench on
+       the extracted core at every corner (``switch_soa``); DRC of the drawn core. The isolbox is
+       left out of the LVS and extraction view (``doc/failures/core_isolbox_lvs.rst``).
+   * - F6
+     - At slow_cold the MSB step left 0.94 mV at the next decision through weak PMOS holders.
+     - serious
+     - Wider holders, and redundancy for what the early steps leave.
+     - Settling bench rows ``dac_settling`` (decisions 2 to 7) and ``dac_settling_late`` (decisions
+       8 to 11) at every corner.
+   * - F7
+     - The adc bench divided its gain guess out twice, so an ideal converter printed 0.970.
+     - serious
+     - Fit against the applied amplitude; a span row (gain at least 0.97).
+     - The adc bench fits against the applied amplitude; row ``span`` (gain at least 0.97, every
+       corner); ``tests/test_sinefit.py`` with a known span.
+   * - F8
+     - Sixteen codes and a 1 LSB rms limit pass a 7 LSB mid-scale dead band 96% of the time.
+     - serious
+     - Linearity under mismatch shown by the block benches with samples and the model's SNDR row;
+       the adc bench prints its largest residual.
+     - The adc bench prints its largest residual; the comparator, settling and capacitor-weight
+       benches run mismatch samples; the SNDR row (planned with the model).
+   * - F9
+     - CI ran 341 CPU-minutes, about three hours on a 2-core machine.
+     - serious
+     - Each bench given a budget; the adc bench at most 15 CPU-minutes a corner; the comparator's
+       mismatch samples in a short offset run; the whole run under 200 CPU-minutes.
+     - Bench times in the README, from the whole run.
+   * - P1
+     - Each decision's redundancy was booked several times over (a 23 LSB code error at
+       decision 2, slow_cold).
+     - serious
+     - Each decision's redundancy spent once: 0.3 offset change, 0.4 DAC error, 0.1 reference,
+       the rest noise at 4 sigma, the sum under 0.9.
+     - Settling bench row ``decision_budget`` (the sum under 0.9 of redundancy, decisions 1 to 7)
+       beside the comparator's ``comparator_offset_change`` and ``comparator_noise``.
+   * - P2
+     - Decisions 8 to 10 have no redundancy, so a ratio to it divides by zero.
+     - serious
+     - The ratio runs over decisions 1 to 7; decisions 8 to 11 share an absolute 0.5 LSB.
+     - ``comparator_late_offset`` (0.15 LSB), ``dac_settling_late`` (0.2 LSB), the reference's 0.1
+       LSB inside ``reference_error``.
+   * - P3
+     - The trim's damped stop can leave 1.67 codes of skew (-61.9 dBc with a 5 ps step).
+     - serious
+     - One last undamped move of round(-dT/gain) and a last estimate.
+     - planned with the model and the procedure's closed-loop tests.
+   * - P4
+     - The plan's own bench times added to 242 to 298 CPU-minutes.
+     - serious
+     - A budget for each bench adding to about 181; each planted fault aimed at a row that runs
+       once.
+     - Bench times in the README against the budget; the comparator fault reruns one short bench.
+   * - P5
+     - The delay trim's bias resistor hung on vdd while the node it discharges is on vddc.
+     - serious
+     - The resistor and the diode on vddc.
+     - ``circuit/trim_bias.sp`` on ``vddc``; the adc bench's ``edge_spread`` row.
+   * - MF1
+     - The comparator bench resolved one decision after power-up, so memory after an opposite
+       decision was never tried, and its 60 ohm input hid kickback onto floating top plates.
+     - minor
+     - Each sign tried after the opposite decision, the inputs on the DAC's capacitance.
+     - Comparator bench: every case after a first decision of the opposite sign, the inputs floating
+       on DAC-sized capacitors.
+   * - MF2
+     - sampling_core.sp held six subcircuits.
+     - minor
+     - One file for each sub-block.
+     - ``circuit/sampling_core.sp`` includes one file for each sub-block.
+   * - MF3
+     - Mirror copies in the trim bias had other lengths than their references.
+     - minor
+     - Copies take their references' lengths.
+     - ``circuit/trim_bias.sp``, copies at the diode's length.
+   * - MF4
+     - The trim bias's noise (58 uV rms on vbn) is about 0.3 to 0.4 ps rms on the edge.
+     - minor
+     - Carried into the model's clock noise.
+     - planned with the model.
+   * - MF5
+     - No wire load on the trim node, the switch gates, the four switches' inputs or the bias
+       lines.
+     - minor
+     - Loads added on the schematic, then taken from the extracted core.
+     - Wire loads were added on the schematic and left the block when it was drawn; the extracted
+       netlist carries them.
+   * - MF6
+     - The trim step at slow_cold had little margin, and extraction adds capacitance to the
+       trim node.
+     - minor
+     - The trim rows run on the extracted core.
+     - The trim rows run on the extracted core; ``signoff/core.toml`` (edges bench).
+   * - MF7
+     - Channel offset mismatch gives an fs/2 tone near -38 dBc.
+     - minor
+     - The SNDR row excludes it; the datasheet states it.
+     - planned with the datasheet.
+   * - MF8
+     - sinefit's rms divided by n rather than n - 3.
+     - minor
+     - Divided by n - 3.
+     - ``oloroso/sinefit.py``; ``tests/test_sinefit.py``.
+   * - MF9
+     - A broadband record's refusal named a dominant tone picked from one random line, and a
+       string inside a list was taken as a code.
+     - minor
+     - A record whose strongest tone holds under a quarter of its power is refused as having no
+       dominant tone, and a record holding anything but numbers is refused.
+     - ``tests/test_skew.py`` refusal cases ``white_noise_4lsb``, ``white_noise_40lsb`` and
+       ``text_among_codes``.
