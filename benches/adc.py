@@ -23,10 +23,11 @@ SPAN_GUESS = 0.97          # keeps -1 dBFS inside a span shrunk by Cp; the gain 
 FULL_SCALE_VPP = 1.6
 FIRST_EDGE_S = 2e-9
 RESET_RELEASE_NS = 12.0
-SETTLE_CODES = 5           # two codes after reset were never sampled, and the trim bias settles over three more
+SETTLE_CODES = 7           # two codes after reset were never sampled; the trim bias settles over five more at slow_cold
 TRIM_CODE = 32
 EDGE_S = 50e-12
 LATENCY_EDGES = 14         # sampling edge to the output register, in rising edges
+RELTOL = 3e-4
 
 # PACKAGE AND SOURCES
 SUPPLY_R = 0.5
@@ -35,11 +36,9 @@ REFERENCE_R = 5.0
 REFERENCE_L = 1e-9
 
 # The logic is not in the netlist, so its supply current is drawn by the bench. The estimate is the
-# logic's 2 mW budget at 1.2 V and 400 MHz, about 100 flip-flops and their clock tree, drawn as a
-# raised sine at the clock frequency that peaks just after each rising edge. A sine sets no
-# breakpoints, where a pulse would add three time steps a cycle.
+# logic's 2 mW budget at 1.2 V and 400 MHz, about 100 flip-flops and their clock tree, drawn while
+# the clock is high. Its edges are the clock source's own, so it sets no breakpoints of its own.
 LOGIC_ESTIMATE_W = 2e-3
-LOGIC_PEAK_DELAY_S = 0.25e-9
 
 # p-side switch gate of each channel; its fall past the input's level is the sampling instant. The
 # phase that drives the switches is timed as well, to tell the clock path from the switch.
@@ -99,15 +98,17 @@ def deck(c, stop_s, options=""):
     amplitude = applied_amplitude_v(vref) / 2
     trim = " ".join([f"ta{k}" for k in range(6)] + [f"tb{k}" for k in range(6)])
     dout = " ".join(f"dout{k}" for k in range(9, -1, -1))
-    mean = logic_mean_a(vdd)
-    # sin() starts at its delay, so a quarter period before the peak
-    logic_start = FIRST_EDGE_S + LOGIC_PEAK_DELAY_S - PERIOD_S / 4
+    logic_high = 2 * logic_mean_a(vdd)
     lines = [
         "* oloroso conversion bench",
         f'.include "{c["header"]}"',
         f'.include "{c["netlist"]}"',
         f'.include "{ROOT}/circuit/channel.sp"',
         f'.include "{ROOT}/circuit/oloroso.sp"',
+        "",
+        "* reltol 3e-4 gave the same 16 codes as 1e-4 in a typical run, at 0.68 of its time. A later",
+        "* .options line overrides the header's.",
+        f".options klu reltol={RELTOL}",
         "",
         "* SUPPLIES FROM POWER-UP, each pin through its package",
         f"vvdd vdd_src 0 pwl(0 0 1n {vdd})",
@@ -125,7 +126,7 @@ def deck(c, stop_s, options=""):
         f"lref_b vref_b_wire vref_b {REFERENCE_L}",
         "",
         "* LOGIC SUPPLY CURRENT ESTIMATE",
-        f"ilogic vdd 0 sin({mean:.6g} {mean:.6g} {CLOCK_HZ:.6g} {logic_start:.6g})",
+        f"ilogic vdd 0 pulse(0 {logic_high:.6g} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {PERIOD_S / 2 - EDGE_S} {PERIOD_S})",
         "",
         "* CLOCK, 50 ohm source",
         f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {PERIOD_S / 2 - EDGE_S} {PERIOD_S})",
@@ -155,6 +156,11 @@ def deck(c, stop_s, options=""):
     ]
     for name in dout.split() + ["dvalid", "dchan"]:
         lines.append(f"cl_{name} {name} 0 10f")
+    probes = ["v(dvalid)", "v(dchan)"] + [f"v({n})" for n in dout.split()] + [
+        "v(vinp)", "v(vinn)", "v(clk_in)", f"v({GATE_NODES['a']})", f"v({GATE_NODES['b']})",
+        f"v({PHASE_NODES['a']})", f"v({PHASE_NODES['b']})", "v(vdd)", "v(vddc)", "v(vref_a)", "v(vref_b)",
+        "i(vvdd)", "i(vvddc)", "i(vref_src)"]
+    saves = [p[2:-1] + "#branch" if p.startswith("i(") else p for p in probes]
     lines += [
         "",
         "* LOGIC MODELS",
@@ -165,18 +171,14 @@ def deck(c, stop_s, options=""):
         "",
         ".control",
         "set num_threads=1",
-        "option klu",
-        "* reltol 3e-4 gave the same 16 codes as 1e-4 in the typical run at 0.68 of its time",
-        "option reltol=3e-4",
         options,
+        "* only the vectors written below are kept; a full save holds every node at every step",
+        "save " + " ".join(saves),
         "* uic: every node starts at 0 V and the supplies ramp, which is the power-up",
         f"tran 5p {stop_s} 0 250p uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata adc_wave.txt v(dvalid) v(dchan) " + " ".join(f"v({n})" for n in dout.split())
-        + f" v(vinp) v(vinn) v(clk_in) v({GATE_NODES['a']}) v({GATE_NODES['b']})"
-        + f" v({PHASE_NODES['a']}) v({PHASE_NODES['b']}) v(vdd) v(vddc) v(vref_a) v(vref_b)"
-        + " i(vvdd) i(vvddc) i(vref_src)",
+        "wrdata adc_wave.txt " + " ".join(probes),
         "rusage all",
         ".endc",
         ".end",
