@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/adc.toml
 BUILD := build
 
-.PHONY: setup all logic capdac test adc signoff clean
+.PHONY: setup all logic capdac test adc settling signoff clean
 
 all: logic capdac
 
@@ -26,6 +26,9 @@ test: all
 
 adc:
 	signoff sim $(CONFIG) adc --corner typ
+
+settling:
+	signoff sim $(CONFIG) settling --corner slow_cold
 
 signoff:
 	signoff run $(CONFIG)

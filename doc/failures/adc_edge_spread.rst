@@ -1,0 +1,30 @@
+Sampling edge spread above 0.3 ps
+=================================
+
+What failed
+   The adc bench times each sample's switch turn-off (the p-side gate falling to 0.45 V above the
+   input) from the clk_in edge that launched it. Over each channel's 8 samples the spread is about
+   1.2 ps at typ, against the 0.3 ps of the edge_spread row (typ, reltol 1e-4, schematic, with local
+   copies of the comparator extended to eleven latches and of the sampling core with every block on
+   vddc).
+
+Cause
+   Two things, neither of them supply ripple:
+
+   - The trim bias settles from power-up with a time constant of about 10 ns. At typ channel B's
+     second sample comes 4 ps late and its third 0.1 ps late. At slow_cold A's second sample is 3 ps
+     late and B's third 0.5 ps. The bench now drops seven codes, so that both channels have settled.
+   - Once settled, the phase that drives the switches (phia, phib) spreads by about 0.1 ps, but the
+     gate's own turn-off moves with the input. High codes turn off about 1.5 ps earlier than low
+     codes, in both channels, at every level we timed the gate (0.45 V over the input, 0.6 V, and 0.2
+     or 0.5 V below its own high level). The mean vddc over the cycle before each edge moved by less
+     than 0.05 mV between samples, which is under 0.05 ps at 0.85 ps/mV.
+
+   The per-sample delays of two runs at reltol 1e-4 and 3e-4 also differ by up to 0.5 ps, so the
+   row's 0.3 ps is close to what the time step resolves.
+
+Fix
+   The bench prints the phase spread beside the gate spread, so that the clock path and the switch
+   can be told apart. The switch's input-dependent turn-off belongs to the sampling core and is
+   open. At 11 MHz it is about 36 uV of error and at 24 MHz about -80 dBc, well inside the THD row,
+   but the edge_spread row cannot pass while the gate moves with the input.
