@@ -2,22 +2,34 @@ Whole-macro bench too slow for CI
 =================================
 
 What failed
-  The first adc bench took about 3 minutes of CPU for every 30 ns of simulated time at typical,
-  so the 420 ns conversion run would have needed about 45 minutes a corner.
+   The first adc bench took 36 to 42 CPU-minutes a corner, against the 15 of the bench's budget.
 
 Cause
-  ngspice cuts trtol from 7 to 1 when a circuit holds XSPICE devices, here the logic's bridges and
-  d_cosim, so the analog part took about twice as many time points as its truncation error needs.
-  The operating point with every supply at 0 V also took about 3000 iterations, because the
-  latches have no defined state there.
+   Device loading takes nearly all of the time. In the first 40 ns of a typical run, 127 of 148 s
+   went to loading devices, 9 s to factoring, and KLU saved only 9%. The whole macro now holds 841
+   MOS, of which 484 sit in the 22 bit latches of our local copy of the comparator extended to
+   eleven latches. Every accepted time point needs about 4.7 Newton iterations and a quarter of the
+   time points are rejected by the truncation error. Codes stay only after the trim bias has
+   settled from power-up, which takes about 120 ns at slow_cold.
 
 Fix
-  ``set xtrtol=7`` keeps the normal truncation tolerance (the logic's events are breakpoints of
-  their own), and ``uic`` starts every node at 0 V with the supplies ramping, which is the
-  power-up the bench asks for. A 30 ns run fell from 185 s to 103 s.
+   Each step below was measured at typ on the schematic, on this machine with other simulations
+   running, so CPU times carry about 20% of load noise.
+
+   - ``set xtrtol=7`` keeps the normal truncation tolerance for the logic's bridges. With a reference
+     pin a channel, a run at trtol 1 gave the same 20 codes as one at ``xtrtol=7``. The outlier that
+     first cast doubt on it came from the shared reference (``adc_shared_reference_outlier.rst``).
+   - reltol 3e-4 in place of 1e-4 gave the same 16 codes in 0.68 of the CPU time (959 s against
+     1407 s, 419 ns). reltol 1e-3 took 534 s but moved 7 of 17 codes by one LSB, shifted the
+     sampling edge by 10 ps, left one edge 8 ps off and raised the code error from 0.36 to 0.54 LSB,
+     so it was dropped.
+   - Only the written vectors are saved, where ngspice keeps every node at every step by default.
+   - Each logic output drives one inverter behind an inverting bridge, 56 MOS fewer than two
+     inverters each.
+   - The logic's current estimate is drawn with the clock source's own edges, so it sets no
+     breakpoints of its own. KLU made no difference in time points and is kept.
 
 Open point
-  Runs at typical with ``xtrtol=7`` gave 0.70 and 0.38 LSB rms, the first with one code 2.2 LSB
-  off the fit, while one earlier run at trtol 1 (with an earlier sampling core) had no code beyond
-  0.7 LSB. A run at trtol 1 on the present circuit did not finish within 60 minutes, so the
-  simulator's share in that outlier is not known.
+   A whole typical run now needs the figure in the README's bench table, over the budget. The 22 bit
+   latches are 58% of the MOS, so a leaner latch is the largest lever left. A faster settling of the
+   trim bias would save up to 100 ns of the 500 ns run.

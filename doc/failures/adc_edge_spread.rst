@@ -14,17 +14,19 @@ Cause
    - The trim bias settles from power-up with a time constant of about 10 ns. At typ channel B's
      second sample comes 4 ps late and its third 0.1 ps late. At slow_cold A's second sample is 3 ps
      late and B's third 0.5 ps. The bench now drops seven codes, so that both channels have settled.
-   - Once settled, the phase that drives the switches (phia, phib) spreads by about 0.1 ps, but the
-     gate's own turn-off moves with the input. High codes turn off about 1.5 ps earlier than low
-     codes, in both channels, at every level we timed the gate (0.45 V over the input, 0.6 V, and 0.2
-     or 0.5 V below its own high level). The mean vddc over the cycle before each edge moved by less
-     than 0.05 mV between samples, which is under 0.05 ps at 0.85 ps/mV.
-
-   The per-sample delays of two runs at reltol 1e-4 and 3e-4 also differ by up to 0.5 ps, so the
-   row's 0.3 ps is close to what the time step resolves.
+   - Once settled, the phase that drives the switches (phia, phib) spread by 0.11 ps in a run at
+     trtol 1, but the gate's own turn-off moves with the input. High codes turn off about 1.5 ps
+     earlier than low codes, in both channels, at every level we timed the gate (0.45 V over the
+     input, 0.6 V, and 0.2 or 0.5 V below its own high level). The mean vddc over the cycle before
+     each edge moved by less than 0.05 mV between samples, which is under 0.05 ps at 0.85 ps/mV.
+   - The time step limits what the bench resolves. With ``xtrtol=7`` the settled phase spread read
+     0.6 to 0.7 ps (typ, reltol 1e-4, the logic's current drawn while the clock is high), and the
+     per-sample delays of runs at reltol 1e-4 and 3e-4 differ by up to 0.5 ps. The 0.11 ps came
+     from a run at trtol 1 with the logic's current drawn as a sine, which took about 1.5 times as
+     long.
 
 Fix
    The bench prints the phase spread beside the gate spread, so that the clock path and the switch
    can be told apart. The switch's input-dependent turn-off belongs to the sampling core and is
-   open. At 11 MHz it is about 36 uV of error and at 24 MHz about -80 dBc, well inside the THD row,
+   open, and the row can only be judged with a tighter time step than the bench's runtime allows. At 11 MHz it is about 36 uV of error and at 24 MHz about -80 dBc, well inside the THD row,
    but the edge_spread row cannot pass while the gate moves with the input.
