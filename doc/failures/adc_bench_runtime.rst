@@ -19,10 +19,10 @@ Fix
    - ``set xtrtol=7`` keeps the normal truncation tolerance for the logic's bridges. With a reference
      pin a channel, a run at trtol 1 gave the same 20 codes as one at ``xtrtol=7``. The outlier that
      first cast doubt on it came from the shared reference (``adc_shared_reference_outlier.rst``).
-   - reltol 3e-4 in place of 1e-4 gave the same 16 codes in 0.68 of the CPU time (959 s against
-     1407 s, 419 ns). reltol 1e-3 took 534 s but moved 7 of 17 codes by one LSB, shifted the
-     sampling edge by 10 ps, left one edge 8 ps off and raised the code error from 0.36 to 0.54 LSB,
-     so it was dropped.
+   - reltol 3e-4 in place of 1e-4 gave the same 16 codes in 0.71 of the CPU time (1094 s against
+     1531 s for the whole 500 ns run). reltol 1e-3 took 534 s for 400 ns but moved 7 of 17 codes by
+     one LSB, shifted the sampling edge by 10 ps, left one edge 8 ps off and raised the code error
+     from 0.36 to 0.54 LSB, so it was dropped.
    - Only the written vectors are saved, where ngspice keeps every node at every step by default.
    - Each logic output drives one inverter behind an inverting bridge, 56 MOS fewer than two
      inverters each.
@@ -30,6 +30,6 @@ Fix
      breakpoints of its own. KLU made no difference in time points and is kept.
 
 Open point
-   A whole typical run now needs the figure in the README's bench table, over the budget. The 22 bit
-   latches are 58% of the MOS, so a leaner latch is the largest lever left. A faster settling of the
-   trim bias would save up to 100 ns of the 500 ns run.
+   A whole run now takes 1094 s at typ and 1076 s at slow_cold (about 18 CPU-minutes each), still
+   over the budget. The 22 bit latches are 58% of the MOS, so a leaner latch is the largest lever
+   left. A faster settling of the trim bias would save up to 100 ns of the 500 ns run.
