@@ -30,6 +30,7 @@ Fix
      breakpoints of its own. KLU made no difference in time points and is kept.
 
 Open point
-   A whole run now takes 1094 s at typ and 1076 s at slow_cold (about 18 CPU-minutes each), still
+   A whole run now takes 1094 s at typ, 1076 s at slow_cold, 1115 s at slow and 1223 s at fast
+   (18 to 20 CPU-minutes), still
    over the budget. The 22 bit latches are 58% of the MOS, so a leaner latch is the largest lever
    left. A faster settling of the trim bias would save up to 100 ns of the 500 ns run.
