@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/adc.toml
 BUILD := build
 
-.PHONY: setup all logic capdac layout test adc signoff clean
+.PHONY: setup all logic capdac layout test adc settling crossed signoff clean
 
 all: logic capdac layout
 
@@ -31,8 +31,26 @@ test: all
 adc:
 	signoff sim $(CONFIG) adc --corner typ
 
+settling:
+	signoff sim $(CONFIG) settling --corner slow_cold
+
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
+
+# Crossed corners, outside CI: each block's shortest bench once at each crossing, without samples
+CROSSED_CORNERS := slow_cold ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSED_BENCHES := comparator settling soa skew
+
+crossed: all
+	mkdir -p $(BUILD)/crossed
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    signoff sim corners/adc.toml $$bench --corner $$corner --samples 0 \
+	      --out $(BUILD)/crossed/$$bench.$$corner > $(BUILD)/crossed/$$bench.$$corner.log 2>&1; \
+	    grep '^row' $(BUILD)/crossed/$$bench.$$corner.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf $(BUILD)
