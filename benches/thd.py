@@ -109,10 +109,10 @@ def capdac_weights(netlist_text):
 
 
 def driver_sizes(channel_text, count):
-    """The mult of the p-side driver of each bit in the channel netlist."""
+    """The size parameters of the p-side driver of each bit in the channel netlist."""
     sizes = {}
-    for bit, mult in re.findall(r"(?im)^x\S*\s+dp(\d+)\s+\S+\s+\S+\s+\S+\s+dac_driver\s+mult=(\d+)", channel_text):
-        sizes[int(bit)] = int(mult)
+    for bit, params in re.findall(r"(?im)^x\S*\s+dp(\d+)\s+\S+\s+\S+\s+\S+\s+dac_driver((?:\s+\w+=\S+)+)", channel_text):
+        sizes[int(bit)] = " ".join(params.split())
     if sorted(sizes) != list(range(1, count + 1)):
         raise BenchError(f"the channel drives bits {sorted(sizes)}, the capdac has {count}")
     return [sizes[bit] for bit in range(1, count + 1)]
@@ -170,7 +170,7 @@ def track_request(edges, vdd):
     return points
 
 
-def deck(c, weights, mults, stop):
+def deck(c, weights, sizes, stop):
     vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
     edges = sampling_edges()
     waves = driver_waves(edges, weights, vdd, vref)
@@ -211,10 +211,10 @@ def deck(c, weights, mults, stop):
         "xdacap topap " + " ".join(f"bp{k}" for k in range(1, count + 1)) + " 0 capdac",
         "xdacan topan " + " ".join(f"bn{k}" for k in range(1, count + 1)) + " 0 capdac",
     ]
-    for k, mult in enumerate(mults, start=1):
+    for k, size in enumerate(sizes, start=1):
         for side in ("p", "n"):
             lines.append(f"v{side}{k} d{side}{k} 0 {pwl(waves[side][k - 1])}")
-            lines.append(f"xdrv{side}{k} d{side}{k} b{side}{k} vref 0 dac_driver mult={mult}")
+            lines.append(f"xdrv{side}{k} d{side}{k} b{side}{k} vref 0 dac_driver {size}")
     lines += [
         "xcmpap topap 0 cparasitic c=15f",
         "xcmpan topan 0 cparasitic c=15f",
@@ -268,11 +268,11 @@ def main():
         c = corner()
         netlist = Path(c["netlist"]).read_text()
         weights = capdac_weights(netlist)
-        mults = driver_sizes((ROOT / "circuit" / "channel.sp").read_text(), len(weights))
+        sizes = driver_sizes((ROOT / "circuit" / "channel.sp").read_text(), len(weights))
         edges = sampling_edges()
         stop = edges[-1] + (AFTER_READ + 0.2) * PERIOD
         folder = c["folder"]
-        (folder / "thd.cir").write_text(deck(c, weights, mults, stop))
+        (folder / "thd.cir").write_text(deck(c, weights, sizes, stop))
         run = subprocess.run(["ngspice", "-b", "thd.cir"], cwd=folder, capture_output=True, text=True)
         (folder / "ngspice.log").write_text(run.stdout + run.stderr)
         text = run.stdout + run.stderr

@@ -100,8 +100,10 @@ def test_missing_capdac_fails():
 
 
 def test_driver_sizes_are_read_per_bit():
-    text = "xdrvp2 dp2 bp2 vref vss dac_driver mult=3\nxdrvp1 dp1 bp1 vref vss dac_driver mult=9\n"
-    assert thd.driver_sizes(text, 2) == [9, 3]
+    text = ("xdrvp2 dp2 bp2 vref vss dac_driver wn=1u wp=2u $ 2 units\n"
+            "xdrvn1 dn1 bn1 vref vss dac_driver wn=7u wp=8u\n"
+            "xdrvp1 dp1 bp1 vref vss dac_driver wn=3u wp=4u\n")
+    assert thd.driver_sizes(text, 2) == ["wn=3u wp=4u", "wn=1u wp=2u"]
     with pytest.raises(thd.BenchError):
         thd.driver_sizes(text, 3)
 
