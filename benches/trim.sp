@@ -55,6 +55,8 @@ xdut clk_in track_a track_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
 * where the switch opens with the input at vcm. B's edge comes one cycle after
 * A's, while A's discharge still leaves the shared bias about 1 mV low, so
 * skew_ps reads about 4 ps more negative than in the 16-cycle frame (typ, schematic).
+* Each transient stops as soon as B's gate has crossed, which leaves every earlier
+* time point as it was. The window only bounds the slowest edge.
 .control
 set num_threads=1
 setplot new
@@ -66,6 +68,7 @@ while i < 64
   alterparam code = $&i
   reset
   save v(clk_in) v(xdut.xswap.g) v(xdut.xswbp.g) v(half_level) v(gate_level)
+  stop when time > 8.7n when v(xdut.xswbp.g) < v(gate_level)
   tran 10p 13.1n
   let half = v(half_level)[0]
   let level = v(gate_level)[0]
