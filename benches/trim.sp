@@ -55,20 +55,30 @@ xdut clk_in track_a track_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
 * where the switch opens with the input at vcm. B's edge comes one cycle after
 * A's, while A's discharge still leaves the shared bias about 1 mV low, so
 * skew_ps reads about 4 ps more negative than in the 16-cycle frame (typ, schematic).
-* Each transient stops as soon as B's gate has crossed, which leaves every earlier
-* time point as it was. The window only bounds the slowest edge.
+* The code bits are set with alter rather than alterparam, so the netlist is not
+* parsed again for every code. Each transient stops once B's gate has crossed, and
+* every earlier time point stays as it was. The 13.1 ns window only bounds the
+* slowest edge (channel B at slow_cold, about 2.3 ns after its clock edge).
 .control
 set num_threads=1
 setplot new
 set results = $curplot
+let supply = @vdd[dc]
 let delay_a = vector(64)
 let delay_b = vector(64)
+save v(clk_in) v(xdut.xswap.g) v(xdut.xswbp.g) v(half_level) v(gate_level)
+stop when time > 8.7n when v(xdut.xswbp.g) < v(gate_level)
 let i = 0
 while i < 64
-  alterparam code = $&i
-  reset
-  save v(clk_in) v(xdut.xswap.g) v(xdut.xswbp.g) v(half_level) v(gate_level)
-  stop when time > 8.7n when v(xdut.xswbp.g) < v(gate_level)
+  let bit = 0
+  let weight = 1
+  while bit < 6
+    let bit_level = supply*(floor(i/weight) - 2*floor(i/(2*weight)))
+    alter vta$&bit dc = $&bit_level
+    alter vtb$&bit dc = $&bit_level
+    let bit = bit + 1
+    let weight = 2*weight
+  end
   tran 10p 13.1n
   let half = v(half_level)[0]
   let level = v(gate_level)[0]
