@@ -15,7 +15,7 @@ Fix
    - The code bits are set with ``alter`` on the bit sources, so the netlist is no longer parsed again for each code.
    - Each transient stops once channel B's gate has crossed its level, so the window only bounds the slowest edge (about 11.05 ns at slow_cold, 9.7 ns at fast, of 13.1 ns).
 
-   At codes 0, 1, 31, 32, 33, 62 and 63 of both channels the delays are identical to the last femtosecond to those of the earlier deck, at fast and at slow_cold (hand runs on the extracted netlist). Together the two changes take about a quarter off the time of a code.
+   At codes 0, 1, 31, 32, 33, 62 and 63 of both channels the delays are identical to the last femtosecond to those of the earlier deck, at fast and at slow_cold (hand runs on the extracted netlist). Together the two changes take a fifth to a quarter off the time of a code. The whole sweep took 1137 s at fast and 1095 s at slow_cold (one thread, on a loaded machine), where the earlier deck took 1379 s and 1417 s, with the same figures.
 
 Open points
    - The 5 minute budget is not met. Each remaining route changes the numbers. A single transient with the code stepped between edges still needs two track cycles a channel and several cycles for the shared bias to recover, so it saves little, and a coarser time step or tolerance moves the delays by more than 0.1 ps.
