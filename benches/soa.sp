@@ -35,8 +35,8 @@ rinp source_p vinp 25
 rinn source_n vinn 25
 
 * LOADS
-xdacap topap vref vref vref vref vref vref vref vref vref 0 capdac
-xdacan topan vref vref vref vref vref vref vref vref vref 0 capdac
+xdacap topap vref vref vref vref vref vref vref vref vref vref 0 capdac
+xdacan topan vref vref vref vref vref vref vref vref vref vref 0 capdac
 xcmpap topap 0 cparasitic c=15f
 xcmpan topan 0 cparasitic c=15f
 xloadbp topbp 0 cap_cmim w=26.9u l=26.9u

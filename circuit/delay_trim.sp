@@ -9,16 +9,16 @@ xst m vbn vss vss sg13_lv_nmos w=40u l=1u ng=20         $ N = 20 copies of the d
 
 * trip stage
 xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips at Vgs,n with six times I
-xcl l vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6          $ six copies of the PMOS reference, 6 I
+xcl l vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=12         $ twelve copies of the PMOS reference, 12 I
 xce o1 xn l vdd sg13_lv_pmos w=3u l=0.13u               $ load only in hold, on before n starts to fall
 
 * output buffer
-xn2 o2 o1 vss vss sg13_lv_nmos w=4u l=0.13u             $ low threshold, catches the slow rise of o1 early
-xp2 o2 o1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u           $ weak, for the low threshold
-xn3 o3 o2 vss vss sg13_lv_nmos w=4u l=0.13u             $ fan-out of two
-xp3 o3 o2 vdd vdd sg13_lv_pmos w=8u l=0.13u             $ twice the NMOS
-xn4 phi o3 vss vss sg13_lv_nmos w=10u l=0.13u           $ two switch drivers and the wire, about 80 fF
-xp4 phi o3 vdd vdd sg13_lv_pmos w=20u l=0.13u           $ twice the NMOS
+xn2 o2 o1 vss vss sg13_lv_nmos w=8u l=0.13u             $ low threshold, catches the slow rise of o1 early
+xp2 o2 o1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u           $ weak, for the low threshold
+xn3 o3 o2 vss vss sg13_lv_nmos w=8u l=0.13u             $ fan-out of two
+xp3 o3 o2 vdd vdd sg13_lv_pmos w=16u l=0.13u             $ twice the NMOS
+xn4 phi o3 vss vss sg13_lv_nmos w=16u l=0.13u           $ two switch drivers and 65 fF of drawn wire
+xp4 phi o3 vdd vdd sg13_lv_pmos w=32u l=0.13u           $ twice the NMOS
 
 * Each unit is the smallest cap_cmim that meets the MIM area rule (1.15 um, 2.2 fF)
 * and an instance of its own, so that each draws its own mismatch. Every unit has

@@ -244,24 +244,24 @@ proc isolbox {x1 y1 x2 y2} {
 # Retimer, delay trim and the two bootstrapped switches of channel A, all on one
 # row. Channel B is the same cell mirrored.
 set channel {
-    {xn1 sg13_lv_nmos 2 0.13 1 ckn clkr vss}
-    {xp1 sg13_lv_pmos 2 0.13 2 ckn clkr vddc}
-    {xn2 sg13_lv_nmos 2 0.13 2 ckp ckn vss}
-    {xp2 sg13_lv_pmos 4 0.13 2 ckp ckn vddc}
+    {xn1 sg13_lv_nmos 4 0.13 1 ckn clkr vss}
+    {xp1 sg13_lv_pmos 4 0.13 2 ckn clkr vddc}
+    {xn2 sg13_lv_nmos 4 0.13 2 ckp ckn vss}
+    {xp2 sg13_lv_pmos 4 0.13 4 ckp ckn vddc}
     {xn3 sg13_lv_nmos 1 0.13 1 track ckn a}
     {xp3 sg13_lv_pmos 1 0.13 1 track ckp a}
-    {xn4 sg13_lv_nmos 2 0.13 1 b a vss}
+    {xn4 sg13_lv_nmos 3 0.13 2 b a vss}
     {tap}
-    {xp4 sg13_lv_pmos 2 0.13 2 b a vddc}
+    {xp4 sg13_lv_pmos 4 0.13 3 b a vddc}
     {xn5 sg13_lv_nmos 0.3 0.3 1 c b vss}
     {xp5 sg13_lv_pmos 0.3 0.3 1 c b vddc}
     {xn6 sg13_lv_nmos 0.3 0.13 1 c ckp a}
     {xp6 sg13_lv_pmos 0.3 0.13 1 c ckn a}
-    {xn7 sg13_lv_nmos 3 0.13 1 b ckp s}
-    {xp7 sg13_lv_pmos 3 0.13 1 b ckn s}
-    {xn8 sg13_lv_nmos 3 0.13 1 q s vss}
+    {xn7 sg13_lv_nmos 3 0.13 2 b ckp s}
+    {xp7 sg13_lv_pmos 3 0.13 2 b ckn s}
+    {xn8 sg13_lv_nmos 3 0.13 2 q s vss}
     {tap}
-    {xp8 sg13_lv_pmos 3 0.13 2 q s vddc}
+    {xp8 sg13_lv_pmos 4 0.13 3 q s vddc}
     {xn9 sg13_lv_nmos 0.3 0.3 1 t q vss}
     {xp9 sg13_lv_pmos 0.3 0.3 1 t q vddc}
     {xn10 sg13_lv_nmos 0.3 0.13 1 t ckn s}
@@ -277,15 +277,15 @@ set channel {
     {xst sg13_lv_nmos 2 1 20 m vbn vss}
     {tap}
     {xcn sg13_lv_nmos 2 1 6 o1 n vss}
-    {xcl sg13_lv_pmos 2 1 6 l vbp vddc}
+    {xcl sg13_lv_pmos 2 1 12 l vbp vddc}
     {xce sg13_lv_pmos 3 0.13 1 o1 q l}
     {tap}
-    {trim_xn2 sg13_lv_nmos 4 0.13 1 o2 o1 vss}
-    {trim_xp2 sg13_lv_pmos 0.8 0.13 1 o2 o1 vddc}
-    {trim_xn3 sg13_lv_nmos 4 0.13 1 o3 o2 vss}
-    {trim_xp3 sg13_lv_pmos 4 0.13 2 o3 o2 vddc}
-    {trim_xn4 sg13_lv_nmos 5 0.13 2 phi o3 vss}
-    {trim_xp4 sg13_lv_pmos 4 0.13 5 phi o3 vddc}
+    {trim_xn2 sg13_lv_nmos 4 0.13 2 o2 o1 vss}
+    {trim_xp2 sg13_lv_pmos 1.6 0.13 1 o2 o1 vddc}
+    {trim_xn3 sg13_lv_nmos 4 0.13 2 o3 o2 vss}
+    {trim_xp3 sg13_lv_pmos 4 0.13 4 o3 o2 vddc}
+    {trim_xn4 sg13_lv_nmos 4 0.13 4 phi o3 vss}
+    {trim_xp4 sg13_lv_pmos 4 0.13 8 phi o3 vddc}
     {risers n o1 o2 o3 phi}
     {risers vss}
 }
@@ -300,11 +300,12 @@ foreach side {p n} {
         {tap} \
         [list xwp1_$side sg13_lv_pmos 4 0.13 1 bhold_$side phi vddc] \
         [list xwp2_$side sg13_lv_pmos 4 0.13 1 bhold_$side late_$side vddc] \
+        [list risers late_$side] \
         [list x1_$side sg13_lv_nmos 4 0.13 3 cb_$side bhold_$side vss] \
         [list xoff_$side sg13_lv_pmos 4 0.13 1 gp_$side phi vddc] \
         [list xon_$side sg13_lv_nmos 1 0.13 1 gp_$side phi cb_$side] \
         [list xp_$side sg13_lv_nmos 4 0.13 4 pd_$side hold_$side vss] \
-        [list risers hold_$side late_$side bhold_$side] \
+        [list risers hold_$side bhold_$side] \
         [list xch_$side sg13_lv_pmos 4 0.13 1 ct_$side g_$side vdd ct_$side] \
         [list xtop_$side sg13_lv_pmos 4 0.13 2 g_$side gp_$side ct_$side ct_$side] \
         {tap} \
@@ -324,11 +325,14 @@ lappend channel {risers vdd vddc}
 set low {ckn ckp track a b c s q t xr n m o1 o2 o3 phi}
 set middle {clkr ckn ckp a b s q xr vbn n vbp o1 o2 o3 vss phi}
 set high {ckn ckp track a b c s q t xr n l o1 o2 o3 phi}
+# phi_late is driven by the switch's smallest inverter, and hold and bottom_hold
+# rise with it at the sampling edge. An empty track on each side of it keeps
+# their coupling from kicking it past the rails.
 foreach side {p n} {
-    lappend low hold_$side late_$side bhold_$side bmid_$side cb_$side gp_$side pd_$side \
-        top$side vin$side g_$side
-    lappend middle hold_$side late_$side bhold_$side g_$side gp_$side cb_$side pd_$side
-    lappend high hold_$side late_$side bhold_$side gp_$side ct_$side g_$side
+    lappend low hold_$side spare late_$side spare bhold_$side bmid_$side cb_$side gp_$side \
+        pd_$side top$side vin$side g_$side
+    lappend middle hold_$side spare late_$side spare bhold_$side g_$side gp_$side cb_$side pd_$side
+    lappend high hold_$side spare late_$side spare bhold_$side gp_$side ct_$side g_$side
 }
 lappend low vdd vss
 lappend middle vddc
@@ -476,8 +480,8 @@ array set channel_end [array get ends]
 set centre {
     {xn1 sg13_lv_nmos 2 0.13 2 c1 clk_in vss}
     {xp1 sg13_lv_pmos 4 0.13 2 c1 clk_in vddc}
-    {xn2 sg13_lv_nmos 3 0.13 2 clkr c1 vss}
-    {xp2 sg13_lv_pmos 4 0.13 3 clkr c1 vddc}
+    {xn2 sg13_lv_nmos 5 0.13 2 clkr c1 vss}
+    {xp2 sg13_lv_pmos 4 0.13 5 clkr c1 vddc}
     {xn3 sg13_lv_nmos 2.5 0.13 2 clkb c1 vss}
     {xp3 sg13_lv_pmos 5 0.13 2 clkb c1 vddc}
     {tap}
