@@ -62,18 +62,24 @@ let codes[1] = 32
 let codes[2] = 63
 let delay_a = vector(3)
 let delay_b = vector(3)
+let gate_a = vector(3)
+let gate_b = vector(3)
 let i = 0
 while i < 3
   let this_code = codes[i]
   alterparam code = $&this_code
   reset
-  save v(clk_in) v(phia) v(phib) v(half_level)
+  save v(clk_in) v(phia) v(phib) v(half_level) v(xdut.xswap.g) v(xdut.xswbp.g)
   tran 10p 13.1n
   let half = v(half_level)[0]
   meas tran edge_a trig v(clk_in) val=$&half rise=3 targ v(phia) val=$&half fall=1
   meas tran edge_b trig v(clk_in) val=$&half rise=4 targ v(phib) val=$&half fall=1
+  meas tran gate_a trig v(clk_in) val=$&half rise=3 targ v(xdut.xswap.g) val=$&half fall=1
+  meas tran gate_b trig v(clk_in) val=$&half rise=4 targ v(xdut.xswbp.g) val=$&half fall=1
   let {$results}.delay_a[i] = edge_a
   let {$results}.delay_b[i] = edge_b
+  let {$results}.gate_a[i] = gate_a
+  let {$results}.gate_b[i] = gate_b
   destroy $curplot
   setplot $results
   let i = i + 1
@@ -91,4 +97,15 @@ let range_a_ps = 1e12*range_a
 let range_b_ps = 1e12*range_b
 let skew_ps = 1e12*(delay_a[1] - delay_b[1])
 print range_ps range_a_ps range_b_ps skew_ps
+
+* DELAYS AT CODES 0, 32 AND 63
+let phia_0_ps = 1e12*delay_a[0]
+let phia_32_ps = 1e12*delay_a[1]
+let phia_63_ps = 1e12*delay_a[2]
+let phib_63_ps = 1e12*delay_b[2]
+let gate_a_0_ps = 1e12*gate_a[0]
+let gate_a_32_ps = 1e12*gate_a[1]
+let gate_a_63_ps = 1e12*gate_a[2]
+let gate_b_63_ps = 1e12*gate_b[2]
+print phia_0_ps phia_32_ps phia_63_ps phib_63_ps gate_a_0_ps gate_a_32_ps gate_a_63_ps gate_b_63_ps
 .endc

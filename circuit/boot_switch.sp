@@ -6,8 +6,8 @@
 * recharge and the isolated wells' n-rings stay on vdd, because their current
 * follows the input.
 .subckt boot_switch phi vin out vddc vdd vss
-xhn hold phi vss vss sg13_lv_nmos w=4u l=0.13u          $ drives xp, about 30 fF
-xhp hold phi vddc vddc sg13_lv_pmos w=8u l=0.13u        $ twice the NMOS
+xhn hold phi vss vss sg13_lv_nmos w=8u l=0.13u          $ xp and 40 fF of drawn wire
+xhp hold phi vddc vddc sg13_lv_pmos w=16u l=0.13u       $ twice the NMOS
 
 * x1 lets go of cb one gate after the pull-down lets go of g. It holds cb while ct
 * first pours into the gate, so cb never swings below vss.

@@ -1,15 +1,18 @@
 * DELAY TRIM
-* The edge that x rises on is delayed by R*C/N per unit. The node n falls from vdd
-* at a constant current N*I and the trip stage flips where its NMOS, a copy of
-* the bias diode, carries the copied current, so the swing is I*R.
+* The edge that x rises on is delayed by about R*C/N per unit. The node n falls
+* from vdd at a constant current N*I and the trip stage flips where its six NMOS,
+* copies of the bias diode, carry the load's 24 I. That is a little above the
+* diode's own voltage, so the swing is a little under I*R. The load is that large
+* because o1 carries about 35 fF of drawn wire, and at 6 I the stage alone took
+* 0.4 ns at slow_cold.
 .subckt delay_trim x xn phi t0 t1 t2 t3 t4 t5 vbn vbp vdd vss
 xpre n x vdd vdd sg13_lv_pmos w=2u l=0.13u              $ precharge within a track phase
 xsw n x m vss sg13_lv_nmos w=12u l=0.13u                $ small drop at the starving current
 xst m vbn vss vss sg13_lv_nmos w=40u l=1u ng=20         $ N = 20 copies of the diode, R/N = 1.7 kohm per unit
 
 * trip stage
-xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips at Vgs,n with six times I
-xcl l vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=12         $ twelve copies of the PMOS reference, 12 I
+xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips where each carries 4 I
+xcl l vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=24         $ 24 copies of the PMOS reference, 24 I
 xce o1 xn l vdd sg13_lv_pmos w=3u l=0.13u               $ load only in hold, on before n starts to fall
 
 * output buffer

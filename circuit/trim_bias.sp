@@ -6,6 +6,6 @@ xr vdd vbn vss rppd w=0.5u l=32u                        $ 17 kohm, sets I = (vdd
 xnd vbn vbn vss vss sg13_lv_nmos w=2u l=1u              $ reference for the starving device and the trip stage
 xcn vbn vss cap_cmim w=26u l=26u                        $ 1 pF against the kick of each starting discharge
 xnm vbp vbn vss vss sg13_lv_nmos w=2u l=1u              $ copy of the diode, I for the PMOS reference
-xpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u              $ one finger of the trip-stage load, so xcl carries 6 I
+xpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u              $ one finger of the trip-stage load, so xcl carries 24 I
 xcp vbp vdd cap_cmim w=4u l=4u                          $ 25 fF, quiets the PMOS reference
 .ends trim_bias

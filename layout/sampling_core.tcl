@@ -277,7 +277,7 @@ set channel {
     {xst sg13_lv_nmos 2 1 20 m vbn vss}
     {tap}
     {xcn sg13_lv_nmos 2 1 6 o1 n vss}
-    {xcl sg13_lv_pmos 2 1 12 l vbp vddc}
+    {xcl sg13_lv_pmos 2 1 24 l vbp vddc}
     {xce sg13_lv_pmos 3 0.13 1 o1 q l}
     {tap}
     {trim_xn2 sg13_lv_nmos 4 0.13 2 o2 o1 vss}
@@ -291,8 +291,8 @@ set channel {
 }
 foreach side {p n} {
     lappend channel {tap} \
-        [list xhn_$side sg13_lv_nmos 4 0.13 1 hold_$side phi vss] \
-        [list xhp_$side sg13_lv_pmos 4 0.13 2 hold_$side phi vddc] \
+        [list xhn_$side sg13_lv_nmos 4 0.13 2 hold_$side phi vss] \
+        [list xhp_$side sg13_lv_pmos 4 0.13 4 hold_$side phi vddc] \
         [list xdn_$side sg13_lv_nmos 0.5 0.13 1 late_$side hold_$side vss] \
         [list xdp_$side sg13_lv_pmos 1 0.13 1 late_$side hold_$side vddc] \
         [list xwn1_$side sg13_lv_nmos 4 0.13 1 bhold_$side phi bmid_$side] \
