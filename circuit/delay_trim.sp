@@ -3,7 +3,7 @@
 * from vdd at a constant current N*I and the trip stage flips where its six NMOS,
 * copies of the bias diode, carry the load's 24 I. That is a little above the
 * diode's own voltage, so the swing is a little under I*R. The load is that large
-* because o1 carries about 35 fF of drawn wire, and at 6 I the stage alone took
+* because o1 carries about 40 fF of drawn wire, and at 6 I the stage alone took
 * 0.4 ns at slow_cold.
 .subckt delay_trim x xn phi t0 t1 t2 t3 t4 t5 vbn vbp vdd vss
 xpre n x vdd vdd sg13_lv_pmos w=2u l=0.13u              $ precharge within a track phase
