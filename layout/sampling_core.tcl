@@ -242,7 +242,9 @@ proc isolbox {x1 y1 x2 y2} {
 
 # CHANNEL HALF
 # Retimer, delay trim and the two bootstrapped switches of channel A, all on one
-# row. Channel B is the same cell mirrored.
+# row. Channel B is the same cell mirrored. The trip stage's load xcl is drawn
+# in two halves with a tap between them, to keep its PMOS within 20 um of an
+# n-well tie.
 set channel {
     {xn1 sg13_lv_nmos 4 0.13 1 ckn clkr vss}
     {xp1 sg13_lv_pmos 4 0.13 2 ckn clkr vddc}
@@ -277,7 +279,9 @@ set channel {
     {xst sg13_lv_nmos 2 1 20 m vbn vss}
     {tap}
     {xcn sg13_lv_nmos 2 1 6 o1 n vss}
-    {xcl sg13_lv_pmos 2 1 24 l vbp vddc}
+    {xcl sg13_lv_pmos 2 1 12 l vbp vddc}
+    {tap}
+    {xcl2 sg13_lv_pmos 2 1 12 l vbp vddc}
     {xce sg13_lv_pmos 3 0.13 1 o1 q l}
     {tap}
     {trim_xn2 sg13_lv_nmos 4 0.13 2 o2 o1 vss}
