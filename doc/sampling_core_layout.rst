@@ -18,20 +18,21 @@ Floorplan
 Results
 -------
 
-The core measures 574.3 um x 279.0 um (0.160 mm2), most of it the clock buffer's and bias's column below the axis and the space it leaves. The kit's DRC deck finds no error, LVS matches 408 devices and 27 ports, and Magic extracts 3159 fF of wiring (``signoff run signoff/core.toml``, which also shows the planted layout fault caught by LVS). Every figure below comes from the extracted netlist (parasitics "c").
+The core measures 655.6 um x 289.4 um (0.190 mm2), most of it the clock buffer's and bias's column below the axis and the space it leaves. The kit's DRC deck finds no error, LVS matches 408 devices and 27 ports, and Magic extracts 3477 fF of wiring (``signoff run signoff/core.toml``, which also shows the planted layout fault caught by LVS). Every figure below comes from the extracted netlist (parasitics "c") and the edges bench of that run. The delays are the switch gate's fall after the sampling clock edge.
 
-========== ========================= ============== ============ =========
-Corner     Range either side of 32   Largest step   Mean step    Bench
-========== ========================= ============== ============ =========
-typ        99.5 ps                                                edges
-slow       122.1 ps                                               edges
-slow_cold  115.4 ps                  3.95 ps        3.76 ps       trim
-fast       79.5 ps                   2.73 ps        2.56 ps       trim
-========== ========================= ============== ============ =========
+========== ========================= ========= ========= =========
+Corner     Range either side of 32   Code 0    Code 32   Code 63
+========== ========================= ========= ========= =========
+typ        87.1 ps                   0.981 ns  1.069 ns  1.157 ns
+slow       104.5 ps                  1.509 ns  1.621 ns  1.726 ns
+slow_cold  102.4 ps                  1.490 ns  1.597 ns  1.700 ns
+fast       68.0 ps                   0.696 ns  0.766 ns  0.834 ns
+========== ========================= ========= ========= =========
 
-No step is non-monotonic at fast or slow_cold. The limits are at least 60 ps of range and at most 5 ps of step.
+The limits are at least 60 ps of range and at most 5 ps of step. Channel B's edges come 2 to 3 ps after channel A's at code 32. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.77 ns to settle (failures/sampling_core_extracted_edge.rst).
 
-The edge on the extracted core comes 2.08 ns (code 0) to 2.31 ns (code 63) after the clock edge at slow_cold, against 1.24 to 1.48 ns on the schematic, so the switch opens only 0.2 to 0.4 ns before decision 1. The trim bench's transient stops at 10.6 ns, before channel B's edge at slow_cold, so its slow_cold figures above come from the same deck run to 13.1 ns. The typ and slow rows of the trim bench were not run on the extracted core.
+The soa bench reads 1.408 V at typ, 1.312 V at slow, 1.360 V at slow_cold and 1.509 V at fast against the 1.6 V limit (``signoff sim signoff/adc.toml soa``, extracted core).
+
 Isolated wells
 --------------
 

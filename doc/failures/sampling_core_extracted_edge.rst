@@ -24,4 +24,4 @@ Fix
    - Trip stage: the load is 24 copies of the PMOS reference instead of 6, so o1 rises four times as fast. The six diodes now trip where each carries 4 I, slightly above the bias diode's voltage, which takes about 10% off the trim range.
    - The trim's output inverters are twice as wide (phi's driver 16 um), and so is the switch's hold driver.
 
-   The gate now falls 1.485 ns (code 0) to 1.695 ns (code 63) after its clock edge at slow_cold, and the range is 102.6 ps at slow_cold and 68.0 ps at fast (edges bench, extracted). Widening the o2 inverter or the retimer's output stages by another half moved the edge by under 10 ps each in the scratch deck, so they were left as they are.
+   The gate now falls 1.490 ns (code 0) to 1.700 ns (code 63) after its clock edge at slow_cold, and the range is 102.4 ps at slow_cold and 68.0 ps at fast (edges bench in signoff run signoff/core.toml, extracted). Widening the o2 inverter or the retimer's output stages by another half moved the edge by under 10 ps each in the scratch deck, so they were left as they are.
