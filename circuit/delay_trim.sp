@@ -19,7 +19,7 @@ xce o1 xn l vdd sg13_lv_pmos w=3u l=0.13u               $ load only in hold, on 
 xn2 o2 o1 vss vss sg13_lv_nmos w=8u l=0.13u             $ low threshold, catches the slow rise of o1 early
 xp2 o2 o1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u           $ weak, for the low threshold
 xn3 o3 o2 vss vss sg13_lv_nmos w=8u l=0.13u             $ fan-out of two
-xp3 o3 o2 vdd vdd sg13_lv_pmos w=16u l=0.13u             $ twice the NMOS
+xp3 o3 o2 vdd vdd sg13_lv_pmos w=16u l=0.13u            $ twice the NMOS
 xn4 phi o3 vss vss sg13_lv_nmos w=16u l=0.13u           $ two switch drivers and 65 fF of drawn wire
 xp4 phi o3 vdd vdd sg13_lv_pmos w=32u l=0.13u           $ twice the NMOS
 
@@ -33,7 +33,7 @@ xp4 phi o3 vdd vdd sg13_lv_pmos w=32u l=0.13u           $ twice the NMOS
 * schematic's steps are about 0.6 of the drawn ones.
 
 * bank 0, 1 unit
-xb0n0 b0u0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u          $ 0.3 um a unit, Ron*C of a few ps
+xb0n0 b0u0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u       $ 0.3 um a unit, Ron*C of a few ps
 xb0c0 b0u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 
 * bank 1, 2 units
