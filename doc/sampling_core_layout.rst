@@ -31,7 +31,7 @@ fast       68.0 ps                   0.696 ns  0.766 ns  0.834 ns
 
 The limits are at least 60 ps of range and at most 5 ps of step. The full 64-code trim bench was not run on this core. Its deck, run at slow_cold on codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63 only, finds steps of 3.15 to 3.48 ps across the five carries, against a mean step of 3.33 ps (A) and 3.40 ps (B), and no step below zero. Channel B's edges come 2 to 3 ps after channel A's at code 32. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.77 ns to settle (failures/sampling_core_extracted_edge.rst).
 
-The soa bench reads 1.408 V at typ, 1.312 V at slow, 1.360 V at slow_cold and 1.509 V at fast against the 1.6 V limit (``signoff sim signoff/adc.toml soa``, extracted core).
+The soa bench reads 1.408 V at typ, 1.315 V at slow, 1.358 V at slow_cold and 1.509 V at fast against the 1.6 V limit (``signoff sim signoff/adc.toml soa``, extracted core).
 
 Isolated wells
 --------------
