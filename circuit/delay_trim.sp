@@ -1,24 +1,27 @@
 * DELAY TRIM
-* The edge that x rises on is delayed by R*C/N per unit. The node n falls from vdd
-* at a constant current N*I and the trip stage flips where its NMOS, a copy of
-* the bias diode, carries the copied current, so the swing is I*R.
+* The edge that x rises on is delayed by about R*C/N per unit. The node n falls
+* from vdd at a constant current N*I and the trip stage flips where its six NMOS,
+* copies of the bias diode, carry the load's 24 I. That is a little above the
+* diode's own voltage, so the swing is a little under I*R. The load is that large
+* because o1 carries about 40 fF of drawn wire, and at 6 I the stage alone took
+* 0.4 ns at slow_cold.
 .subckt delay_trim x xn phi t0 t1 t2 t3 t4 t5 vbn vbp vdd vss
 xpre n x vdd vdd sg13_lv_pmos w=2u l=0.13u              $ precharge within a track phase
 xsw n x m vss sg13_lv_nmos w=12u l=0.13u                $ small drop at the starving current
 xst m vbn vss vss sg13_lv_nmos w=40u l=1u ng=20         $ N = 20 copies of the diode, R/N = 1.7 kohm per unit
 
 * trip stage
-xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips at Vgs,n with six times I
-xcl l vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6          $ six copies of the PMOS reference, 6 I
+xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips where each carries 4 I
+xcl l vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=24         $ 24 copies of the PMOS reference, 24 I
 xce o1 xn l vdd sg13_lv_pmos w=3u l=0.13u               $ load only in hold, on before n starts to fall
 
 * output buffer
-xn2 o2 o1 vss vss sg13_lv_nmos w=4u l=0.13u             $ low threshold, catches the slow rise of o1 early
-xp2 o2 o1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u           $ weak, for the low threshold
-xn3 o3 o2 vss vss sg13_lv_nmos w=4u l=0.13u             $ fan-out of two
-xp3 o3 o2 vdd vdd sg13_lv_pmos w=8u l=0.13u             $ twice the NMOS
-xn4 phi o3 vss vss sg13_lv_nmos w=10u l=0.13u           $ two switch drivers and the wire, about 80 fF
-xp4 phi o3 vdd vdd sg13_lv_pmos w=20u l=0.13u           $ twice the NMOS
+xn2 o2 o1 vss vss sg13_lv_nmos w=8u l=0.13u             $ low threshold, catches the slow rise of o1 early
+xp2 o2 o1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u           $ weak, for the low threshold
+xn3 o3 o2 vss vss sg13_lv_nmos w=8u l=0.13u             $ fan-out of two
+xp3 o3 o2 vdd vdd sg13_lv_pmos w=16u l=0.13u            $ twice the NMOS
+xn4 phi o3 vss vss sg13_lv_nmos w=16u l=0.13u           $ two switch drivers and 65 fF of drawn wire
+xp4 phi o3 vdd vdd sg13_lv_pmos w=32u l=0.13u           $ twice the NMOS
 
 * Each unit is the smallest cap_cmim that meets the MIM area rule (1.15 um, 2.2 fF)
 * and an instance of its own, so that each draws its own mismatch. Every unit has
@@ -30,7 +33,7 @@ xp4 phi o3 vdd vdd sg13_lv_pmos w=20u l=0.13u           $ twice the NMOS
 * schematic's steps are about 0.6 of the drawn ones.
 
 * bank 0, 1 unit
-xb0n0 b0u0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u          $ 0.3 um a unit, Ron*C of a few ps
+xb0n0 b0u0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u       $ 0.3 um a unit, Ron*C of a few ps
 xb0c0 b0u0 n cap_cmim w=1.15u l=1.15u mm_ok=1
 
 * bank 1, 2 units
