@@ -10,8 +10,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from oloroso import sinefit  # noqa: E402
+from core_nets import core_net  # noqa: E402
 
 # CONDITIONS
 CLOCK_HZ = 400e6
@@ -42,7 +44,7 @@ LOGIC_ESTIMATE_W = 2e-3
 
 # p-side switch gate of each channel; its fall past the input's level is the sampling instant. The
 # phase that drives the switches is timed as well, to tell the clock path from the switch.
-GATE_NODES = {"a": "xdut.xcore.xswap.g", "b": "xdut.xcore.xswbp.g"}
+GATE_INSTANCES = {"a": "xswap", "b": "xswbp"}
 PHASE_NODES = {"a": "xdut.phia", "b": "xdut.phib"}
 GATE_OVER_INPUT_V = 0.45   # about the switch's threshold, so the input's level cancels
 
@@ -156,8 +158,10 @@ def deck(c, stop_s, options=""):
     ]
     for name in dout.split() + ["dvalid", "dchan"]:
         lines.append(f"cl_{name} {name} 0 10f")
+    netlist_text = Path(c["netlist"]).read_text()
+    gates = {side: "xdut.xcore." + core_net(netlist_text, instance, "g") for side, instance in GATE_INSTANCES.items()}
     probes = ["v(dvalid)", "v(dchan)"] + [f"v({n})" for n in dout.split()] + [
-        "v(vinp)", "v(vinn)", "v(clk_in)", f"v({GATE_NODES['a']})", f"v({GATE_NODES['b']})",
+        "v(vinp)", "v(vinn)", "v(clk_in)", f"v({gates['a']})", f"v({gates['b']})",
         f"v({PHASE_NODES['a']})", f"v({PHASE_NODES['b']})", "v(vdd)", "v(vddc)", "v(vref_a)", "v(vref_b)",
         "i(vvdd)", "i(vvddc)", "i(vref_src)"]
     saves = [p[2:-1] + "#branch" if p.startswith("i(") else p for p in probes]

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from core_nets import MissingNet, core_net
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # CONDITIONS
@@ -170,7 +172,7 @@ def track_request(edges, vdd):
     return points
 
 
-def deck(c, weights, sizes, stop):
+def deck(c, weights, sizes, stop, gate):
     vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
     edges = sampling_edges()
     waves = driver_waves(edges, weights, vdd, vref)
@@ -229,10 +231,10 @@ def deck(c, weights, sizes, stop):
         "",
         ".control",
         "set num_threads=1",
-        "save v(topap) v(topan) v(xdut.xswap.g)",
+        f"save v(topap) v(topan) v(xdut.{gate})",
         f"tran 50p {stop:.5e}",
         "set wr_singlescale",
-        "wrdata thd_wave.txt v(topap) v(topan) v(xdut.xswap.g)",
+        f"wrdata thd_wave.txt v(topap) v(topan) v(xdut.{gate})",
         ".endc",
         ".end",
     ]
@@ -272,7 +274,8 @@ def main():
         edges = sampling_edges()
         stop = edges[-1] + (AFTER_READ + 0.2) * PERIOD
         folder = c["folder"]
-        (folder / "thd.cir").write_text(deck(c, weights, sizes, stop))
+        gate = core_net(netlist, "xswap", "g")
+        (folder / "thd.cir").write_text(deck(c, weights, sizes, stop, gate))
         run = subprocess.run(["ngspice", "-b", "thd.cir"], cwd=folder, capture_output=True, text=True)
         (folder / "ngspice.log").write_text(run.stdout + run.stderr)
         text = run.stdout + run.stderr
@@ -280,7 +283,7 @@ def main():
             raise BenchError("ngspice failed:\n" + text[-2000:])
         table = np.loadtxt(folder / "thd_wave.txt", skiprows=0, ndmin=2)
         result = figures(*reads(table, edges[SETTLE_FRAMES:], c["vcm"] + 0.45))
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, MissingNet, OSError, ValueError) as error:
         sys.exit(f"thd: {error}")
     print("figures from the sampling core with channel A's capdac and drivers")
     for name, value in result.items():
