@@ -1,0 +1,75 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with a low supply and fast ones with a high supply. The
+specification's ranges (1.08 to 1.32 V, 0 to 85 C) and the kit's passive corners also allow the
+crossings below, which ``corners/crossings.toml`` defines for ``make crossed``. The target runs each
+block's shortest bench once at each crossing and at slow_cold, without mismatch samples, outside CI.
+
+=================  =======  ======  =====  ========
+Crossing           Process  Supply  Temp   Passives
+=================  =======  ======  =====  ========
+slow_cold          ss       1.08 V  0 C    wcs
+ss_cold_high       ss       1.32 V  0 C    wcs
+ff_hot_low         ff       1.08 V  85 C   bcs
+ss_passives_bcs    ss       1.08 V  85 C   bcs
+ff_passives_wcs    ff       1.32 V  0 C    wcs
+=================  =======  ======  =====  ========
+
+What failed
+-----------
+
+- The comparator at ff_hot_low decided 1 mV wrongly at 0.2 to 0.4 V of common mode, where every
+  locked corner passed. The first decision's set signal outlived the falling clock edge, and the
+  pointer's move to bit 1 let it set that bit before the decision was taken. The latch is now
+  equalised as the clock falls (``doc/failures/comparator_crossed_ff_hot_low.rst``), and the
+  comparator bench now fails a case whose cleared side rises above a fifth of the supply, which the
+  locked corners run in CI. The crossing itself is run only by ``make crossed``.
+- Nothing else failed.
+
+Results
+-------
+
+Comparator (resolve of 1 mV, the worst of its 16 cases, and the noise estimate), schematic, after
+the fix above:
+
+=================  ==========  ==========
+Crossing           resolve     noise
+=================  ==========  ==========
+slow_cold          0.856 ns    340 uV
+ss_cold_high       0.532 ns    387 uV
+ff_hot_low         0.592 ns    440 uV
+ss_passives_bcs    0.886 ns    422 uV
+ff_passives_wcs    0.385 ns    403 uV
+=================  ==========  ==========
+
+The noise estimate misses its 300 uV budget at every crossing, as it does at the locked corners.
+
+Settling bench (channel, schematic), every row met:
+
+=================  ================  ===============  ==================
+Crossing           reference error   DAC error ratio  decision budget
+=================  ================  ===============  ==================
+slow_cold          0.032 LSB         0.0019           0.684
+ss_cold_high       0.030 LSB         0.0014           0.684
+ff_hot_low         0.101 LSB         0.0001           0.684
+ss_passives_bcs    0.091 LSB         0.0002           0.684
+ff_passives_wcs    0.050 LSB         0.0001           0.684
+=================  ================  ===============  ==================
+
+Sampling core, extracted (the largest terminal-pair voltage of the bootstrapped switches with a
+1.1 V input peak, and the sampling edges at code 32 from the skew bench without mismatch):
+
+=================  ============  ==================  ==============
+Crossing           soa vmax      edge A after clock  skew A minus B
+=================  ============  ==================  ==============
+slow_cold          1.358 V       1.580 ns            -2.8 ps
+ss_cold_high       1.569 V       1.075 ns            -1.5 ps
+ff_hot_low         1.235 V       1.043 ns            -1.1 ps
+ss_passives_bcs    1.287 V       1.545 ns            -2.1 ps
+ff_passives_wcs    1.519 V       0.819 ns            -1.4 ps
+=================  ============  ==================  ==============
+
+The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 31 mV under it. The runs were made
+with ``make crossed`` bench by bench (``signoff sim corners/adc.toml BENCH --corner C --samples
+0``) on the design as committed with this note.
