@@ -89,9 +89,9 @@ the part of the plan that will. "Planned" means the covering part is not built y
    * - M3
      - A vref decap between about 120 and 285 pF leaves more than 0.4 mV at the next decision.
      - minor
-     - 39 pF a channel, below that band, sized against the bench's 5 ohm and 1 nH.
-     - Only indirectly: the adc bench feeds vref through 5 ohm and 1 nH, and its code error holds
-       at every corner. The droop at the next decision is not measured by any bench yet.
+     - 78 pF on each channel's own reference pin, below that band, sized against the bench's 5 ohm
+       and 1 nH.
+     - Settling bench row ``reference_error`` (at most 0.25 LSB at every corner).
    * - M4
      - A late decision must leave a defined bit, never the previous one.
      - minor

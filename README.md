@@ -29,7 +29,91 @@ printed with its gain.
 
 ## Results
 
-@@RESULTS@@
+The figures below come from the sampling core as drawn and extracted (Magic, capacitance only) and
+from the schematic netlists of every other block, with the logic in Icarus through d_cosim. They
+were made by one `.ci/run` of this design on a clean clone (signoff run of both configurations) and,
+for the adc and thd benches, by `signoff sim` runs of each corner after a fix to how those two
+benches name the switch gate on the extracted core (the clean-clone run gave no value there). No
+figure here comes from the model, which is not built yet.
+
+| Figure | Limit | typ | slow | slow_cold | fast | Bench, netlist |
+|---|---|---|---|---|---|---|
+| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 11.66 | 8.46 | 1.01 | 12.11 | adc, core extracted |
+| gain against the applied amplitude | at least 0.97 (project row) | 1.039 | 1.067 | 1.022 | 1.041 | adc |
+| largest residual (LSB) | printed | 20.5 | 18.3 | 1.85 | 21.2 | adc |
+| sampling-edge spread over the samples, worse channel (ps) | at most 0.3 (project row) | 1.20 | 2.50 | 4.47 | 1.96 | adc |
+| transistors' supply and reference power (mW) | logic to be added, 4.0 in all | 0.963 | 0.754 | 0.746 | 1.240 | adc |
+| trim range either side of code 32 (ps) | at least 60 | 87.1 | 104.5 | 102.3 | 68.0 | trim, extracted |
+| largest trim step (ps) | at most 5 | 3.00 | 3.86 | 3.66 | 2.30 | trim, extracted |
+| non-monotonic trim steps | 0 | 0 | 0 | 0 | 0 | trim, extracted |
+| edge range, each channel (ps) | at least 60 | 87.1 | 104.5 | 102.4 | 68.0 | edges (core.toml), extracted |
+| held-sample THD, 24 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -76.5 | -75.7 | | thd, extracted |
+| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.408 | 1.315 | 1.358 | 1.509 | soa, extracted |
+| comparator, 1 mV resolved (ns) | at most 1.0 | 0.551 | 0.897 | 0.856 | 0.380 | comparator, schematic |
+| comparator noise, .noise estimate (uV rms) | at most 300 (project row) | 403 | 420 | 340 | 404 | comparator |
+| comparator supply power at 400 MHz (uW) | printed | 154 | 121 | 120 | 191 | comparator |
+| reference error at the decisions (LSB) | at most 0.25 (project row) | 0.072 | 0.030 | 0.032 | 0.099 | settling, schematic |
+| DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0001 | 0.0014 | 0.0019 | 0.0001 | settling |
+| DAC error, decisions 8 to 11 (LSB) | at most 0.2 (project row) | 0.0003 | 0.0003 | 0.0003 | 0.0002 | settling |
+| decision budget over redundancy | at most 0.9 (project row) | 0.684 | 0.684 | 0.684 | 0.684 | settling |
+
+Mismatch figures, 20 fixed-seed samples at typ:
+
+| Figure | Limit | Result | Bench, netlist |
+|---|---|---|---|
+| comparator offset at decision 11's common mode, one sigma | reported | 5.33 mV | comparator, schematic |
+| largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.157 | comparator |
+| largest offset change, decisions 8 to 11 | at most 0.15 LSB (project row) | 0.102 LSB | comparator |
+| skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -0.4 ps, sigma 8.7 ps, 3 sigma -26.4 to +25.6 ps | skew, extracted |
+| MSB weight, one sigma | reported | 0.117 units | capdac_weights, schematic |
+
+- The whole converter no longer converts to its expected codes at typ, slow and fast: 8.5 to 12.1
+  LSB rms with residuals up to 21 LSB, while slow_cold gives 1.01 LSB. The same bench gave 0.32 to
+  0.55 LSB at every corner with the schematic core and the first comparator extended to eleven
+  latches, before the new comparator and the drawn core were put together. The cause is not found
+  yet, and the two conversion rows stand open in `signoff/pending`. The thd bench points at the
+  drawn core: there the held differential moves by up to 10.6 LSB between the sampling edge and the
+  end of a conversion (`charge_loss_max_lsb`, slow and slow_cold), against 0.001 LSB on the
+  schematic core, so coupling onto the drawn top-plate wires is the first suspect. The gain of 1.02 to 1.07 also
+  shows a top-plate parasitic of 2 to 7 percent on the drawn core, against the plan's 3 percent.
+- The trim covers 50 ps of injected skew plus the skew's 3 sigma only if its range either side of
+  code 32 is at least 76.4 ps at its shortest corner. It is 68.0 ps at fast, so it does not, and
+  the skew row is open. The skew grew from 5.4 ps sigma on the schematic core to 8.7 ps on the drawn
+  one, and the channels' delays are less correlated there. Scratch runs of the schematic core with
+  the mismatch of one group of devices at a time (8 seeds at typ) put most of it in the retimer, the
+  trim's start devices and the trim's output buffer, each 1.6 to 2.7 ps sigma.
+- The comparator's noise estimate misses its 300 uV budget at every corner. With 420 uV the noise
+  budget's total comes to about 750 uV rms, about 56.5 dB of SNDR.
+- The edge spread row is missed at every corner. The clock path's own phase at the switch driver
+  spreads by less, and the rest is the switch gate's turn-off moving with the input level
+  (`doc/failures/adc_edge_spread.rst`).
+- The comparator fails on a wrong or late decision at ff with 1.08 V and 85 C in its first form,
+  found by the crossed corners and mended (`doc/crossed_corners.rst`).
+
+Bench times, CPU-minutes a run (clean-clone run on 8 cores with up to eight simulations at once,
+and the separate adc and thd runs, which shared the machine with it):
+
+| Bench | Runs | Minutes a run | Budget of the plan |
+|---|---|---|---|
+| adc | 4 corners | 21.5 to 24.0 | 15 |
+| trim | 4 corners | 22.1 to 26.3 | 5 |
+| thd | slow, slow_cold | about 28 (separate runs) | 6 |
+| soa | 4 corners | 4.9 to 5.9 | 1 |
+| skew | 20 samples at typ | 1.3 to 2.3 | |
+| comparator | 4 corners and 20 samples | 0.7 to 1.2 a corner, 0.35 to 0.65 a sample | 1 and 0.3 |
+| settling | 4 corners | 1.3 to 1.8 | 1 |
+| capdac_weights | 20 samples at typ | under 0.1 | |
+| edges (core.toml) | 4 corners | 1.3 to 1.8 | 1 |
+| DRC, LVS and extraction of the core | once | under 1 | 6 |
+| planted faults | comparator at 4 corners, layout LVS | 1.2 and 0.2 | 9 |
+
+These are wall times with up to eight ngspice runs at once on 8 cores, a little above their CPU
+times because each run is one thread. The clean-clone `.ci/run` took 45 minutes and 250
+CPU-minutes, with its two thd runs stopped part-way because they could not give a value before the
+fix above. With thd complete the run comes to about 270 CPU-minutes, over the 200 that a 2-core
+machine allows. The trim bench (64 codes, one transient each, at most 10 ps steps) and the adc bench
+set that time on the extracted core (`doc/failures/trim_bench_extracted_runtime.rst`,
+`doc/failures/adc_bench_runtime.rst`).
 
 ## Interface
 
@@ -74,7 +158,7 @@ the unmoved DAC bit means.
 | Cell | File | Contents |
 |---|---|---|
 | sampling_core | `circuit/sampling_core.sp` | includes `clock_buffer.sp`, `retimer.sp`, `trim_bias.sp`, `delay_trim.sp` and `boot_switch.sp`: clock buffer, two retimers, two 6-bit delay trims with a shared rppd bias, four bootstrapped switches in isolated wells; drawn by `layout/sampling_core.tcl` |
-| comparator | `circuit/comparator.sp` | PMOS signal path with a folded NMOS pair for the high common mode, a balanced latch with a differential detector, clock gate, eleven 12-MOS bit latches |
+| comparator | `circuit/comparator.sp` | includes `comparator_core.sp` and `bit_latch.sp`: PMOS signal path with a folded NMOS pair for the high common mode, a balanced latch with a differential detector, clock gate, eleven 12-MOS bit latches |
 | capdac | `circuit/capdac.sp` | 512 unit cap_cmim a side (ten sub-binary weights and a dummy), each unit its own instance with mm_ok=1; written by `tools/gen_capdac.py` |
 | dac_driver | `circuit/dac_driver.sp` | bottom-plate inverter between vref and vss, sized per weight |
 | logic_buffer | `circuit/logic_buffer.sp` | one inverter between each inverting logic bridge and its analog pin |
@@ -139,7 +223,27 @@ comes from PyPI for the layout scripts; no package was replaced by another.
 
 ## Open items
 
-@@OPEN@@
+`signoff/pending` lists every row that is not met and every part of the specification that is not
+built yet. Built and unmet:
+
+- The whole converter misses its conversion rows at typ, slow and fast since the new comparator and
+  the drawn core were put together (8.5 to 12.1 LSB rms), where the schematic core with the first
+  comparator met them. The cause is not found yet.
+- The skew between the channels before trim (8.7 ps sigma on the drawn core) is over the plan's
+  15 ps at 3 sigma, and the trim's range at fast no longer covers 50 ps plus that 3 sigma.
+- The comparator's noise estimate (340 to 420 uV) is over its 300 uV budget.
+- The sampling-edge spread over the samples (project row, 0.3 ps) is missed at every corner.
+- The whole run takes about 270 CPU-minutes against the 200 that a 2-core machine allows.
+- The kit's isolbox has no device kind in signoff, so the extracted core leaves out the wells'
+  junctions (a 'tool:' item).
+
+Not built yet: the real-number model and its rows (image, SNDR, model agreement), the logic bench
+and reset test, the OpenROAD flow and with it the power row, two of the four planted faults (the
+trim bank and the sequencer), and the datasheet.
+
+One test case is a listed miss (a strict xfail in `tests/test_trim.py`): with a 2.0 ps step, a
+start at -65 ps needs 33 codes above code 32 and only 31 exist, so the procedure stops at the rail
+with 3 ps left and reports the failure.
 
 Design failures met on the way, with their causes and fixes, are kept in `doc/failures/`, and the
 review table of the plan and of the first circuit is `doc/design_review.rst`.
