@@ -74,8 +74,9 @@ Mismatch figures, 20 fixed-seed samples at typ:
   yet, and the two conversion rows stand open in `signoff/pending`. The thd bench points at the
   drawn core: there the held differential moves by up to 10.6 LSB between the sampling edge and the
   end of a conversion (`charge_loss_max_lsb`, slow and slow_cold), against 0.001 LSB on the
-  schematic core, so coupling onto the drawn top-plate wires is the first suspect. The gain of 1.02 to 1.07 also
-  shows a top-plate parasitic of 2 to 7 percent on the drawn core, against the plan's 3 percent.
+  schematic core, so coupling onto the drawn top-plate wires is the first suspect. The gain of 1.02
+  to 1.07 also shows a top-plate parasitic of 2 to 7 percent on the drawn core, against the plan's 3
+  percent.
 - The trim covers 50 ps of injected skew plus the skew's 3 sigma only if its range either side of
   code 32 is at least 76.4 ps at its shortest corner. It is 68.0 ps at fast, so it does not, and
   the skew row is open. The skew grew from 5.4 ps sigma on the schematic core to 8.7 ps on the drawn
@@ -87,10 +88,10 @@ Mismatch figures, 20 fixed-seed samples at typ:
 - The edge spread row is missed at every corner. The clock path's own phase at the switch driver
   spreads by less, and the rest is the switch gate's turn-off moving with the input level
   (`doc/failures/adc_edge_spread.rst`).
-- The comparator fails on a wrong or late decision at ff with 1.08 V and 85 C in its first form,
-  found by the crossed corners and mended (`doc/crossed_corners.rst`).
+- The first form of the new comparator decided wrongly at ff, 1.08 V and 85 C. The crossed corners
+  found it, and it was mended (`doc/crossed_corners.rst`).
 
-Bench times, CPU-minutes a run (clean-clone run on 8 cores with up to eight simulations at once,
+Bench times, minutes a run (clean-clone run on 8 cores with up to eight simulations at once,
 and the separate adc and thd runs, which shared the machine with it):
 
 | Bench | Runs | Minutes a run | Budget of the plan |
