@@ -70,13 +70,14 @@ Mismatch figures, 20 fixed-seed samples at typ:
 - The whole converter no longer converts to its expected codes at typ, slow and fast: 8.5 to 12.1
   LSB rms with residuals up to 21 LSB, while slow_cold gives 1.01 LSB. The same bench gave 0.32 to
   0.55 LSB at every corner with the schematic core and the first comparator extended to eleven
-  latches, before the new comparator and the drawn core were put together. The cause is not found
-  yet, and the two conversion rows stand open in `signoff/pending`. The thd bench points at the
-  drawn core: there the held differential moves by up to 10.6 LSB between the sampling edge and the
-  end of a conversion (`charge_loss_max_lsb`, slow and slow_cold), against 0.001 LSB on the
-  schematic core, so coupling onto the drawn top-plate wires is the first suspect. The gain of 1.02
-  to 1.07 also shows a top-plate parasitic of 2 to 7 percent on the drawn core, against the plan's 3
-  percent.
+  latches, before the new comparator and the drawn core were put together. Two runs at typ narrow it
+  down: the new comparator with the schematic core gives 13.3 LSB, and the first comparator
+  (extended to eleven latches) with the drawn core gives 0.92 LSB, so the new comparator inside the
+  converter is the cause, which its own bench does not show. The two conversion rows stand open in
+  `signoff/pending`. The thd bench also sees the held differential of the drawn core move by up to
+  10.6 LSB between the sampling edge and the end of a conversion (`charge_loss_max_lsb`), against
+  0.001 LSB on the schematic core, which is still to be explained. The gain of 1.02 to 1.07 also
+  shows a top-plate parasitic of 2 to 7 percent on the drawn core, against the plan's 3 percent.
 - The trim covers 50 ps of injected skew plus the skew's 3 sigma only if its range either side of
   code 32 is at least 76.4 ps at its shortest corner. It is 68.0 ps at fast, so it does not, and
   the skew row is open. The skew grew from 5.4 ps sigma on the schematic core to 8.7 ps on the drawn
@@ -229,7 +230,7 @@ built yet. Built and unmet:
 
 - The whole converter misses its conversion rows at typ, slow and fast since the new comparator and
   the drawn core were put together (8.5 to 12.1 LSB rms), where the schematic core with the first
-  comparator met them. The cause is not found yet.
+  comparator met them. The new comparator inside the converter is the cause.
 - The skew between the channels before trim (8.7 ps sigma on the drawn core) is over the plan's
   15 ps at 3 sigma, and the trim's range at fast no longer covers 50 ps plus that 3 sigma.
 - The comparator's noise estimate (340 to 420 uV) is over its 300 uV budget.
