@@ -33,6 +33,15 @@ OFFSET_SPAN_MV = 20.48
 OFFSET_STEPS = 10                          # 0.04 mV at the end
 SETTLED_FRACTION = 0.9                     # of vdd, for a decision read at the end of the high phase
 
+# HOLD
+# Alternating decisions leave every cleared side beside a stack whose middle node a decision has
+# emptied, which is where a floating latch node loses its charge.
+HOLD_MV = 20.0
+HOLD_PATTERNS = {
+    "alternate_up": (1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1),
+    "alternate_down": (-1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1),
+}
+
 # NOISE
 NOISE_SWING = 0.5                          # preamp output movement up to the latch taking over
 
@@ -437,6 +446,130 @@ def run_noise(env, windows):
     return results
 
 
+# HOLD OVER A CONVERSION
+
+def conversion_edges():
+    """Rising edges of decisions 1 to 11, after one cycle of clear; cycle 8 of the frame has no comparison."""
+    first_edge = 1.0e-9 + CLOCK_PERIOD
+    return [first_edge + k * CLOCK_PERIOD for k in range(7)] + [first_edge + (8 + k) * CLOCK_PERIOD for k in range(4)]
+
+
+def control_pulse(start, stop, vdd):
+    """Source of an inverted control that is high from start to stop, for a single-inverter buffer."""
+    return f"pwl(0 {vdd} {start:.4e} {vdd} {start + EDGE:.4e} 0 {stop:.4e} 0 {stop + EDGE:.4e} {vdd})"
+
+
+def hold_deck(env, signs):
+    """The comparator and its bit latches through a whole conversion, decision k at sign k and HOLD_MV.
+
+    Each control changes one bridge delay after a falling edge, as the logic drives it. The bits are
+    read one cycle after decision 11, where the logic reads them.
+    """
+    vdd = env["vdd"]
+    if env["process"] not in BRIDGE_DELAY:
+        sys.exit(f"comparator: no Liberty delay for process {env['process']}")
+    late = BRIDGE_DELAY[env["process"]]
+    half = CLOCK_PERIOD / 2
+    edges = conversion_edges()
+    points_p, points_n = [], []
+    for k, (edge, common, sign) in enumerate(zip(edges, decision_common_modes(), signs)):
+        change = edge - half
+        for points, side in ((points_p, 1), (points_n, -1)):
+            value = common + side * sign * HOLD_MV * 1e-3 / 2
+            if k == 0:
+                points.append(f"0 {value:.7f}")
+            else:
+                points.append(f"{change:.4e} {points[-1].split()[-1]} {change + EDGE:.4e} {value:.7f}")
+    lines = [
+        "* comparator and bit latches over one conversion",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f"vdd vdd 0 {vdd}",
+        f"vbuf vbuf 0 {vdd}",
+        f"vclk clk 0 pulse(0 {vdd} {edges[0]} {EDGE} {EDGE} {half - EDGE} {CLOCK_PERIOD})",
+        f"vp sourcep 0 pwl({' '.join(points_p)})",
+        f"vn sourcen 0 pwl({' '.join(points_n)})",
+        "rp sourcep inp 60",
+        "rn sourcen inn 60",
+        "xcp inp 0 cap_cmim w=26.5u l=26.5u",
+        "xcn inn 0 cap_cmim w=26.5u l=26.5u",
+        "",
+        "* CONTROLS",
+        f"vclr clrsource 0 pwl(0 0 {edges[0] - half + late:.4e} 0 {edges[0] - half + late + EDGE:.4e} {vdd})",
+        f"ven ensource 0 pwl(0 {vdd} {edges[0] - half + late:.4e} {vdd} {edges[0] - half + late + EDGE:.4e} 0 "
+        f"{edges[6] + half + late:.4e} 0 {edges[6] + half + late + EDGE:.4e} {vdd} "
+        f"{edges[7] - half + late:.4e} {vdd} {edges[7] - half + late + EDGE:.4e} 0 "
+        f"{edges[10] + half + late:.4e} 0 {edges[10] + half + late + EDGE:.4e} {vdd})",
+        "xbclr clrsource clr vbuf 0 logic_buffer",
+        "xben ensource en vbuf 0 logic_buffer",
+    ]
+    for k, edge in enumerate(edges, start=1):
+        lines += [
+            f"vsel{k} sel{k}source 0 {control_pulse(edge - half + late, edge + half + late, vdd)}",
+            f"xbsel{k} sel{k}source sel{k} vbuf 0 logic_buffer",
+        ]
+    bits = " ".join(f"dp{k}" for k in range(1, 12)) + " " + " ".join(f"dn{k}" for k in range(1, 12))
+    lines += [
+        "",
+        "xdut inp inn clk en clr " + " ".join(f"sel{k}" for k in range(1, 12)) + f" {bits} vdd 0 comparator",
+    ]
+    for k, weight in enumerate(WEIGHTS, start=1):
+        load = DAC_GATE_FF_PER_UNIT * weight + (6.0 if k == 1 else 3.0)
+        lines.append(f"xlp{k} dp{k} 0 cparasitic c={load:.2f}f")
+        lines.append(f"xln{k} dn{k} 0 cparasitic c={load:.2f}f")
+    lines += [
+        "xlp11 dp11 0 cparasitic c=5f",
+        "xln11 dn11 0 cparasitic c=5f",
+        ".control",
+        "set num_threads=1",
+        f"tran 20p {edges[10] + CLOCK_PERIOD + half:.4e} 0 50p",
+        "set wr_singlescale",
+        "wrdata hold.txt " + " ".join(f"v({b})" for b in bits.split()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", edges[10] + CLOCK_PERIOD + 0.2e-9
+
+
+def hold_errors(path, signs, read_at, vdd, decided_at=None):
+    """Bit latches that do not hold exactly their own decision's side at read_at, and the highest level
+    a cleared side reached, as a fraction of vdd, from its decision's end (decided_at) to read_at."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.ndim != 2 or table.shape[1] != 23 or len(table) < 10 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} has an unexpected shape or value")
+    if len(signs) != 11 or any(sign not in (1, -1) for sign in signs):
+        raise ValueError("eleven decision signs of +1 or -1 are needed")
+    if not table[0, 0] <= read_at <= table[-1, 0]:
+        raise ValueError("the read time lies outside the record")
+    time = table[:, 0]
+    decided_at = [time[0]] * 11 if decided_at is None else list(decided_at)
+    if len(decided_at) != 11 or any(t > read_at for t in decided_at):
+        raise ValueError("eleven decision times before the read are needed")
+    errors, cleared_max = 0, 0.0
+    for k, sign in enumerate(signs):
+        positive = np.interp(read_at, time, table[:, 1 + k]) > vdd / 2
+        negative = np.interp(read_at, time, table[:, 12 + k]) > vdd / 2
+        if (positive, negative) != (sign > 0, sign < 0):
+            errors += 1
+        cleared = table[:, 12 + k] if sign > 0 else table[:, 1 + k]
+        window = (time >= decided_at[k]) & (time <= read_at)
+        cleared_max = max(cleared_max, float(cleared[window].max()) / vdd)
+    return errors, cleared_max
+
+
+def run_hold(env):
+    total, highest = 0, 0.0
+    decided_at = [edge + CLOCK_PERIOD / 2 for edge in conversion_edges()]
+    for name, signs in HOLD_PATTERNS.items():
+        deck, read_at = hold_deck(env, signs)
+        ngspice(env["folder"], f"hold_{name}", deck)
+        (env["folder"] / "hold.txt").rename(env["folder"] / f"hold_{name}.txt")
+        errors, cleared = hold_errors(env["folder"] / f"hold_{name}.txt", signs, read_at, env["vdd"], decided_at)
+        total += errors
+        highest = max(highest, cleared)
+    return total, highest
+
+
 # OFFSETS
 
 def offsets_deck(env, trials):
@@ -535,6 +668,7 @@ def main():
         return
     times, labels, inputs, powers, exclusive, windows = run_resolve(env)
     noise = run_noise(env, windows)
+    held, cleared = run_hold(env)
     print("figures from the schematic netlist of the comparator, its bit latches and the bench's floating DAC")
     for label, value, applied in zip(labels, times, inputs):
         print(f"{label} ({applied:+.3f} mV at the inputs): " + ("late or wrong, or the first decision or the input was" if value is None else f"{value:.3f} ns"))
@@ -545,6 +679,10 @@ def main():
     for path, common in (("pmos", 0.2), ("nmos", 0.6)):
         print(f"{path} pair at {common} V: {1e6 * noise[path]:.1f} uV rms over {1e9 * windows[path]:.3f} ns")
     print(f"noise_uv = {1e6 * max(noise.values()):.1f}")
+    print("hold: two conversions of alternating decisions, the bits read one cycle after decision 11;")
+    print("hold_cleared_max is the highest level of a cleared side after its decision, a fraction of vdd")
+    print(f"hold_errors = {held}")
+    print(f"hold_cleared_max = {cleared:.4f}")
     value, label = worst(times, labels)
     if not exclusive:
         print("resolve_ns = 99")

@@ -63,8 +63,9 @@ proc via2 {x y} {
 # A block is one row of MOS, NMOS low and PMOS high, each device in its own x span.
 # Sources and drains leave the NMOS downward and the PMOS upward, and every gate
 # strap faces the channel between them. Each net gets one Metal2 track in each
-# channel it needs, in the order given. The lowest low track is the substrate
-# tap, the highest high track the n-well tap. A {risers ...} entry joins the
+# channel it needs, in the order given. Nets joined by a slash share one track,
+# which serves only where their spans do not overlap. The lowest low track is the
+# substrate tap, the highest high track the n-well tap. A {risers ...} entry joins the
 # named nets across the channels with Metal3 at that point of the row, so that
 # no track runs further than its net needs, and a {tap} entry adds a substrate
 # and an n-well tie. A device whose bulk is not a rail sits in a well of its
@@ -176,29 +177,31 @@ proc row_block {cell devices low middle high} {
     # tracks and stubs
     foreach {side nets} [list low $low middle $middle high $high] {
         set i 0
-        foreach net $nets {
+        foreach entry $nets {
             switch $side {
                 low { set y [expr {-1.8 - $i * $pitch}] }
                 middle { set y [expr {$middle_low + $i * $pitch}] }
                 high { set y [expr {$pmos_base + 1.8 + $i * $pitch}] }
             }
             incr i
-            if {![info exists stubs($side,$net)]} continue
-            set xs {}
-            foreach stub $stubs($side,$net) {
-                lassign $stub sx sy
-                rect m1 [expr {$sx - 0.13}] [expr {min($sy, $y)}] [expr {$sx + 0.13}] [expr {max($sy, $y)}]
-                via1 $sx $y
-                lappend xs $sx
+            foreach net [split $entry /] {
+                if {![info exists stubs($side,$net)]} continue
+                set xs {}
+                foreach stub $stubs($side,$net) {
+                    lassign $stub sx sy
+                    rect m1 [expr {$sx - 0.13}] [expr {min($sy, $y)}] [expr {$sx + 0.13}] [expr {max($sy, $y)}]
+                    via1 $sx $y
+                    lappend xs $sx
+                }
+                if {[info exists riser_x($net)]} {
+                    lappend xs $riser_x($net)
+                    via2 $riser_x($net) $y
+                    lappend tracks($net) $y
+                }
+                rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.18}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.18}]
+                set ends($side,$net) [list [tcl::mathfunc::min {*}$xs] $y]
             }
-            if {[info exists riser_x($net)]} {
-                lappend xs $riser_x($net)
-                via2 $riser_x($net) $y
-                lappend tracks($net) $y
-            }
-            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.18}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.18}]
-            set ends($side,$net) [list [tcl::mathfunc::min {*}$xs] $y]
         }
     }
 
@@ -326,7 +329,10 @@ foreach side {p n} {
 }
 lappend channel {risers vdd vddc}
 
-set low {ckn ckp track a b c s q t xr n m o1 o2 o3 phi}
+# The switches' top plate and input leave on the first tracks, so that their
+# stubs run side by side for under 2 um. Deeper, they coupled 15 to 19 fF from
+# input to top plate, which moved the held sample during a conversion.
+set low {topp/topn vinp vinn ckn ckp track a b c s q t xr n m o1 o2 o3 phi}
 set middle {clkr ckn ckp a b s q xr vbn n vbp o1 o2 o3 vss phi}
 set high {ckn ckp track a b c s q t xr n l o1 o2 o3 phi}
 # phi_late is driven by the switch's smallest inverter, and hold and bottom_hold
@@ -334,7 +340,7 @@ set high {ckn ckp track a b c s q t xr n l o1 o2 o3 phi}
 # their coupling from kicking it past the rails.
 foreach side {p n} {
     lappend low hold_$side spare late_$side spare bhold_$side bmid_$side cb_$side gp_$side \
-        pd_$side top$side vin$side g_$side
+        pd_$side g_$side
     lappend middle hold_$side spare late_$side spare bhold_$side g_$side gp_$side cb_$side pd_$side
     lappend high hold_$side spare late_$side spare bhold_$side gp_$side ct_$side g_$side
 }

@@ -260,3 +260,74 @@ def test_read_decisions_refuses_a_garbled_file(tmp_path):
     (tmp_path / "d.txt").write_text("0 1 2\n1 2 3\n")
     with pytest.raises(ValueError):
         bench.read_decisions(tmp_path / "d.txt", [1e-9], 1.2)
+
+
+# HOLD OVER A CONVERSION
+
+SIGNS = (1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1)
+
+
+def hold_table(path, signs, vdd=1.2, changes=()):
+    """Bits as decided from 1 ns on; changes are (column, level, from time) overrides."""
+    time = np.linspace(0, 40e-9, 401)
+    columns = [time]
+    for side in (1, -1):
+        for sign in signs:
+            columns.append(np.where(time > 1e-9, vdd if sign == side else 0.0, 0.0))
+    table = np.column_stack(columns)
+    for column, level, start in changes:
+        table[time >= start, column] = level
+    np.savetxt(path, table)
+
+
+def test_hold_all_latches_as_decided(tmp_path):
+    hold_table(tmp_path / "h.txt", SIGNS)
+    errors, cleared = bench.hold_errors(tmp_path / "h.txt", SIGNS, 35e-9, 1.2, [2e-9] * 11)
+    assert errors == 0
+    assert cleared == pytest.approx(0.0)
+
+
+def test_hold_counts_a_latch_with_both_sides_set(tmp_path):
+    # decision 2 went to dn2; its dp2 (column 2) flips at 20 ns
+    hold_table(tmp_path / "h.txt", SIGNS, changes=[(2, 1.2, 20e-9)])
+    errors, cleared = bench.hold_errors(tmp_path / "h.txt", SIGNS, 35e-9, 1.2, [2e-9] * 11)
+    assert errors == 1
+    assert cleared == pytest.approx(1.0)
+
+
+def test_hold_counts_a_lost_bit_on_either_side(tmp_path):
+    # dp1 lost (column 1), then dn2 lost (column 13)
+    for column in (1, 13):
+        hold_table(tmp_path / "h.txt", SIGNS, changes=[(column, 0.0, 20e-9)])
+        errors, _ = bench.hold_errors(tmp_path / "h.txt", SIGNS, 35e-9, 1.2, [2e-9] * 11)
+        assert errors == 1
+
+
+def test_hold_takes_the_highest_cleared_level_in_either_order(tmp_path):
+    for first, second in ((0.12, 0.3), (0.3, 0.12)):
+        # cleared sides of decision 1 (dn1, column 12) and decision 2 (dp2, column 2)
+        hold_table(tmp_path / "h.txt", SIGNS, changes=[(12, first, 10e-9), (2, second, 10e-9)])
+        errors, cleared = bench.hold_errors(tmp_path / "h.txt", SIGNS, 35e-9, 1.2, [2e-9] * 11)
+        assert errors == 0
+        assert cleared == pytest.approx(0.25)
+
+
+def test_hold_ignores_a_cleared_side_before_its_decision(tmp_path):
+    hold_table(tmp_path / "h.txt", SIGNS, changes=[(12, 0.6, 0.0), (12, 0.0, 5e-9)])
+    _, cleared = bench.hold_errors(tmp_path / "h.txt", SIGNS, 35e-9, 1.2, [6e-9] * 11)
+    assert cleared == pytest.approx(0.0)
+
+
+def test_hold_refuses_garbled_input(tmp_path):
+    hold_table(tmp_path / "h.txt", SIGNS)
+    with pytest.raises(ValueError):
+        bench.hold_errors(tmp_path / "h.txt", SIGNS, 50e-9, 1.2)
+    with pytest.raises(ValueError):
+        bench.hold_errors(tmp_path / "h.txt", SIGNS[:10], 35e-9, 1.2)
+    with pytest.raises(ValueError):
+        bench.hold_errors(tmp_path / "h.txt", (0,) * 11, 35e-9, 1.2)
+    (tmp_path / "bad.txt").write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(ValueError):
+        bench.hold_errors(tmp_path / "bad.txt", SIGNS, 35e-9, 1.2)
+    with pytest.raises((ValueError, OSError)):
+        bench.hold_errors(tmp_path / "missing.txt", SIGNS, 35e-9, 1.2)
