@@ -16,7 +16,7 @@ COUNT = thd.SAMPLES
 
 
 def _tone(harmonics, amplitude=0.8, phase=0.3):
-    """Samples of 25 MS/s x 31/32 with the given {harmonic: dBc}, as the bench takes them."""
+    """Samples of 25 MS/s x 23/24 with the given {harmonic: dBc}, as the bench takes them."""
     k = np.arange(COUNT)
     angle = -2 * math.pi * k / COUNT + phase
     record = amplitude * np.sin(angle)
