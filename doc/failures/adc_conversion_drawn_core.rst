@@ -40,5 +40,6 @@ Open points
    differential input that depends on the code. With the four MSBs of one side at vss, the
    comparator's offset moved by 4.4 mV at 0.2 V and 0.8 mV at 0.45 V against the balanced DAC.
    PMOS dummies on the inputs, driven by the gated clock, halved it at 0.2 V and reversed it at
-   0.45 V, so they were not kept. The adc bench's 16 codes meet their rows with it, but no bench
-   judges it yet.
+   0.45 V, so they were not kept. The units switched to vss on each side differ by about the
+   input, so most of this offset follows the input and shows as gain. The adc bench carries it, and
+   its 16 codes meet their rows at every corner (0.25 to 0.41 LSB rms, drawn core).
