@@ -50,8 +50,9 @@ the part of the plan that will. "Planned" means the covering part is not built y
      - serious
      - Per-bit transistor latches chosen by the one-hot pointer drive the DAC drivers directly; the
        latch listens only while the clock is high; bridge delays follow the kit's Liberty.
-     - comparator bench (resolve_ns to the bit latch); adc bench with Liberty bridge delays at each
-       corner; the flow's port delays (planned).
+     - comparator bench (resolve_ns to the bit latch, and hold_errors over two whole conversions
+       with the logic's control timing); adc bench with Liberty bridge delays at each corner; the
+       flow's port delays (planned).
    * - R5
      - The estimator accepts a constant record (0/0) and records near fs/4.
      - serious
