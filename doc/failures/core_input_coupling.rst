@@ -16,5 +16,6 @@ Cause
 Fix
    The top plates share the first track of the low channel (their spans do not overlap), and the
    inputs take the next two, so the stubs run side by side for under 2 um. The extracted coupling
-   fell to 4.45 fF (p) and 4.18 fF (n), most of it inside the switch's own fingers. The adc bench on
-   the drawn core gave 0.25 LSB at typ afterwards.
+   fell to 4.45 fF (p) and 4.18 fF (n), most of it inside the switch's own fingers. The thd bench
+   at slow (32 samples, extracted) then saw the held differential move by at most 2.73 LSB, and its
+   THD went from -76.5 to -78.2 dBc. The adc bench on the drawn core gave 0.25 LSB at typ.
