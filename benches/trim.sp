@@ -54,7 +54,10 @@ xdut clk_in track_a track_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
 * The sampling edge is the p-side switch gate falling through vcm + 0.45 V,
 * where the switch opens with the input at vcm. B's edge comes one cycle after
 * A's, while A's discharge still leaves the shared bias about 1 mV low, so
-* skew_ps reads about 4 ps more negative than in the 16-cycle frame (typ, schematic).
+* skew_ps reads 2.2 ps (fast) to 3.0 ps (slow_cold) more negative than a settled
+* frame on the extracted core. Two track cycles also leave the trim node short of
+* vddc, so at slow_cold codes 62 and 63 read about 10 ps short. The settled delays
+* are in doc/failures/trim_bench_extracted_runtime.rst.
 * The code bits are set with alter rather than alterparam, so the netlist is not
 * parsed again for every code. Each transient stops once B's gate has crossed, and
 * every earlier time point stays as it was. The 13.1 ns window only bounds the
