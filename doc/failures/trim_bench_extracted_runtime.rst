@@ -88,10 +88,12 @@ Reference
    63    -0.84   +2.58   -9.77      -4.60
    ====  ======  ======  =========  =========
 
-   - Channel A reads about 0.6 ps short at every code, because its edge comes only two cycles
-     after the clock starts and the shared bias has not reached its clocked level.
-   - At slow_cold the high codes read up to 9.8 ps short, because two track cycles leave the trim
-     node short of vddc. The reference's range either side of code 32 is 109.2 ps at slow_cold,
+   - Channel A reads about 0.6 ps short at low codes. Its edge comes only two cycles after the
+     clock starts, when the shared bias is still about 0.8 mV above its clocked level (fast),
+     which accounts for most of that.
+   - At slow_cold the high codes read up to 9.8 ps short. The error grows with the bank's
+     capacitance, as it should if two track cycles leave the trim node short of vddc (20 mV at
+     code 63, above). The reference's range either side of code 32 is 109.2 ps at slow_cold,
      where the present bench gives 102.3 ps. At fast it is 68.28 ps against 68.04 ps.
    - Channel B reads long because its edge comes one cycle after A's discharge has kicked the
      shared bias. The reference's skew at code 32 is -0.06 ps at fast and -0.20 ps at slow_cold,
@@ -99,9 +101,10 @@ Reference
 
 Open points
    - We found no stimulus that keeps the frame's state within the 5 minute budget on this core.
-     The operating-point route took 136 CPU-s for 7 codes of both channels at fast (about 540
-     time points a transient), about 10 minutes a corner. Stopping each transient at its edge
-     would still leave 5 to 7, before its start state is put right.
+     The operating-point route took 136 CPU-s for 7 codes at fast, with two transients of 4.2 ns
+     a code (about 540 time points each), which comes to 21 minutes a corner. With the clock edge
+     moved up and each transient stopped at its edge we estimate 6 to 10 minutes a corner, before
+     its start state is put right.
    - A sweep on the reference's schedule would take about 2 CPU-hours a corner. A schedule of
      half that length (A sampling after 8 track cycles from the first clock edge, B 4 cycles
      after A) is still up to 0.14 ps off for A and 0.87 ps for B (fast, codes 0 and 63).
