@@ -56,8 +56,8 @@ xdut clk_in track_a track_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
 * A's, while A's discharge still leaves the shared bias about 1 mV low, so
 * skew_ps reads 2.2 ps (fast) to 3.0 ps (slow_cold) more negative than a settled
 * frame on the extracted core. Two track cycles also leave the trim node short of
-* vddc, so at slow_cold codes 62 and 63 read about 10 ps short. The settled delays
-* are in doc/failures/trim_bench_extracted_runtime.rst.
+* vddc, so channel A reads codes 62 and 63 about 10 ps short at slow_cold. The
+* settled delays are in doc/failures/trim_bench_extracted_runtime.rst.
 * The code bits are set with alter rather than alterparam, so the netlist is not
 * parsed again for every code. Each transient stops once B's gate has crossed, and
 * every earlier time point stays as it was. The 13.1 ns window only bounds the
