@@ -40,8 +40,8 @@ Attempts
      slow_cold.
    - The shared bias. The drawn clock lines couple to vbn (3.9 fF from clkb, 2.9 fF from clkr and
      1.3 fF of opposite phase from the clock buffer's first stage), so vbn steps by about 3.5 mV
-     at every clock edge. With the clock running it settles, with a time constant of about 5.5 ns,
-     to a ripple centred on its DC value. Before a rising edge it then sits 1.7 mV below the DC
+     at every clock edge (fast). With the clock running it settles, with a time constant of about
+     5.5 ns, to a ripple centred on its DC value. Before a rising edge it then sits 1.7 mV below the DC
      solution at fast and 1.3 mV below it at slow_cold. Setting vbn and vbp to their clocked
      values by hand moved the delay by 1.6 to 2.3 ps (fast).
 
