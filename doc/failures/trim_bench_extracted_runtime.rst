@@ -105,7 +105,8 @@ Open points
      a code (about 540 time points each), which comes to 21 minutes a corner. With the clock edge
      moved up and each transient stopped at its edge we estimate 6 to 10 minutes a corner, before
      its start state is put right.
-   - A sweep on the reference's schedule would take about 2 CPU-hours a corner. A schedule of
-     half that length (A sampling after 8 track cycles from the first clock edge, B 4 cycles
-     after A) is still up to 0.14 ps off for A and 0.87 ps for B (fast, codes 0 and 63).
+   - A sweep on the reference's schedule would take about 2 CPU-hours a corner. With 8 cycles of
+     clock before A's edge and B 8 cycles after A (68 to 94 CPU-s a code), the delays at codes 0
+     and 63 are still up to 0.36 ps off for A and 0.54 ps for B at slow_cold, and 0.10 and
+     0.14 ps at fast.
    - The bench keeps its present stimulus, and its figures carry the errors in the table above.
