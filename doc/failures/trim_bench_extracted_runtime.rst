@@ -15,7 +15,18 @@ Fix
    - The code bits are set with ``alter`` on the bit sources, so the netlist is no longer parsed again for each code.
    - Each transient stops once channel B's gate has crossed its level, so the window only bounds the slowest edge (about 11.05 ns at slow_cold, 9.7 ns at fast, of 13.1 ns).
 
-   At codes 0, 1, 31, 32, 33, 62 and 63 of both channels the delays are identical to the last femtosecond to those of the earlier deck, at fast and at slow_cold (hand runs on the extracted netlist). Together the two changes take a fifth to a quarter off the time of a code. The whole sweep took 1137 s at fast and 1095 s at slow_cold (one thread, on a loaded machine), where the earlier deck took 1379 s and 1417 s, with the same figures. A later ``signoff sim`` run of the same deck took about 22 CPU-minutes at fast, with range_ps 68.04, step_ps 2.30, step_mean_ps 2.21, no non-monotonic step and skew_ps -2.23.
+   At codes 0, 1, 31, 32, 33, 62 and 63 of both channels the delays are identical to the last femtosecond to those of the earlier deck, at fast and at slow_cold (hand runs on the extracted netlist). Together the two changes take a fifth to a quarter off the time of a code. The whole sweep took 1137 s at fast and 1095 s at slow_cold (one thread, on a loaded machine), where the earlier deck took 1379 s and 1417 s, with the same figures.
+
+   Later ``signoff sim`` runs of the same deck, one thread each at 99% of a core on a shared machine, gave these figures (extracted):
+
+   =========  =======  ========  =======  ============  ================  =======
+   corner     minutes  range_ps  step_ps  step_mean_ps  nonmonotonic      skew_ps
+   =========  =======  ========  =======  ============  ================  =======
+   typ        24.3     87.12     3.00     2.81          0                 -2.62
+   slow       22.6     104.47    3.86     3.47          0                 -1.93
+   slow_cold  22.4     102.32    3.66     3.37          0                 -2.99
+   fast       21.7     68.04     2.30     2.21          0                 -2.23
+   =========  =======  ========  =======  ============  ================  =======
 
 Attempts
    We tried to start every code from a DC operating point in the tracking state (clock static low,
