@@ -30,20 +30,21 @@ What failed
 Results
 -------
 
-Comparator (resolve of 1 mV, the worst of its 16 cases, and the noise estimate), schematic, after
-the fix above:
+Comparator (resolve of 1 mV, the worst of its 16 cases, and the noise estimate), schematic, with
+the input pairs widened for noise (``doc/failures/comparator_noise.rst``):
 
 =================  ==========  ==========
 Crossing           resolve     noise
 =================  ==========  ==========
-slow_cold          0.856 ns    340 uV
-ss_cold_high       0.532 ns    387 uV
-ff_hot_low         0.592 ns    440 uV
-ss_passives_bcs    0.886 ns    422 uV
-ff_passives_wcs    0.385 ns    403 uV
+slow_cold          0.917 ns    242 uV
+ss_cold_high       0.563 ns    274 uV
+ff_hot_low         0.646 ns    316 uV
+ss_passives_bcs    0.958 ns    295 uV
+ff_passives_wcs    0.408 ns    287 uV
 =================  ==========  ==========
 
-The noise estimate misses its 300 uV budget at every crossing, as it does at the locked corners.
+The noise estimate is 16 uV over its 300 uV share at ff_hot_low, and under it at the other
+crossings and at every locked corner. Before the widening it was 340 to 440 uV everywhere.
 
 Settling bench (channel, schematic), every row met:
 

@@ -21,8 +21,15 @@ Attempts
    - 16 fF more on each dq node and 10 fF on each di node (same benches, not kept): 353 uV for the
      PMOS pair and 322 to 344 uV for the NMOS pair, while the resolve time at slow rose to 0.957 ns.
 
+   - Both input pairs 2.5 times as wide (PMOS 25/0.2 um, NMOS 14/0.35 um), with no added
+     capacitance (comparator bench at every corner, schematic, kept): 287, 294, 242 and 288 uV at
+     typ, slow, slow_cold and fast, and 274 to 316 uV at the crossed corners, the most at
+     ff_hot_low. The resolve time at slow rose from 0.903 to 0.968 ns, the supply power at typ
+     from 154 to 216 uW, and the offset sigma fell from 5.33 to 3.52 mV (20 samples, typ). Widths
+     of 1.6 and 2.2 times gave 344 and 308 uV at slow.
+
 Fix
-   None yet. Going below 300 uV would take more than twice the integrating charge on dq and di,
-   which the resolve row at slow cannot pay for. The estimate is also pessimistic, because the preamps keep
-   integrating while the latch regenerates. With 420 uV in place of 300 uV the budget's total
-   noise grows from 690 to about 750 uV rms, which still leaves SNDR near 56.5 dB.
+   The wider pairs are kept. A lower Vov at the same tail current raises gm over the integration,
+   where more capacitance on dq and di had only lengthened it. The margin at slow is 6 uV on the
+   noise row and 32 ps on the resolve row, and the crossed corner ff_hot_low (ff, 1.08 V, 85 C) is
+   16 uV over the 300 uV share.
