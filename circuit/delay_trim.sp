@@ -8,16 +8,16 @@
 .subckt delay_trim x xn phi t0 t1 t2 t3 t4 t5 vbn vbp vdd vss
 xpre n x vdd vdd sg13_lv_pmos w=2u l=0.13u              $ precharge within a track phase
 xsw n x m vss sg13_lv_nmos w=12u l=0.13u                $ small drop at the starving current
-xst m vbn vss vss sg13_lv_nmos w=40u l=1u ng=20         $ N = 20 copies of the diode, R/N = 1.7 kohm per unit
+xst m vbn vss vss sg13_lv_nmos w=40u l=1u ng=20         $ N = 20 copies of the diode, R/N = 0.93 kohm per unit
 
 * trip stage
 xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips where each carries 4 I
 xcl l vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=24         $ 24 copies of the PMOS reference, 24 I
-xce o1 xn l vdd sg13_lv_pmos w=3u l=0.13u               $ load only in hold, on before n starts to fall
+xce o1 xn l vdd sg13_lv_pmos w=12u l=0.4u               $ load only in hold; saturated, it sets the load current, so long for matching
 
 * output buffer
-xn2 o2 o1 vss vss sg13_lv_nmos w=8u l=0.13u             $ low threshold, catches the slow rise of o1 early
-xp2 o2 o1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u           $ weak, for the low threshold
+xn2 o2 o1 vss vss sg13_lv_nmos w=12u l=0.2u             $ low threshold, catches the slow rise of o1 early; long for matching
+xp2 o2 o1 vdd vdd sg13_lv_pmos w=2.4u l=0.2u            $ weak, for the low threshold
 xn3 o3 o2 vss vss sg13_lv_nmos w=8u l=0.13u             $ fan-out of two
 xp3 o3 o2 vdd vdd sg13_lv_pmos w=16u l=0.13u            $ twice the NMOS
 xn4 phi o3 vss vss sg13_lv_nmos w=16u l=0.13u           $ two switch drivers and 65 fF of drawn wire

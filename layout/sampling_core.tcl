@@ -259,11 +259,11 @@ set channel {
     {xp5 sg13_lv_pmos 0.3 0.3 1 c b vddc}
     {xn6 sg13_lv_nmos 0.3 0.13 1 c ckp a}
     {xp6 sg13_lv_pmos 0.3 0.13 1 c ckn a}
-    {xn7 sg13_lv_nmos 3 0.13 2 b ckp s}
-    {xp7 sg13_lv_pmos 3 0.13 2 b ckn s}
-    {xn8 sg13_lv_nmos 3 0.13 2 q s vss}
+    {xn7 sg13_lv_nmos 3 0.2 3 b ckp s}
+    {xp7 sg13_lv_pmos 3 0.2 3 b ckn s}
+    {xn8 sg13_lv_nmos 3 0.2 3 q s vss}
     {tap}
-    {xp8 sg13_lv_pmos 4 0.13 3 q s vddc}
+    {xp8 sg13_lv_pmos 3.6 0.2 5 q s vddc}
     {xn9 sg13_lv_nmos 0.3 0.3 1 t q vss}
     {xp9 sg13_lv_pmos 0.3 0.3 1 t q vddc}
     {xn10 sg13_lv_nmos 0.3 0.13 1 t ckn s}
@@ -282,10 +282,10 @@ set channel {
     {xcl sg13_lv_pmos 2 1 12 l vbp vddc}
     {tap}
     {xcl2 sg13_lv_pmos 2 1 12 l vbp vddc}
-    {xce sg13_lv_pmos 3 0.13 1 o1 q l}
+    {xce sg13_lv_pmos 4 0.4 3 o1 q l}
     {tap}
-    {trim_xn2 sg13_lv_nmos 4 0.13 2 o2 o1 vss}
-    {trim_xp2 sg13_lv_pmos 1.6 0.13 1 o2 o1 vddc}
+    {trim_xn2 sg13_lv_nmos 4 0.2 3 o2 o1 vss}
+    {trim_xp2 sg13_lv_pmos 2.4 0.2 1 o2 o1 vddc}
     {trim_xn3 sg13_lv_nmos 4 0.13 2 o3 o2 vss}
     {trim_xp3 sg13_lv_pmos 4 0.13 4 o3 o2 vddc}
     {trim_xn4 sg13_lv_nmos 4 0.13 4 phi o3 vss}
@@ -500,7 +500,7 @@ lassign $centre_extent right low_y high_y
 
 # bias resistor: vddc at its lower end, vbn at its upper end
 set resistor_x [expr {$right + 3}]
-set resistor_length 32
+set resistor_length 35
 set resistor_end [expr {$resistor_length / 2.0 + 0.24}]
 set resistor_y [expr {$high_y + 40}]
 box 0 0 0 0
