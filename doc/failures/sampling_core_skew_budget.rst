@@ -2,10 +2,27 @@ Skew between channels over its budget
 =====================================
 
 What failed
-   Twenty mismatch samples at typ (seeds 1 to 20, code 32 on both channels, the trim bench's stimulus, schematic) gave a skew with a standard deviation of 5.4 ps, so 3 sigma is 16.3 ps against a budget of 15 ps. The mean of -2.3 ps comes from the bench's shortened frame. B's edge follows A's by one cycle, when A's discharge has left the shared bias 0.9 mV low, and B alone times to within 0.1 ps of A (typ, no mismatch).
+   Twenty mismatch samples at typ (seeds 1 to 20, code 32 on both channels, the skew bench) gave a skew with a mean of -0.4 ps and a standard deviation of 8.7 ps on the extracted core, so 3 sigma spanned -26.4 to +25.6 ps against the row's 15 ps. The schematic core had given 5.4 ps. The trim's range of 68.0 ps either side of code 32 at fast then did not cover 50 ps of injected skew plus that spread.
 
 Cause
-   Timing each stage in the same samples gives 2.9 ps rms from the retimers, 3.9 ps rms from the delay trims (mostly the trip stage and its buffer) and 1.1 ps rms from the switch drivers. The kit draws the length of every device with an absolute sigma of 2 nm, so each 0.13 um gate has 1.5% of drive mismatch whatever its width. Widening the retimer and buffer devices took the retimer part from 3.8 to 2.9 ps rms, and a load current twice as large in the trip stage changed nothing.
+   We timed each node of both channels in the same 20 samples with a copy of the skew deck on the extracted netlist (crossings of vdd/2, the switch gate at vcm + 0.45 V, edge 3 for A and edge 11 for B) and took the standard deviation of each stage's share of A minus B. The wiring is not the cause: channel A is the mirror of B, every net of one channel carries the same capacitance as its twin to within 0.02 fF, and no coupling differs by more than 0.2 fF.
+
+   ==================================== ===========
+   Stage                                A minus B
+   ==================================== ===========
+   clkr to x (retimer)                  2.8 ps
+   x to the trim node at vdd/2          1.5 ps
+   trim node to o2 (trip stage)         8.9 ps
+   o2 to phi (two inverters)            0.9 ps
+   phi to the switch gate               0.4 ps
+   whole edge                           8.7 ps
+   ==================================== ===========
+
+   Repeating three seeds with the mismatch of one device group at a time (the others with mm_ok=0) put 5.2 ps in the trip stage's load switch xce alone, 1.6 ps in the six diodes xcn, 1.8 ps in the o2 inverter and 0.05 ps in the 24 PMOS copies of the load. xce (3 um at 0.13 um) sees about 1 V from source to drain while o1 rises, so it runs saturated and sets the load current, not the mirror behind it. Its 2 nm of length sigma and 3.5 mV of threshold sigma move that current by a few percent, and o1's slow rise turns that into picoseconds. On the extracted core o1 also carries 40 fF of wire, which stretches its rise further than on the schematic.
 
 Fix
-   None yet. The trim still covers the case: at fast its range is 70 ps either side of mid scale, which leaves 20 ps beyond the 50 ps of injected skew. Longer gates in the retimer and the trim's buffer are the next step.
+   - xce is 12 um at 0.4 um, the same W/L, so it still sets the load but matches about three times better. The trip comes earlier, so the edge at code 32 moved 17 ps earlier at typ.
+   - The retimer's slave pass gates and q's driver are 0.2 um long at 1.5 times the width, and so is the trim's o2 inverter.
+   - Lengthening the trim's switch, precharge device and o2 inverter further (0.2 and 0.3 um) gave 3.5 ps against 3.2 ps in the same nine-seed scratch run and added 23 ps of delay, so it was not kept.
+
+   The earlier trip took about 8% off the trim range, and the bias resistor was lengthened to restore it (sampling_core_trim_range_trip_load.rst). The skew bench now gives a mean of -1.2 ps and a standard deviation of 2.95 ps, so 3 sigma spans -10.1 to +7.6 ps (signoff sim signoff/adc.toml skew --corner typ, 20 samples, extracted core).
