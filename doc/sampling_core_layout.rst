@@ -18,20 +18,33 @@ Floorplan
 Results
 -------
 
-The core measures 655.6 um x 289.4 um (0.190 mm2), most of it the clock buffer's and bias's column below the axis and the space it leaves. The kit's DRC deck finds no error, LVS matches 408 devices and 27 ports, and Magic extracts 3477 fF of wiring (``signoff run signoff/core.toml``, which also shows the planted layout fault caught by LVS). Every figure below comes from the extracted netlist (parasitics "c") and the edges bench of that run. The delays are the switch gate's fall after the sampling clock edge.
+The core measures 667.9 um x 289.4 um (0.193 mm2), most of it the clock buffer's and bias's column below the axis and the space it leaves. The kit's DRC deck finds no error, LVS matches 435 devices and 27 ports, and Magic extracts 3517 fF of wiring (``signoff run signoff/core.toml``, which also shows the planted layout fault caught by LVS). Every figure below comes from the extracted netlist (parasitics "c"). The first table is the edges bench of that run, and its delays are channel A's switch gate falling after the sampling clock edge.
 
 ========== ========================= ========= ========= =========
 Corner     Range either side of 32   Code 0    Code 32   Code 63
 ========== ========================= ========= ========= =========
-typ        87.1 ps                   0.981 ns  1.069 ns  1.157 ns
-slow       104.5 ps                  1.509 ns  1.621 ns  1.726 ns
-slow_cold  102.4 ps                  1.490 ns  1.597 ns  1.700 ns
-fast       68.0 ps                   0.696 ns  0.766 ns  0.834 ns
+typ        85.8 ps                   1.008 ns  1.096 ns  1.182 ns
+slow       99.0 ps                   1.514 ns  1.622 ns  1.722 ns
+slow_cold  100.7 ps                  1.464 ns  1.570 ns  1.671 ns
+fast       68.7 ps                   0.732 ns  0.803 ns  0.871 ns
 ========== ========================= ========= ========= =========
 
-The limits are at least 60 ps of range and at most 5 ps of step. The full 64-code trim bench was not run on this core. Its deck, run at slow_cold on codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63 only, finds steps of 3.15 to 3.48 ps across the five carries, against a mean step of 3.33 ps (A) and 3.40 ps (B), and no step below zero. Channel B's edges come 2 to 3 ps after channel A's at code 32. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.77 ns to settle (failures/sampling_core_extracted_edge.rst).
+The full 64-code trim bench (``signoff sim signoff/adc.toml trim``, extracted) agrees:
 
-The soa bench reads 1.408 V at typ, 1.315 V at slow, 1.358 V at slow_cold and 1.509 V at fast against the 1.6 V limit (``signoff sim signoff/adc.toml soa``, extracted core).
+========== ========================= ============ ===============
+Corner     Range either side of 32   Largest step Non-monotonic
+========== ========================= ============ ===============
+typ        85.8 ps                   2.99 ps      0
+slow       99.0 ps                   3.61 ps      0
+slow_cold  100.6 ps                  3.63 ps      0
+fast       68.8 ps                   2.46 ps      0
+========== ========================= ============ ===============
+
+The limits are at least 60 ps of range and at most 5 ps of step. Channel B's gate falls 1 to 5 ps after channel A's. The latest edge is channel B's at slow, code 63, 1.726 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.77 ns to settle (failures/sampling_core_extracted_edge.rst).
+
+The skew bench gives a skew at code 32 with a mean of -1.2 ps and a standard deviation of 2.95 ps over 20 mismatch samples at typ, so 3 sigma spans -10.1 to +7.6 ps (failures/sampling_core_skew_budget.rst). The trim therefore needs 60.1 ps either side of code 32 to cover 50 ps of injected skew as well, and has 68.7 ps at fast.
+
+The soa bench reads 1.409 V at typ, 1.315 V at slow, 1.361 V at slow_cold and 1.512 V at fast against the 1.6 V limit (``signoff sim signoff/adc.toml soa``, extracted core).
 
 Isolated wells
 --------------
