@@ -1,22 +1,23 @@
 * DELAY TRIM
 * The edge that x rises on is delayed by about R*C/N per unit. The node n falls
-* from vdd at a constant current N*I and the trip stage flips where its six NMOS,
-* copies of the bias diode, carry the load's 24 I. That is a little above the
-* diode's own voltage, so the swing is a little under I*R. The load is that large
-* because o1 carries about 40 fF of drawn wire, and at 6 I the stage alone took
-* 0.4 ns at slow_cold.
+* from vdd at a constant current N*I, and the trip stage flips once its six NMOS,
+* copies of the bias diode, carry less than the load current. The load's switch
+* xce runs saturated in hold and sets that current, so it is long: at 0.13 um it
+* gave most of the skew between the channels. The load is that large because o1
+* carries about 40 fF of drawn wire, and at 6 I the stage alone took 0.4 ns at
+* slow_cold.
 .subckt delay_trim x xn phi t0 t1 t2 t3 t4 t5 vbn vbp vdd vss
 xpre n x vdd vdd sg13_lv_pmos w=2u l=0.13u              $ precharge within a track phase
 xsw n x m vss sg13_lv_nmos w=12u l=0.13u                $ small drop at the starving current
 xst m vbn vss vss sg13_lv_nmos w=40u l=1u ng=20         $ N = 20 copies of the diode, R/N = 0.93 kohm per unit
 
 * trip stage
-xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six diodes, trips where each carries 4 I
-xcl l vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=24         $ 24 copies of the PMOS reference, 24 I
-xce o1 xn l vdd sg13_lv_pmos w=12u l=0.4u               $ load only in hold; saturated, it sets the load current, so long for matching
+xcn o1 n vss vss sg13_lv_nmos w=12u l=1u ng=6           $ six copies of the bias diode
+xcl l vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=24         $ 24 copies of the PMOS reference
+xce o1 xn l vdd sg13_lv_pmos w=12u l=0.4u               $ load only in hold, on before n starts to fall
 
 * output buffer
-xn2 o2 o1 vss vss sg13_lv_nmos w=12u l=0.2u             $ low threshold, catches the slow rise of o1 early; long for matching
+xn2 o2 o1 vss vss sg13_lv_nmos w=12u l=0.2u             $ low threshold, catches the slow rise of o1 early
 xp2 o2 o1 vdd vdd sg13_lv_pmos w=2.4u l=0.2u            $ weak, for the low threshold
 xn3 o3 o2 vss vss sg13_lv_nmos w=8u l=0.13u             $ fan-out of two
 xp3 o3 o2 vdd vdd sg13_lv_pmos w=16u l=0.13u            $ twice the NMOS

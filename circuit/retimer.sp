@@ -16,9 +16,11 @@ xn6 c ckp a vss sg13_lv_nmos w=0.3u l=0.13u             $ minimum, the keeper se
 xp6 c ckn a vdd sg13_lv_pmos w=0.3u l=0.13u             $ minimum
 
 * slave, transparent while clk is high
-xn7 b ckp s vss sg13_lv_nmos w=9u l=0.2u                $ wide, so that the clock edge alone sets q; long for matching
+* Its pass gates and q's driver time the edge, so they are 0.2 um long to match
+* between the channels.
+xn7 b ckp s vss sg13_lv_nmos w=9u l=0.2u                $ wide, so that the clock edge alone sets q
 xp7 b ckn s vdd sg13_lv_pmos w=9u l=0.2u                $ as the NMOS
-xn8 q s vss vss sg13_lv_nmos w=9u l=0.2u                $ output inverter, load switch and 45 fF of tracks; long for matching
+xn8 q s vss vss sg13_lv_nmos w=9u l=0.2u                $ output inverter, load switch and 45 fF of tracks
 xp8 q s vdd vdd sg13_lv_pmos w=18u l=0.2u               $ twice the NMOS
 xn9 t q vss vss sg13_lv_nmos w=0.3u l=0.3u              $ weak keeper, overwritten by the slave gate
 xp9 t q vdd vdd sg13_lv_pmos w=0.3u l=0.3u              $ weak keeper
