@@ -45,6 +45,8 @@ The limits are at least 60 ps of range and at most 5 ps of step. Channel B's gat
 
 The skew bench gives a skew at code 32 with a mean of -1.2 ps and a standard deviation of 2.95 ps over 20 mismatch samples at typ, so 3 sigma spans -10.1 to +7.6 ps (failures/sampling_core_skew_budget.rst). The trim therefore needs 60.1 ps either side of code 32 to cover 50 ps of injected skew as well, and has 68.7 ps at fast.
 
+The figures above come from the layout before the switches' top plate and input moved to the first tracks. The clean-clone run of both configurations on the present layout gives an edge range of 85.9, 98.8, 100.4 and 68.8 ps at typ, slow, slow_cold and fast, a largest trim step of 3.67 ps, a skew of -0.9 ps mean and 3.65 ps sigma (3 sigma -11.9 to +10.1 ps, so 61.9 ps of trim is needed at fast) and a largest switch voltage of 1.513 V.
+
 The soa bench reads 1.409 V at typ, 1.315 V at slow, 1.361 V at slow_cold and 1.512 V at fast against the 1.6 V limit (``signoff sim signoff/adc.toml soa``, extracted core).
 
 Isolated wells

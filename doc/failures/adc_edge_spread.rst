@@ -30,3 +30,16 @@ Fix
    can be told apart. The switch's input-dependent turn-off belongs to the sampling core and is
    open, and the row can only be judged with a tighter time step than the bench's runtime allows. At 11 MHz it is about 36 uV of error and at 24 MHz about -80 dBc, well inside the THD row,
    but the edge_spread row cannot pass while the gate moves with the input.
+
+Second attempt
+   After the comparator, bit latch and core changes, the clean-clone run gave 1.47 ps at typ,
+   4.59 ps at slow, 5.30 ps at slow_cold and 2.63 ps at fast. Most of the larger figures are one
+   sample each: the clock path's phase lands 4.4 ps late in one sample of channel A at slow_cold and
+   4.0 ps early in one of channel B at slow, while the other samples stay within about 1 ps. The
+   same deck at slow_cold, rerun by hand with xtrtol 1 and reltol 1e-4 (55 CPU-minutes, core before
+   the skew changes), gave an edge spread of 1.14 ps, with the phase at the switch driver spreading
+   by 0.87 ps in channel A and 1.16 ps in channel B and the gate following the phase within 0.2 ps.
+   So the bench's step adds outliers, and the clock path itself still moves by about half a
+   picosecond from sample to sample at slow_cold, which is over the row without the switch's own
+   share. Its source is not found yet.
+

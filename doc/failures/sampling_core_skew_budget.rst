@@ -26,3 +26,8 @@ Fix
    - Lengthening the trim's switch, precharge device and o2 inverter further (0.2 and 0.3 um) gave 3.5 ps against 3.2 ps in the same nine-seed scratch run and added 23 ps of delay, so it was not kept.
 
    The earlier trip took about 8% off the trim range, and the bias resistor was lengthened to restore it (sampling_core_trim_range_trip_load.rst). The clock supply vddc draws 0.558 mA on average from 5 to 25 ns of the skew deck at typ, against 0.533 mA before (mean of the 20 samples, extracted). The skew bench now gives a mean of -1.2 ps and a standard deviation of 2.95 ps, so 3 sigma spans -10.1 to +7.6 ps (signoff sim signoff/adc.toml skew --corner typ, 20 samples, extracted core).
+
+   The switches' top plate and input tracks then moved to the first tracks of the row
+   (core_input_coupling.rst), which shifted every track below them. On that layout the clean-clone
+   run of both configurations gave a mean of -0.9 ps and a standard deviation of 3.65 ps, so 3 sigma
+   spans -11.9 to +10.1 ps, and the trim needs 61.9 ps at fast, where it has 68.8 ps.

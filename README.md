@@ -31,27 +31,27 @@ printed with its gain.
 
 The figures below come from the sampling core as drawn and extracted (Magic, capacitance only) and
 from the schematic netlists of every other block, with the logic in Icarus through d_cosim. They
-were made by one `.ci/run` of this design on a clean clone (signoff run of both configurations) and,
-for the adc and thd benches, by `signoff sim` runs of each corner after a fix to how those two
-benches name the switch gate on the extracted core (the clean-clone run gave no value there). No
-figure here comes from the model, which is not built yet.
+were made by one `.ci/run` of this design on a clean clone (signoff run of both configurations:
+adc.toml SIGNOFF OPEN, core.toml SIGNOFF PASS). No figure here comes from the model, which is not
+built yet.
 
 | Figure | Limit | typ | slow | slow_cold | fast | Bench, netlist |
 |---|---|---|---|---|---|---|
-| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 11.66 | 8.46 | 1.01 | 12.11 | adc, core extracted |
-| gain against the applied amplitude | at least 0.97 (project row) | 1.039 | 1.067 | 1.022 | 1.041 | adc |
-| largest residual (LSB) | printed | 20.5 | 18.3 | 1.85 | 21.2 | adc |
-| sampling-edge spread over the samples, worse channel (ps) | at most 0.3 (project row) | 1.20 | 2.50 | 4.47 | 1.96 | adc |
-| transistors' supply and reference power (mW) | logic to be added, 4.0 in all | 0.963 | 0.754 | 0.746 | 1.240 | adc |
-| trim range either side of code 32 (ps) | at least 60 | 87.1 | 104.5 | 102.3 | 68.0 | trim, extracted |
-| largest trim step (ps) | at most 5 | 3.00 | 3.86 | 3.66 | 2.30 | trim, extracted |
+| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 0.362 | 0.448 | 0.436 | 0.324 | adc, core extracted |
+| gain against the applied amplitude | at least 0.97 (project row) | 1.051 | 1.049 | 1.049 | 1.054 | adc |
+| largest residual (LSB) | printed | 0.58 | 0.83 | 0.66 | 0.61 | adc |
+| sampling-edge spread over the samples, worse channel (ps) | at most 0.3 (project row) | 1.47 | 4.59 | 5.30 | 2.63 | adc |
+| transistors' supply and reference power (mW) | logic to be added, 4.0 in all | 1.063 | 0.836 | 0.821 | 1.357 | adc |
+| trim range either side of code 32 (ps) | at least 60 | 85.9 | 98.8 | 100.3 | 68.8 | trim, extracted |
+| largest trim step (ps) | at most 5 | 3.05 | 3.58 | 3.67 | 2.42 | trim, extracted |
 | non-monotonic trim steps | 0 | 0 | 0 | 0 | 0 | trim, extracted |
-| edge range, each channel (ps) | at least 60 | 87.1 | 104.5 | 102.4 | 68.0 | edges (core.toml), extracted |
-| held-sample THD, 24 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -76.5 | -75.7 | | thd, extracted |
-| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.408 | 1.315 | 1.358 | 1.509 | soa, extracted |
-| comparator, 1 mV resolved (ns) | at most 1.0 | 0.551 | 0.897 | 0.856 | 0.380 | comparator, schematic |
-| comparator noise, .noise estimate (uV rms) | at most 300 (project row) | 403 | 420 | 340 | 404 | comparator |
-| comparator supply power at 400 MHz (uW) | printed | 154 | 121 | 120 | 191 | comparator |
+| edge range, worse channel (ps) | at least 60 | 85.9 | 98.8 | 100.4 | 68.8 | edges (core.toml), extracted |
+| held-sample THD, 23.96 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -78.1 | -77.0 | | thd, extracted |
+| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.410 | 1.299 | 1.342 | 1.513 | soa, extracted |
+| comparator, 1 mV resolved (ns) | at most 1.0 | 0.588 | 0.968 | 0.917 | 0.403 | comparator, schematic |
+| comparator noise, .noise estimate (uV rms) | at most 300 (project row) | 287 | 294 | 242 | 288 | comparator |
+| comparator supply power at 400 MHz (uW) | printed | 216 | 170 | 168 | 268 | comparator |
+| bit latches not holding their decision, two whole conversions | 0 (project row) | 0 | 0 | 0 | 0 | comparator |
 | reference error at the decisions (LSB) | at most 0.25 (project row) | 0.072 | 0.030 | 0.032 | 0.099 | settling, schematic |
 | DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0001 | 0.0014 | 0.0019 | 0.0001 | settling |
 | DAC error, decisions 8 to 11 (LSB) | at most 0.2 (project row) | 0.0003 | 0.0003 | 0.0003 | 0.0002 | settling |
@@ -61,61 +61,64 @@ Mismatch figures, 20 fixed-seed samples at typ:
 
 | Figure | Limit | Result | Bench, netlist |
 |---|---|---|---|
-| comparator offset at decision 11's common mode, one sigma | reported | 5.33 mV | comparator, schematic |
-| largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.157 | comparator |
-| largest offset change, decisions 8 to 11 | at most 0.15 LSB (project row) | 0.102 LSB | comparator |
-| skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -0.4 ps, sigma 8.7 ps, 3 sigma -26.4 to +25.6 ps | skew, extracted |
+| comparator offset at decision 11's common mode, one sigma | reported | 3.52 mV | comparator, schematic |
+| largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.113 | comparator |
+| largest offset change, decisions 8 to 11 | at most 0.15 LSB (project row) | 0.026 LSB | comparator |
+| skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -0.9 ps, sigma 3.65 ps, 3 sigma -11.9 to +10.1 ps | skew, extracted |
 | MSB weight, one sigma | reported | 0.117 units | capdac_weights, schematic |
 
-- The whole converter no longer converts to its expected codes at typ, slow and fast: 8.5 to 12.1
-  LSB rms with residuals up to 21 LSB, while slow_cold gives 1.01 LSB. The same bench gave 0.32 to
-  0.55 LSB at every corner with the schematic core and the first comparator extended to eleven
-  latches, before the new comparator and the drawn core were put together. Two runs at typ narrow it
-  down: the new comparator with the schematic core gives 13.3 LSB, and the first comparator
-  (extended to eleven latches) with the drawn core gives 0.92 LSB, so the new comparator inside the
-  converter is the cause, which its own bench does not show. The two conversion rows stand open in
-  `signoff/pending`. The thd bench also sees the held differential of the drawn core move by up to
-  10.6 LSB between the sampling edge and the end of a conversion (`charge_loss_max_lsb`), against
-  0.001 LSB on the schematic core, which is still to be explained. The gain of 1.02 to 1.07 also
-  shows a top-plate parasitic of 2 to 7 percent on the drawn core, against the plan's 3 percent.
-- The trim covers 50 ps of injected skew plus the skew's 3 sigma only if its range either side of
-  code 32 is at least 76.4 ps at its shortest corner. It is 68.0 ps at fast, so it does not, and
-  the skew row is open. The skew grew from 5.4 ps sigma on the schematic core to 8.7 ps on the drawn
-  one, and the channels' delays are less correlated there. Scratch runs of the schematic core with
-  the mismatch of one group of devices at a time (8 seeds at typ) put most of it in the retimer, the
-  trim's start devices and the trim's output buffer, each 1.6 to 2.7 ps sigma.
-- The comparator's noise estimate misses its 300 uV budget at every corner. With 420 uV the noise
-  budget's total comes to about 750 uV rms, about 56.5 dB of SNDR.
-- The edge spread row is missed at every corner. The clock path's own phase at the switch driver
-  spreads by less, and the rest is the switch gate's turn-off moving with the input level
+- The whole converter had regressed to 8.5 to 12.1 LSB rms when the new comparator and the drawn
+  core first went in together. A bit latch's cleared side floated and lost its charge to its set
+  stack's middle node when a later decision of the same sign came, so both sides of the bit ended
+  up set (`doc/failures/adc_conversion_drawn_core.rst`). Each latch node now has a keeper both ways,
+  and the comparator bench runs two whole conversions with the logic's control timing
+  (`hold_errors`, project row).
+- On the drawn core the input coupled 15 to 19 fF into each held top plate, because the switch's
+  top-plate and input stubs ran side by side for 20 to 28 um down to their tracks. Both now leave
+  on the first tracks, which cut the coupling to about 4.3 fF and the held differential's movement
+  during a conversion from 10.6 to 2.8 LSB at slow (`doc/failures/core_input_coupling.rst`).
+- The comparator's input pairs are 2.5 times as wide as before, which brought its noise estimate
+  under the 300 uV budget at every locked corner (`doc/failures/comparator_noise.rst`). The top
+  plates now carry more of the comparator's kickback. The side whose bottom plates are held at vref
+  by the weaker PMOS moves further, so the kick becomes a differential input that follows the
+  input and shows mostly as gain (1.05 in place of 1.02).
+- The trim covers 50 ps of injected skew plus the skew's 3 sigma if its range either side of code
+  32 is at least 61.9 ps at its shortest corner, and it is 68.8 ps at fast. The skew had been 8.7 ps
+  sigma on the drawn core. Most of it came from the trim's trip-stage load switch, a 3/0.13 um PMOS
+  that ran saturated and set the load current. It is now 12/0.4 um, with longer retimer slave
+  devices and trip inverter (`doc/failures/sampling_core_skew_budget.rst`).
+- The trim bench tracks each channel for two cycles, where the frame tracks four. Against a settled
+  hand reference it reads the range at slow_cold about 7 ps short and the skew at code 32 2 to 3 ps
+  off, and it cannot be made shorter without moving the delays
+  (`doc/failures/trim_bench_extracted_runtime.rst`).
+- The edge spread row is missed at every corner (1.5 to 5.3 ps). At the bench's time step a single
+  sample can land 4 ps off. A run at slow_cold with xtrtol 1 and reltol 1e-4 (55 CPU-minutes) gave
+  1.14 ps, with the clock path's own phase at the switch driver spreading by 0.87 to 1.16 ps, so the
+  clock path itself moves by about half a picosecond from sample to sample
   (`doc/failures/adc_edge_spread.rst`).
 - The first form of the new comparator decided wrongly at ff, 1.08 V and 85 C. The crossed corners
   found it, and it was mended (`doc/crossed_corners.rst`).
 
-Bench times, minutes a run (clean-clone run on 8 cores with up to eight simulations at once,
-and the separate adc and thd runs, which shared the machine with it):
+Bench times, minutes a run, from the clean-clone run on 8 cores with up to eight one-thread
+simulations at once:
 
 | Bench | Runs | Minutes a run | Budget of the plan |
 |---|---|---|---|
-| adc | 4 corners | 21.5 to 24.0 | 15 |
-| trim | 4 corners | 22.1 to 26.3 | 5 |
-| thd | slow, slow_cold | about 28 (separate runs) | 6 |
-| soa | 4 corners | 4.9 to 5.9 | 1 |
-| skew | 20 samples at typ | 1.3 to 2.3 | |
-| comparator | 4 corners and 20 samples | 0.7 to 1.2 a corner, 0.35 to 0.65 a sample | 1 and 0.3 |
-| settling | 4 corners | 1.3 to 1.8 | 1 |
+| adc | 4 corners | 22.3 to 24.5 | 15 |
+| trim | 4 corners | 22.2 to 26.7 | 5 |
+| thd | slow, slow_cold | 23.7 to 24.2 | 6 |
+| soa | 4 corners | 3.0 to 3.2 | 1 |
+| skew | 20 samples at typ | 0.8 to 1.1 | |
+| comparator | 4 corners and 20 samples | 0.3 to 1.9 | 1 and 0.3 |
+| settling | 4 corners | 0.8 to 0.9 | 1 |
 | capdac_weights | 20 samples at typ | under 0.1 | |
-| edges (core.toml) | 4 corners | 1.3 to 1.8 | 1 |
-| DRC, LVS and extraction of the core | once | under 1 | 6 |
-| planted faults | comparator at 4 corners, layout LVS | 1.2 and 0.2 | 9 |
+| edges and the core's DRC, LVS and extraction (core.toml) | 4 corners, once | 1.7 in all | 7 |
+| planted faults | comparator at 4 corners, layout LVS | 1.3 and 0.2 | 9 |
 
-These are wall times with up to eight ngspice runs at once on 8 cores, a little above their CPU
-times because each run is one thread. The clean-clone `.ci/run` took 45 minutes and 250
-CPU-minutes, with its two thd runs stopped part-way because they could not give a value before the
-fix above. With thd complete the run comes to about 270 CPU-minutes, over the 200 that a 2-core
-machine allows. The trim bench (64 codes, one transient each, at most 10 ps steps) and the adc bench
-set that time on the extracted core (`doc/failures/trim_bench_extracted_runtime.rst`,
-`doc/failures/adc_bench_runtime.rst`).
+The whole `.ci/run` took 50 minutes and 258 CPU-minutes, over the 200 that a 2-core machine
+allows. The trim bench (64 codes, one transient each, at most 10 ps steps), the adc bench and the
+thd bench set that time on the extracted core. No shorter trim stimulus keeps the frame's delays
+(`doc/failures/trim_bench_extracted_runtime.rst`, `doc/failures/adc_bench_runtime.rst`).
 
 ## Interface
 
@@ -160,7 +163,7 @@ the unmoved DAC bit means.
 | Cell | File | Contents |
 |---|---|---|
 | sampling_core | `circuit/sampling_core.sp` | includes `clock_buffer.sp`, `retimer.sp`, `trim_bias.sp`, `delay_trim.sp` and `boot_switch.sp`: clock buffer, two retimers, two 6-bit delay trims with a shared rppd bias, four bootstrapped switches in isolated wells; drawn by `layout/sampling_core.tcl` |
-| comparator | `circuit/comparator.sp` | includes `comparator_core.sp` and `bit_latch.sp`: PMOS signal path with a folded NMOS pair for the high common mode, a balanced latch with a differential detector, clock gate, eleven 12-MOS bit latches |
+| comparator | `circuit/comparator.sp` | includes `comparator_core.sp` and `bit_latch.sp`: PMOS signal path with a folded NMOS pair for the high common mode, a balanced latch with a differential detector, clock gate, eleven 14-MOS bit latches |
 | capdac | `circuit/capdac.sp` | 512 unit cap_cmim a side (ten sub-binary weights and a dummy), each unit its own instance with mm_ok=1; written by `tools/gen_capdac.py` |
 | dac_driver | `circuit/dac_driver.sp` | bottom-plate inverter between vref and vss, sized per weight |
 | logic_buffer | `circuit/logic_buffer.sp` | one inverter between each inverting logic bridge and its analog pin |
@@ -228,14 +231,8 @@ comes from PyPI for the layout scripts; no package was replaced by another.
 `signoff/pending` lists every row that is not met and every part of the specification that is not
 built yet. Built and unmet:
 
-- The whole converter misses its conversion rows at typ, slow and fast since the new comparator and
-  the drawn core were put together (8.5 to 12.1 LSB rms), where the schematic core with the first
-  comparator met them. The new comparator inside the converter is the cause.
-- The skew between the channels before trim (8.7 ps sigma on the drawn core) is over the plan's
-  15 ps at 3 sigma, and the trim's range at fast no longer covers 50 ps plus that 3 sigma.
-- The comparator's noise estimate (340 to 420 uV) is over its 300 uV budget.
 - The sampling-edge spread over the samples (project row, 0.3 ps) is missed at every corner.
-- The whole run takes about 270 CPU-minutes against the 200 that a 2-core machine allows.
+- The whole run takes 258 CPU-minutes against the 200 that a 2-core machine allows.
 - The kit's isolbox has no device kind in signoff, so the extracted core leaves out the wells'
   junctions (a 'tool:' item).
 
