@@ -78,7 +78,8 @@ Mismatch figures, 20 fixed-seed samples at typ:
   on the first tracks, which cut the coupling to about 4.3 fF and the held differential's movement
   during a conversion from 10.6 to 2.8 LSB at slow (`doc/failures/core_input_coupling.rst`).
 - The comparator's input pairs are 2.5 times as wide as before, which brought its noise estimate
-  under the 300 uV budget at every locked corner (`doc/failures/comparator_noise.rst`). The top
+  under the 300 uV budget at every locked corner, though 16 uV over it at the crossed corner ff_hot_low
+  (`doc/failures/comparator_noise.rst`). The top
   plates now carry more of the comparator's kickback. The side whose bottom plates are held at vref
   by the weaker PMOS moves further, so the kick becomes a differential input that follows the
   input and shows mostly as gain (1.05 in place of 1.02).
@@ -92,8 +93,8 @@ Mismatch figures, 20 fixed-seed samples at typ:
   off, and it cannot be made shorter without moving the delays
   (`doc/failures/trim_bench_extracted_runtime.rst`).
 - The edge spread row is missed at every corner (1.5 to 5.3 ps). At the bench's time step a single
-  sample can land 4 ps off. A run at slow_cold with xtrtol 1 and reltol 1e-4 (55 CPU-minutes) gave
-  1.14 ps, with the clock path's own phase at the switch driver spreading by 0.87 to 1.16 ps, so the
+  sample can land 4 ps off. A run at slow_cold with xtrtol 1 and reltol 1e-4 (55 CPU-minutes, on the core
+  before the skew changes) gave 1.14 ps, with the clock path's own phase at the switch driver spreading by 0.87 to 1.16 ps, so the
   clock path itself moves by about half a picosecond from sample to sample
   (`doc/failures/adc_edge_spread.rst`).
 - The first form of the new comparator decided wrongly at ff, 1.08 V and 85 C. The crossed corners
