@@ -25,7 +25,11 @@ What failed
   equalised as the clock falls (``doc/failures/comparator_crossed_ff_hot_low.rst``), and the
   comparator bench now fails a case whose cleared side rises above a fifth of the supply, which the
   locked corners run in CI. The crossing itself is run only by ``make crossed``.
-- Nothing else failed.
+- With the input pairs widened for noise, the comparator's noise estimate is 316 uV at ff_hot_low,
+  16 uV over its 300 uV share, where every locked corner meets it. It is listed in
+  ``doc/failures/comparator_noise.rst``; the crossing is not a locked corner and is not in CI.
+- Nothing else failed. The settling runs below predate the comparator and core changes, which they
+  do not include.
 
 Results
 -------
@@ -59,18 +63,20 @@ ff_passives_wcs    0.050 LSB         0.0001           0.684
 =================  ================  ===============  ==================
 
 Sampling core, extracted (the largest terminal-pair voltage of the bootstrapped switches with a
-1.1 V input peak, and the sampling edges at code 32 from the skew bench without mismatch):
+1.1 V input peak, and the sampling edges at code 32 from the skew bench without mismatch), rerun
+on the core with the matched trip stage and the switches' top plate and input on the first tracks
+(slow_cold's soa figure is the clean-clone run's):
 
 =================  ============  ==================  ==============
 Crossing           soa vmax      edge A after clock  skew A minus B
 =================  ============  ==================  ==============
-slow_cold          1.358 V       1.580 ns            -2.8 ps
-ss_cold_high       1.569 V       1.075 ns            -1.5 ps
-ff_hot_low         1.235 V       1.043 ns            -1.1 ps
-ss_passives_bcs    1.287 V       1.545 ns            -2.1 ps
-ff_passives_wcs    1.519 V       0.819 ns            -1.4 ps
+slow_cold          1.342 V       1.566 ns            -3.0 ps
+ss_cold_high       1.572 V       1.092 ns            -1.8 ps
+ff_hot_low         1.237 V       1.104 ns            -1.1 ps
+ss_passives_bcs    1.289 V       1.559 ns            -2.4 ps
+ff_passives_wcs    1.523 V       0.864 ns            -1.6 ps
 =================  ============  ==================  ==============
 
-The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 31 mV under it. The runs were made
+The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 28 mV under it. The runs were made
 with ``make crossed`` bench by bench (``signoff sim corners/adc.toml BENCH --corner C --samples
 0``) on the design as committed with this note.
