@@ -79,4 +79,5 @@ ff_passives_wcs    1.523 V       0.864 ns            -1.6 ps
 
 The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 28 mV under it. The runs were made
 with ``make crossed`` bench by bench (``signoff sim corners/adc.toml BENCH --corner C --samples
-0``) on the design as committed with this note.
+0``). The comparator and sampling-core runs used the design as committed with this note, the
+settling runs an earlier commit.
