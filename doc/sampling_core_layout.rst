@@ -14,7 +14,7 @@ Floorplan
 - Each switch's phi_late has an empty track on both sides and a riser of its own, because the nets that rise beside it at the sampling edge lifted it past vddc (failures/sampling_core_extracted_soa.rst).
 - The trim bank lies above the delay trim. The lower plates of its 63 units form one Metal5 sheet, the trim node. Each unit's upper plate has a TopMetal1 pad of its own that drops through a hole in the sheet to its own 0.3 um switch, and a TopMetal1 grid on the trim node runs between the pads, so every unit sees the same surroundings and no bank's weight depends on its neighbours. Dummy switches close each row. The boot capacitors lie above their switches.
 - xs and xin with xk share one isolated p-well, and the cascode xc has its own, each with a dummy at both ends and a tap. xtop and xch share an n-well tied to ct.
-- The clock buffer and the trim bias (its 17 kohm rppd resistor, the 1 pF and 25 fF capacitors) sit below the axis.
+- The clock buffer and the trim bias (its 18.5 kohm rppd resistor, the 1 pF and 25 fF capacitors) sit below the axis.
 
 Results
 -------
