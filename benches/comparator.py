@@ -181,6 +181,16 @@ def cap_side(unit_count):
     return math.sqrt(area)
 
 
+def bit_loads():
+    """Each bit latch's output load: its DAC driver's gates and wire, or a logic buffer for decision 11."""
+    lines = []
+    for k, weight in enumerate(WEIGHTS, start=1):
+        load = DAC_GATE_FF_PER_UNIT * weight + (6.0 if k == 1 else 3.0)
+        lines.append(f"xlp{k} dp{k} 0 cparasitic c={load:.2f}f")
+        lines.append(f"xln{k} dn{k} 0 cparasitic c={load:.2f}f")
+    return lines + ["xlp11 dp11 0 cparasitic c=5f", "xln11 dn11 0 cparasitic c=5f"]
+
+
 def resolve_deck(env, cases, step_v):
     vdd, vref = env["vdd"], env["vref"]
     if env["process"] not in BRIDGE_DELAY:
@@ -251,14 +261,7 @@ def resolve_deck(env, cases, step_v):
         "xdut inp inn clk en clr sel1 seloff seloff seloff seloff seloff seloff seloff seloff seloff sel11",
         "+ dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 vdd 0 comparator",
     ]
-    for k, weight in enumerate(WEIGHTS, start=1):
-        load = DAC_GATE_FF_PER_UNIT * weight + (6.0 if k == 1 else 3.0)
-        lines.append(f"xlp{k} dp{k} 0 cparasitic c={load:.2f}f")
-        lines.append(f"xln{k} dn{k} 0 cparasitic c={load:.2f}f")
-    lines += [
-        "* decision 11 goes to a logic buffer's input and its wire",
-        "xlp11 dp11 0 cparasitic c=5f",
-        "xln11 dn11 0 cparasitic c=5f",
+    lines += bit_loads() + [
         "",
         ".control",
         "set num_threads=1",
@@ -513,13 +516,7 @@ def hold_deck(env, signs):
         "",
         "xdut inp inn clk en clr " + " ".join(f"sel{k}" for k in range(1, 12)) + f" {bits} vdd 0 comparator",
     ]
-    for k, weight in enumerate(WEIGHTS, start=1):
-        load = DAC_GATE_FF_PER_UNIT * weight + (6.0 if k == 1 else 3.0)
-        lines.append(f"xlp{k} dp{k} 0 cparasitic c={load:.2f}f")
-        lines.append(f"xln{k} dn{k} 0 cparasitic c={load:.2f}f")
-    lines += [
-        "xlp11 dp11 0 cparasitic c=5f",
-        "xln11 dn11 0 cparasitic c=5f",
+    lines += bit_loads() + [
         ".control",
         "set num_threads=1",
         f"tran 20p {edges[10] + CLOCK_PERIOD + half:.4e} 0 50p",

@@ -12,7 +12,7 @@ xgn2 gatemid en vss vss sg13_lv_nmos w=3u l=0.13u
 
 * PMOS preamp, integrates dq1/dq2 up from vss
 xpt ptail nclk vdd vdd sg13_lv_pmos w=3u l=0.13u         $ narrow on purpose: near 0.2 V it lowers the pair's Vov and so raises the gain ahead of the latch
-xp1 dq1 inp ptail vdd sg13_lv_pmos w=25u l=0.2u          $ wide for noise at 0.2 V: 294 uV at slow, 1.4 mV pair sigma
+xp1 dq1 inp ptail vdd sg13_lv_pmos w=25u l=0.2u          $ wide for noise at 0.2 V (294 uV at slow); area for about 1.4 mV pair sigma
 xp2 dq2 inn ptail vdd sg13_lv_pmos w=25u l=0.2u
 xpr1 dq1 nclk vss vss sg13_lv_nmos w=1u l=0.13u          $ empties dq within the low phase
 xpr2 dq2 nclk vss vss sg13_lv_nmos w=1u l=0.13u
@@ -20,7 +20,7 @@ xpr2 dq2 nclk vss vss sg13_lv_nmos w=1u l=0.13u
 * NMOS preamp, integrates di1/di2 down from vdd
 xnt1 ntail clk ntailmid vss sg13_lv_nmos w=3u l=0.13u    $ clk and en in series, so no gate delay
 xnt2 ntailmid en vss vss sg13_lv_nmos w=3u l=0.13u
-xn1 di1 inp ntail vss sg13_lv_nmos w=14u l=0.35u         $ 2.5 mV pair sigma, the noise near 0.6 V
+xn1 di1 inp ntail vss sg13_lv_nmos w=14u l=0.35u         $ noise near 0.6 V; area for about 2.5 mV pair sigma
 xn2 di2 inn ntail vss sg13_lv_nmos w=14u l=0.35u
 xnr1 di1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u           $ precharge within the low phase
 xnr2 di2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u

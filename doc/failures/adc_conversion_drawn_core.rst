@@ -42,4 +42,5 @@ Open points
    PMOS dummies on the inputs, driven by the gated clock, halved it at 0.2 V and reversed it at
    0.45 V, so they were not kept. The units switched to vss on each side differ by about the
    input, so most of this offset follows the input and shows as gain. The adc bench carries it, and
-   its 16 codes meet their rows at every corner (0.25 to 0.41 LSB rms, drawn core).
+   its 16 codes meet their rows at every corner (0.32 to 0.45 LSB rms, drawn core, clean-clone run
+   after the input pairs were widened for noise).
