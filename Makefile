@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/adc.toml
 BUILD := build
 
-.PHONY: setup all logic capdac layout test adc settling crossed signoff clean
+.PHONY: setup all logic capdac layout pex test adc settling crossed signoff clean
 
-all: logic capdac layout
+all: logic capdac layout pex
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,12 @@ capdac:
 # the drawn sampling core and the views that LVS and extraction read
 layout:
 	sh layout/build.sh
+
+# the netlist that the adc configuration simulates: Magic's extraction through signoff, with each
+# device's fingers merged into one instance (tools/merge_parallel.py says why that is exact)
+pex: layout
+	signoff extract signoff/core.toml sampling_core
+	$(PYTHON) tools/merge_parallel.py build/extracted/sampling_core.spice $(BUILD)/layout/sampling_core_pex.sp
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Merge the parallel fingers of an extracted netlist into one device each, with m = their count.
+
+Magic writes each drawn finger as its own MOS. Fingers of one device share gate, bulk, model, w
+and l, and their drain and source nets as a pair (a finger's drain is its neighbour's source, so
+the pair is compared unordered). One instance with m = N, w and l of a finger, and drain and
+source areas and perimeters averaged over the fingers, each taken on the merged device's own
+drain or source side, carries the same junctions: the kit's PSP subcircuit multiplies every
+current, charge and junction by m. Its mismatch draw scales delvto and factuo by 1/sqrt(m w l),
+as N separate fingers add up to, but draws one width offset for all N fingers, which is the more
+pessimistic. Every other line is copied as it is.
+
+    merge_parallel.py EXTRACTED.spice MERGED.spice
+"""
+
+import re
+import sys
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+GEOMETRY = ("ad", "pd", "as", "ps")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text):
+    found = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)", text)
+    if not found:
+        raise NetlistError(f"cannot read the value {text!r}")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def logical_lines(text):
+    """Lines with their '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line comes first")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def read_mos(line):
+    """(name, d, g, s, b, model, params) of a MOS line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0][0] in "xX" or fields[5] not in MOS_MODELS:
+        return None
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise NetlistError(f"a MOS line holds {field!r}, which is no parameter: {line}")
+        key, value = field.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l") + GEOMETRY:
+        if key not in params:
+            raise NetlistError(f"a MOS line has no {key}: {line}")
+    if params.get("m", "1") != "1":
+        raise NetlistError(f"a MOS line is already multiplied: {line}")
+    return fields[0], *fields[1:5], fields[5], params
+
+
+def merge(text):
+    """The netlist with parallel fingers merged, and (devices read, devices written)."""
+    out, groups = [], {}
+    read = 0
+    for line in logical_lines(text):
+        mos = read_mos(line)
+        if mos is None:
+            out.append(line)
+            continue
+        read += 1
+        name, d, g, s, b, model, params = mos
+        first, second = sorted((d, s))
+        key = (model, g, b, first, second, params["w"], params["l"], params.get("pre_layout"))
+        if key not in groups:
+            groups[key] = []
+            out.append(key)
+        groups[key].append((name, d == first, params))
+    written = []
+    for item in out:
+        if isinstance(item, str):
+            written.append(item)
+            continue
+        model, g, b, d, s, w, l, pre_layout = item
+        fingers = groups[item]
+        count = len(fingers)
+        mean = {}
+        for key in GEOMETRY:
+            # a finger written source first has its drain values on the merged source side
+            total = 0.0
+            for _, same_side, params in fingers:
+                own = key if same_side else {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key]
+                total += number(params[own])
+            mean[key] = total / count
+        extra = f" pre_layout={pre_layout}" if pre_layout is not None else ""
+        written.append(
+            f"{fingers[0][0]} {d} {g} {s} {b} {model} ad={mean['ad']:.6g} pd={mean['pd']:.6g} "
+            f"as={mean['as']:.6g} ps={mean['ps']:.6g} w={w} l={l} m={count}{extra}")
+    return "\n".join(written) + "\n", read, len(groups)
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit(__doc__)
+    with open(argv[1]) as source:
+        text = source.read()
+    try:
+        merged, read, written = merge(text)
+    except NetlistError as problem:
+        sys.exit(f"merge_parallel: {problem}")
+    if read == 0:
+        sys.exit(f"merge_parallel: {argv[1]} holds no MOS")
+    with open(argv[2], "w") as target:
+        target.write(f"* written by tools/merge_parallel.py from {argv[1]}: {read} fingers as {written} devices\n")
+        target.write(merged)
+    print(f"merge_parallel: {read} fingers as {written} devices")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
