@@ -262,6 +262,18 @@ def edge_delays(wave, gate, vdd, launches, phase=False):
     return np.array(delays)
 
 
+def launch_edges(valid_rises, most_s=PERIOD_S / 2):
+    """The clock source's rising edge that launched each code, LATENCY_EDGES before the edge that
+    registered it. The sine is fitted on these times, not on the dvalid crossings, which the time
+    step moves by a few picoseconds."""
+    valid_rises = np.asarray(valid_rises, dtype=float)
+    registered = FIRST_EDGE_S + np.floor((valid_rises - FIRST_EDGE_S) / PERIOD_S) * PERIOD_S
+    late = valid_rises - registered
+    if np.any(late > most_s):
+        raise BenchError(f"dvalid rose {late.max() * 1e9:.3f} ns after a clock edge, more than the clock-to-output delay")
+    return registered - LATENCY_EDGES * PERIOD_S
+
+
 def edge_spread_ps(delays):
     if len(delays) < 2:
         raise BenchError("an edge spread needs two samples or more")
@@ -303,12 +315,14 @@ def judge(wave, c):
         raise BenchError(f"codes came from channels {channels.tolist()}, alternating A and B expected")
 
     # CODES
-    launches = np.array([t for t, _, _ in kept]) - LATENCY_EDGES * PERIOD_S
+    rises = np.array([t for t, _, _ in kept])
+    launches = rises - LATENCY_EDGES * PERIOD_S
+    edges = launch_edges(rises)
     values = np.array([v for _, _, v in kept], dtype=float)
     lsb = lsb_v(c["vref"])
-    fit = sinefit.fit(values, launches, SIGNAL_HZ)
-    error, gain = sinefit.code_error(values, launches, SIGNAL_HZ, applied_amplitude_v(c["vref"]) / lsb)
-    residual = values - (fit.amplitude * np.cos(2 * np.pi * SIGNAL_HZ * launches + fit.phase) + fit.offset)
+    fit = sinefit.fit(values, edges, SIGNAL_HZ)
+    error, gain = sinefit.code_error(values, edges, SIGNAL_HZ, applied_amplitude_v(c["vref"]) / lsb)
+    residual = values - (fit.amplitude * np.cos(2 * np.pi * SIGNAL_HZ * edges + fit.phase) + fit.offset)
 
     # SAMPLING EDGES
     spreads, phases = {}, {}
@@ -323,7 +337,7 @@ def judge(wave, c):
     supply = average_power_mw(wave, *window, vdd, "i_vdd") + average_power_mw(wave, *window, vdd, "i_vddc") - logic
     reference = average_power_mw(wave, *window, c["vref"], "i_vref")
     return {
-        "codes": list(zip(launches, channels, values.astype(int))),
+        "codes": list(zip(edges, channels, values.astype(int))),
         "code_error_lsb": error,
         "gain": gain,
         "largest_residual_lsb": float(np.max(np.abs(residual))),

@@ -107,6 +107,20 @@ def test_codes_are_read_with_their_channel_and_bit_order():
     assert read[1][0] == pytest.approx(2 * 8 * PERIOD, abs=20e-12)
 
 
+def test_codes_are_fitted_on_the_launching_clock_edges():
+    # dvalid rises a clock-to-output delay after the registering edge, moved a little by the step
+    registering = adc.FIRST_EDGE_S + np.array([30, 38, 46]) * PERIOD
+    rises = registering + np.array([0.287e-9, 0.291e-9, 0.283e-9])
+    edges = adc.launch_edges(rises)
+    assert edges == pytest.approx(registering - adc.LATENCY_EDGES * PERIOD, abs=1e-15)
+    assert edges[1] - edges[0] == pytest.approx(8 * PERIOD, abs=1e-15)
+
+
+def test_a_code_registered_too_late_after_its_edge_fails():
+    with pytest.raises(adc.BenchError):
+        adc.launch_edges([adc.FIRST_EDGE_S + 30 * PERIOD + 0.6 * PERIOD])
+
+
 def test_a_garbled_wave_file_fails(tmp_path):
     path = tmp_path / "adc_wave.txt"
     path.write_text("time dvalid\n0 0\n1e-9 1.2\n")
