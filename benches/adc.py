@@ -31,6 +31,14 @@ EDGE_S = 50e-12
 LATENCY_EDGES = 14         # sampling edge to the output register, in rising edges
 RELTOL = 3e-4
 
+# SAMPLING-EDGE PACING
+# Channel B takes its first sample on clk_in edge 13, counted from FIRST_EDGE_S, and the first two
+# codes after reset were never sampled. The kept samples' edges follow every 8 edges from there.
+FIRST_SAMPLING_EDGE = 13
+PACING_HZ = 25e9
+PACING_START_S = -40e-12   # before the clk_in edge, so the clock buffer's input edge is paced too
+PACING_STOP_S = {"tt": 1.16e-9, "ss": 1.70e-9, "ff": 1.16e-9}
+
 # PACKAGE AND SOURCES
 SUPPLY_R = 0.5
 SUPPLY_L = 1e-9
@@ -95,6 +103,24 @@ def stop_time_s():
     return FIRST_EDGE_S + RESET_RELEASE_NS * 1e-9 + edges * PERIOD_S
 
 
+def kept_sampling_edges_s():
+    first = FIRST_SAMPLING_EDGE + 8 * (SETTLE_CODES - 2)
+    return FIRST_EDGE_S + (first + 8 * np.arange(SAMPLES)) * PERIOD_S
+
+
+def pacing_source(edges, stop_s, hz=PACING_HZ):
+    """A sine on a capacitor of its own, only from PACING_START_S before each kept sampling edge to
+    stop_s after it. Its truncation error holds the step near 0.05 / hz there."""
+    origin = edges[0] + PACING_START_S
+    frame = edges[1] - edges[0]
+    if not np.allclose(np.diff(edges), frame, rtol=0, atol=1e-15) or stop_s - PACING_START_S >= frame:
+        raise BenchError("the paced windows must be evenly spaced and shorter than their spacing")
+    since = f"(time - {origin:.12e})"
+    phase = f"({since} - {frame:.12e} * floor({since} / {frame:.12e}))"
+    inside = f"{since} > 0 && {since} < {len(edges) * frame:.12e} && {phase} < {stop_s - PACING_START_S:.12e}"
+    return [f"bpace pace 0 v = ({inside}) ? sin({2 * np.pi * hz:.9e} * {phase}) : 0", "cpace pace 0 1p"]
+
+
 def deck(c, stop_s, options=""):
     vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
     amplitude = applied_amplitude_v(vref) / 2
@@ -150,6 +176,12 @@ def deck(c, stop_s, options=""):
             level = vdd if (TRIM_CODE >> k) & 1 else 0
             lines.append(f"v{prefix}{k} {prefix}{k} 0 {level}")
     lines += [
+        "",
+        "* STEP PACING",
+        "* The bench's step moves a single sampling edge by 1 to 4 ps. A sine that drives nothing but",
+        "* its own capacitor keeps the step short around each kept sampling edge, and a B source sets",
+        "* no breakpoints, whose first-order restarts would cost three times as many steps.",
+        *pacing_source(kept_sampling_edges_s(), PACING_STOP_S[c["process"]]),
         "",
         "* MACRO",
         f"xdut vinp vinn clk_in rst_n {trim} vref_a vref_b {dout} dvalid dchan vddc vdd 0 oloroso",
@@ -274,6 +306,18 @@ def launch_edges(valid_rises, most_s=PERIOD_S / 2):
     return registered - LATENCY_EDGES * PERIOD_S
 
 
+def check_paced(launches, delays, stop_s):
+    """Every kept launch must be a paced clk_in edge and its turn-off must fall inside its window."""
+    launches = np.asarray(launches, dtype=float)
+    paced = kept_sampling_edges_s()
+    if len(launches) != len(paced) or np.any(np.abs(np.sort(launches) - paced) > PERIOD_S / 4):
+        raise BenchError("the kept samples were not launched on the paced clk_in edges")
+    # delays run from the clk_in crossing, half an edge after the source's edge that the window follows
+    ends = np.asarray(delays, dtype=float) + EDGE_S / 2
+    if np.any(ends >= stop_s) or np.any(ends <= 0):
+        raise BenchError(f"a turn-off fell outside its paced window, which ends {stop_s * 1e12:.0f} ps after the edge")
+
+
 def edge_spread_ps(delays):
     if len(delays) < 2:
         raise BenchError("an edge spread needs two samples or more")
@@ -325,11 +369,14 @@ def judge(wave, c):
     residual = values - (fit.amplitude * np.cos(2 * np.pi * SIGNAL_HZ * edges + fit.phase) + fit.offset)
 
     # SAMPLING EDGES
-    spreads, phases = {}, {}
+    spreads, phases, offs = {}, {}, []
     for channel, name in enumerate("ab"):
         chosen = channels == channel
-        spreads[name] = edge_spread_ps(edge_delays(wave, f"gate_{name}", vdd, launches[chosen]))
+        delays = edge_delays(wave, f"gate_{name}", vdd, launches[chosen])
+        offs.append(delays)
+        spreads[name] = edge_spread_ps(delays)
         phases[name] = edge_spread_ps(edge_delays(wave, f"phase_{name}", vdd, launches[chosen], phase=True))
+    check_paced(edges, np.concatenate(offs), PACING_STOP_S[c["process"]])
 
     # POWER
     window = (launches[0], launches[0] + SAMPLES * 2 * PERIOD_S * 4)

@@ -152,3 +152,62 @@ def test_gain_is_judged_against_the_applied_amplitude():
     # -1 dBFS of a 0.97 span, so an ideal 1.6 Vpp converter reads exactly that many LSB
     amplitude_lsb = adc.applied_amplitude_v(0.8) / adc.lsb_v(0.8)
     assert amplitude_lsb == pytest.approx(512 * 0.97 * 10 ** (-1 / 20))
+
+
+# STEP PACING
+
+def pacing_level(line, time):
+    """Value of the pacing B source at one time, its expression read as Python."""
+    expression = line.split("v = ", 1)[1]
+    condition, value = expression.rsplit(" : 0", 1)[0].split(" ? ")
+    names = {"time": time, "floor": np.floor, "sin": np.sin}
+    if eval(condition.replace("&&", "and"), {}, names):
+        return eval(value, {}, names)
+    return 0.0
+
+
+def test_kept_samples_are_paced_from_channel_b_first_edge():
+    edges = adc.kept_sampling_edges_s()
+    assert len(edges) == adc.SAMPLES
+    assert edges[0] == pytest.approx(134.5e-9, abs=1e-15)
+    assert np.diff(edges) == pytest.approx([8 * PERIOD] * (adc.SAMPLES - 1), abs=1e-15)
+
+
+def test_pacing_runs_only_inside_the_windows():
+    edges = adc.kept_sampling_edges_s()
+    source = adc.pacing_source(edges, 1.16e-9, hz=25e9)[0]
+    quarter = 0.25 / 25e9
+    # a quarter period into a window the sine is at its peak
+    assert pacing_level(source, edges[3] + adc.PACING_START_S + quarter) == pytest.approx(1.0, abs=1e-6)
+    assert pacing_level(source, edges[3] + 1.0e-9 + quarter) == pytest.approx(1.0, abs=1e-6)
+    for time in (edges[3] + 1.2e-9, edges[3] - 0.1e-9, edges[0] - 1e-9, edges[-1] + 8 * PERIOD + 0.5e-9):
+        assert pacing_level(source, time) == 0.0
+
+
+def test_pacing_of_uneven_or_overlapping_windows_fails():
+    edges = adc.kept_sampling_edges_s()
+    with pytest.raises(adc.BenchError):
+        adc.pacing_source(np.append(edges, edges[-1] + 9 * PERIOD), 1.16e-9)
+    with pytest.raises(adc.BenchError):
+        adc.pacing_source(edges, 8 * PERIOD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_paced_launches_pass_in_either_order(order):
+    launches = adc.kept_sampling_edges_s()[::order]
+    adc.check_paced(launches, np.full(len(launches), 1.1e-9), 1.16e-9)
+
+
+def test_a_launch_off_the_paced_edges_fails():
+    launches = adc.kept_sampling_edges_s().copy()
+    launches[5] += PERIOD
+    with pytest.raises(adc.BenchError):
+        adc.check_paced(launches, np.full(len(launches), 1.1e-9), 1.16e-9)
+
+
+def test_a_turn_off_after_its_window_fails():
+    launches = adc.kept_sampling_edges_s()
+    delays = np.full(len(launches), 1.1e-9)
+    delays[-1] = 1.15e-9
+    with pytest.raises(adc.BenchError):
+        adc.check_paced(launches, delays, 1.16e-9)
