@@ -92,10 +92,13 @@ Mismatch figures, 20 fixed-seed samples at typ:
   hand reference it reads the range at slow_cold about 7 ps short and the skew at code 32 2 to 3 ps
   off, and it cannot be made shorter without moving the delays
   (`doc/failures/trim_bench_extracted_runtime.rst`).
-- The edge spread row is missed at every corner (1.5 to 5.3 ps). At the bench's time step a single
-  sample can land 4 ps off. A run at slow_cold with xtrtol 1 and reltol 1e-4 (55 CPU-minutes, on the core
-  before the skew changes) gave 1.14 ps, with the clock path's own phase at the switch driver spreading by 0.87 to 1.16 ps, so the
-  clock path itself moves by about half a picosecond from sample to sample
+- The edge spread row is missed at every corner (1.5 to 5.3 ps in the clean-clone run). The bench's
+  step moved single samples by 1 to 4 ps, so the adc bench now holds the step near 2 ps around each
+  kept sampling edge with a pacing source that touches nothing in the macro, for 22% more Newton
+  iterations at typ. It then reads 1.02 ps at typ, 1.48 at fast, 5.68 at slow and 7.68 at slow_cold.
+  At typ that is within 0.06 ps of runs at much shorter steps, and all of it is the switch turning
+  off later at low inputs. At slow_cold the drawn retimer's master is still settling when the clock
+  rises, so the sampling edge follows the track request's arrival
   (`doc/failures/adc_edge_spread.rst`).
 - The first form of the new comparator decided wrongly at ff, 1.08 V and 85 C. The crossed corners
   found it, and it was mended (`doc/crossed_corners.rst`).
