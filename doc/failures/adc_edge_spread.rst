@@ -74,7 +74,8 @@ Third attempt
      1029.45 ps and each sample's gate delay differs between runs by an offset of up to 0.1 ps
      that is common to all samples, plus under 0.05 ps of its own.
    - The bench's own step made the outliers. In its sample of channel A at 334.5 ns the clock
-     buffer's output came 0.4 ps early, and the trim's trip stage (o1) lost another 1.6 ps.
+     buffer's output came 0.4 ps early and the trim's trip stage (o1) 2.1 ps early, and the
+     phase 1.5 ps early.
      Forced points only at the two ends of the chain left the phase 1.1 ps early and 0.6 to
      0.7 ps wide, so the whole path from clk_in to the gate needs the short step.
    - Forced time points (a PWL source's breakpoints) restart the integration at first order
@@ -145,8 +146,8 @@ Third attempt
    switch alone would give, which we have not explained.
 
    The phase's mean differs by 4 ps between the reltol 1e-4 run and the others, and the
-   outlying samples move from run to run. The retimer explains it. In the
-   paced run the track request falls at the retimer about 520 ps before the clk_in edge. The
+   outlying samples move from run to run. The retimer explains it. In the paced run the track
+   request falls at the retimer about 520 ps before the clk_in edge. The
    master's node b crosses half supply 70 ps before that edge, about 200 ps before clkr rises,
    and is still moving when the slave opens, so q falls only 430 ps after clkr and follows the
    request's arrival with a gain of 0.61 to 0.67. The request's arrival moves by about 3 ps from
@@ -173,7 +174,7 @@ Third attempt
    426                                         853.1                       1895.5
    ==========================================  ==========================  ====================
 
-   The drawn retimer needs the request about 700 ps before the clk_in edge at slow_cold, and in
+   The drawn retimer needs the request 700 ps or more before the clk_in edge at slow_cold, and in
    the whole macro it gets about 520 ps, where phia moves by 0.8 to 1.5 ps for each picosecond
    of the request. The schematic retimer alone, on one supply with the clock buffer, is about
    160 ps faster from clk_in to q and gives the same q for any lead from 895 to 445 ps, so only
