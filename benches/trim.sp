@@ -1,6 +1,10 @@
 Edge trim of the sampling core over all 64 codes, both channels
 .param code=32
 
+* reltol 3e-4 moved the range by 0.1 ps, the largest step by 0.02 ps and the skew by 0.2 ps
+* against 1e-4 at typ, at 0.7 of its time. It overrides the header's.
+.options reltol=3e-4
+
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
