@@ -34,3 +34,33 @@ Open point
    (18 to 20 CPU-minutes), still
    over the budget. The 22 bit latches are 58% of the MOS, so a leaner latch is the largest lever
    left. A faster settling of the trim bias would save up to 100 ns of the 500 ns run.
+
+Drawn core
+   Once the sampling core was simulated as extracted, the adc, trim and thd benches took 22 to 27
+   CPU-minutes a run in the clean-clone CI run, and CI as a whole 258 CPU-minutes. Magic writes
+   every finger as its own transistor, so the extracted core held 574 MOS where the schematic has
+   201 instances. ``make pex`` now merges the fingers of each device (same gate, bulk, model, w and
+   l, and the same drain and source nets in either order) into one instance with m, which leaves
+   284. The kit's subcircuit multiplies every current, charge and junction by m, so the merge is
+   exact for the nominal models. Its mismatch draw scales the threshold and mobility terms by
+   1/sqrt(m w l), as the separate fingers add up to, and draws one width offset for all of them,
+   which is the more pessimistic. signoff matches the merged netlist to the schematic like its own.
+
+   Measured on this machine with four other simulations running (user seconds):
+
+   =====================  ========  ======  ================================
+   bench, corner          separate  merged  figures
+   =====================  ========  ======  ================================
+   adc, typ               1043      788     the same 16 codes
+   thd, slow              1118      639     THD -78.10 and -78.35 dBc
+   trim, typ, 4 codes     61        34      delays within 0.25 ps
+   =====================  ========  ======  ================================
+
+   The trim and thd benches then moved to reltol 3e-4. At typ the trim range moved by 0.1 ps, the
+   largest step by 0.02 ps and the skew at code 32 by 0.2 ps, and THD at slow by 0.3 dB, at 0.7
+   of the time. A trapezoidal integration of the adc bench was 22% faster but moved the clock
+   path's phase by 1.0 to 1.8 ps from sample to sample against gear, so it was dropped.
+
+   The sine was fitted on the dvalid crossings, which the time step moves by up to 4 ps. The
+   separate and merged runs above gave the same codes and code errors of 0.362 and 0.392 LSB for
+   that reason alone. The fit now takes the launching clock edges, which gives 0.368 LSB for both.
