@@ -29,7 +29,8 @@ printed with its gain.
 
 ## Results
 
-The figures below come from the sampling core as drawn and extracted (Magic, capacitance only) and
+The figures below come from the sampling core as drawn and extracted (Magic, capacitance only, each
+device's fingers merged into one instance) and
 from the schematic netlists of every other block, with the logic in Icarus through d_cosim. They
 were made by one `.ci/run` of this design on a clean clone (signoff run of both configurations:
 adc.toml SIGNOFF OPEN, core.toml SIGNOFF PASS). No figure here comes from the model, which is not
@@ -221,7 +222,9 @@ make test adc
 ```
 
 `make test` builds the logic, checks that `circuit/capdac.sp` is its generator's output, draws the
-sampling core (`layout/build.sh`), and runs the Python and Icarus tests (`python3 -m pytest -q
+sampling core (`layout/build.sh`), extracts it with `signoff extract` and merges each device's
+fingers into one instance (`make pex`, the netlist that the adc configuration simulates), and runs
+the Python and Icarus tests (`python3 -m pytest -q
 tests`). `make adc` is `signoff sim signoff/adc.toml adc --corner typ`. `make signoff` runs every
 check of both configurations at every corner, as `.ci/run` does. `make crossed` runs each block's
 shortest bench at the crossed corners of `corners/crossings.toml`, outside CI. The klayout package
