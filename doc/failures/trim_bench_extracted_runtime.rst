@@ -121,3 +121,10 @@ Open points
      and 63 are still up to 0.36 ps off for A and 0.54 ps for B at slow_cold, and 0.10 and
      0.14 ps at fast.
    - The bench keeps its present stimulus, and its figures carry the errors in the table above.
+
+Merged fingers
+   With each device's fingers merged into one instance (``make pex``) and reltol 3e-4, the
+   bench takes 9.3 to 10.1 minutes a corner, measured in a whole ``signoff run`` of adc.toml with
+   four simulations at a time beside four others on this machine (140 CPU-minutes for the
+   configuration). The stimulus and its errors above are unchanged. That is still twice the
+   plan's 5 minutes, but CI as a whole fits its budget.
