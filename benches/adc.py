@@ -37,7 +37,7 @@ RELTOL = 3e-4
 FIRST_SAMPLING_EDGE = 13
 PACING_HZ = 25e9
 PACING_START_S = -40e-12   # before the clk_in edge, so the clock buffer's input edge is paced too
-PACING_STOP_S = {"tt": 1.16e-9, "ss": 1.70e-9, "ff": 1.16e-9}
+PACING_STOP_S = {"tt": 1.20e-9, "ss": 1.76e-9, "ff": 1.20e-9}
 
 # PACKAGE AND SOURCES
 SUPPLY_R = 0.5

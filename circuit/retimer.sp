@@ -6,8 +6,8 @@ xn2 ckp ckn vss vss sg13_lv_nmos w=8u l=0.13u           $ slave gates and 50 fF 
 xp2 ckp ckn vdd vdd sg13_lv_pmos w=16u l=0.13u          $ twice the NMOS
 
 * master, transparent while clk is low
-xn3 d ckn a vss sg13_lv_nmos w=1u l=0.13u               $ input gate into one inverter
-xp3 d ckp a vdd sg13_lv_pmos w=1u l=0.13u               $ as the NMOS, both pass a full swing
+xn3 d ckn a vss sg13_lv_nmos w=4u l=0.13u               $ settles a before the edge, the request leads it by 0.5 ns at slow_cold
+xp3 d ckp a vdd sg13_lv_pmos w=4u l=0.13u               $ as the NMOS, both pass a full swing
 xn4 b a vss vss sg13_lv_nmos w=6u l=0.13u               $ shares its charge with s when the slave opens
 xp4 b a vdd vdd sg13_lv_pmos w=12u l=0.13u              $ twice the NMOS
 xn5 c b vss vss sg13_lv_nmos w=0.3u l=0.3u              $ weak keeper, overwritten by the input gate

@@ -253,8 +253,8 @@ set channel {
     {xp1 sg13_lv_pmos 4 0.13 2 ckn clkr vddc}
     {xn2 sg13_lv_nmos 4 0.13 2 ckp ckn vss}
     {xp2 sg13_lv_pmos 4 0.13 4 ckp ckn vddc}
-    {xn3 sg13_lv_nmos 1 0.13 1 track ckn a}
-    {xp3 sg13_lv_pmos 1 0.13 1 track ckp a}
+    {xn3 sg13_lv_nmos 2 0.13 2 track ckn a}
+    {xp3 sg13_lv_pmos 2 0.13 2 track ckp a}
     {xn4 sg13_lv_nmos 3 0.13 2 b a vss}
     {tap}
     {xp4 sg13_lv_pmos 4 0.13 3 b a vddc}
