@@ -64,20 +64,20 @@ ff_passives_wcs    0.050 LSB         0.0001           0.684
 
 Sampling core, extracted (the largest terminal-pair voltage of the bootstrapped switches with a
 1.1 V input peak, and the sampling edges at code 32 from the skew bench without mismatch), rerun
-on the core with the matched trip stage and the switches' top plate and input on the first tracks
-(slow_cold's soa figure is the clean-clone run's):
+on the core with the retimer's 4 um input gate and each device's fingers merged:
 
 =================  ============  ==================  ==============
 Crossing           soa vmax      edge A after clock  skew A minus B
 =================  ============  ==================  ==============
-slow_cold          1.342 V       1.566 ns            -3.0 ps
-ss_cold_high       1.572 V       1.092 ns            -1.8 ps
-ff_hot_low         1.237 V       1.104 ns            -1.1 ps
-ss_passives_bcs    1.289 V       1.559 ns            -2.4 ps
-ff_passives_wcs    1.523 V       0.864 ns            -1.6 ps
+slow_cold          1.343 V       1.567 ns            -3.0 ps
+ss_cold_high       1.572 V       1.095 ns            -1.8 ps
+ff_hot_low         1.237 V       1.107 ns            -1.1 ps
+ss_passives_bcs    1.289 V       1.562 ns            -2.4 ps
+ff_passives_wcs    1.523 V       0.866 ns            -1.5 ps
 =================  ============  ==================  ==============
 
 The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 28 mV under it. The runs were made
-with ``make crossed`` bench by bench (``signoff sim corners/adc.toml BENCH --corner C --samples
-0``). The comparator and sampling-core runs used the design as committed with this note, the
-settling runs an earlier commit.
+bench by bench as ``make crossed`` does (``signoff sim corners/adc.toml BENCH --corner C --samples
+0``). The sampling-core runs used commit 8c16ded. The comparator runs used the comparator as it
+stands since, and the settling runs an earlier commit, because neither bench holds a block that
+changed after them.

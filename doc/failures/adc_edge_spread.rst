@@ -204,3 +204,22 @@ Conclusion of the third attempt
    setting gives the same samples twice. The next step is the retimer's setup: either the logic
    raises the track request earlier or the master settles faster, so that q depends on the clock
    edge alone. Only after that can the switch's own share be judged at the slow corners.
+
+After the retimer's fix
+   The master's input gate of the retimer is now 4 um wide (``retimer_setup_drawn.rst``). The
+   clean-clone CI run of commit 8c16ded (paced bench, extracted core, schematic of every other
+   block) gives:
+
+   =========  ======  ======  =========
+   Corner     A (ps)  B (ps)  phase A/B
+                              (ps)
+   =========  ======  ======  =========
+   typ        1.00    0.98    0.10/0.08
+   slow       0.65    0.55    0.18/0.13
+   slow_cold  0.21    0.22    0.16/0.20
+   fast       1.42    1.41    0.10/0.04
+   =========  ======  ======  =========
+
+   The row is met at slow_cold and missed at the other three corners, where the clock path holds
+   within 0.2 ps and the spread is the switch's input-dependent turn-off. It stays in
+   signoff/pending with these figures after three attempts.

@@ -31,3 +31,16 @@ Fix
    (core_input_coupling.rst), which shifted every track below them. On that layout the clean-clone
    run of both configurations gave a mean of -0.9 ps and a standard deviation of 3.65 ps, so 3 sigma
    spans -11.9 to +10.1 ps, and the trim needs 61.9 ps at fast, where it has 68.8 ps.
+
+   Two later changes of the extracted netlist drew every sample anew. With each device's fingers
+   merged into one instance (``make pex``) a whole signoff run gave a mean of +1.0 ps and a
+   standard deviation of 4.33 ps (3 sigma -12.0 to +14.0 ps). With the retimer's input gate
+   widened as well (``retimer_setup_drawn.rst``) the clean-clone CI run of commit 8c16ded gave a
+   mean of -1.08 ps and 4.99 ps, so 3 sigma spans -16.05 to +13.89 ps and the row is missed. One
+   sample lies at -16.4 ps (A 7 ps early, B 9 ps late), and the other 19 give 3.75 ps. The merged
+   instance draws one width offset for all its fingers, where Magic's netlist draws one a finger,
+   so it is the more pessimistic of the two. For the starving device alone (4 nm on 20 fingers of
+   2 um, about 600 ps of the delay following its current) that would add about 1.7 ps of skew
+   sigma, an estimate that was not simulated. The trim still covers 50 ps plus
+   this 3 sigma at fast (68.8 ps against 66.1 ps). The row stays in signoff/pending until the
+   retimer's and the trim node's shares (2.1 and 2.0 ps above) come down.

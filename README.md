@@ -38,17 +38,17 @@ built yet.
 
 | Figure | Limit | typ | slow | slow_cold | fast | Bench, netlist |
 |---|---|---|---|---|---|---|
-| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 0.362 | 0.448 | 0.436 | 0.324 | adc, core extracted |
+| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 0.337 | 0.294 | 0.244 | 0.293 | adc, core extracted |
 | gain against the applied amplitude | at least 0.97 (project row) | 1.051 | 1.049 | 1.049 | 1.054 | adc |
-| largest residual (LSB) | printed | 0.58 | 0.83 | 0.66 | 0.61 | adc |
-| sampling-edge spread over the samples, worse channel (ps) | at most 0.3 (project row) | 1.47 | 4.59 | 5.30 | 2.63 | adc |
-| transistors' supply and reference power (mW) | logic to be added, 4.0 in all | 1.063 | 0.836 | 0.821 | 1.357 | adc |
-| trim range either side of code 32 (ps) | at least 60 | 85.9 | 98.8 | 100.3 | 68.8 | trim, extracted |
-| largest trim step (ps) | at most 5 | 3.05 | 3.58 | 3.67 | 2.42 | trim, extracted |
+| largest residual (LSB) | printed | 0.58 | 0.57 | 0.48 | 0.50 | adc |
+| sampling-edge spread over the samples, worse channel (ps) | at most 0.3 (project row) | 1.00 | 0.65 | 0.22 | 1.42 | adc |
+| transistors' supply and reference power (mW) | logic to be added, 4.0 in all | 1.070 | 0.838 | 0.827 | 1.364 | adc |
+| trim range either side of code 32 (ps) | at least 60 | 85.9 | 98.8 | 100.5 | 68.8 | trim, extracted |
+| largest trim step (ps) | at most 5 | 2.95 | 3.60 | 3.54 | 2.32 | trim, extracted |
 | non-monotonic trim steps | 0 | 0 | 0 | 0 | 0 | trim, extracted |
-| edge range, worse channel (ps) | at least 60 | 85.9 | 98.8 | 100.4 | 68.8 | edges (core.toml), extracted |
-| held-sample THD, 23.96 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -78.1 | -77.0 | | thd, extracted |
-| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.410 | 1.299 | 1.342 | 1.513 | soa, extracted |
+| edge range, worse channel (ps) | at least 60 | 85.8 | 99.0 | 100.6 | 68.8 | edges (core.toml), extracted |
+| held-sample THD, 23.96 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -76.9 | -76.7 | | thd, extracted |
+| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.410 | 1.297 | 1.343 | 1.513 | soa, extracted |
 | comparator, 1 mV resolved (ns) | at most 1.0 | 0.588 | 0.968 | 0.917 | 0.403 | comparator, schematic |
 | comparator noise, .noise estimate (uV rms) | at most 300 (project row) | 287 | 294 | 242 | 288 | comparator |
 | comparator supply power at 400 MHz (uW) | printed | 216 | 170 | 168 | 268 | comparator |
@@ -65,7 +65,7 @@ Mismatch figures, 20 fixed-seed samples at typ:
 | comparator offset at decision 11's common mode, one sigma | reported | 3.52 mV | comparator, schematic |
 | largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.113 | comparator |
 | largest offset change, decisions 8 to 11 | at most 0.15 LSB (project row) | 0.026 LSB | comparator |
-| skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -0.9 ps, sigma 3.65 ps, 3 sigma -11.9 to +10.1 ps | skew, extracted |
+| skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -1.08 ps, sigma 4.99 ps, 3 sigma -16.05 to +13.89 ps (missed) | skew, extracted |
 | MSB weight, one sigma | reported | 0.117 units | capdac_weights, schematic |
 
 - The whole converter had regressed to 8.5 to 12.1 LSB rms when the new comparator and the drawn
@@ -85,22 +85,24 @@ Mismatch figures, 20 fixed-seed samples at typ:
   by the weaker PMOS moves further, so the kick becomes a differential input that follows the
   input and shows mostly as gain (1.05 in place of 1.02).
 - The trim covers 50 ps of injected skew plus the skew's 3 sigma if its range either side of code
-  32 is at least 61.9 ps at its shortest corner, and it is 68.8 ps at fast. The skew had been 8.7 ps
-  sigma on the drawn core. Most of it came from the trim's trip-stage load switch, a 3/0.13 um PMOS
-  that ran saturated and set the load current. It is now 12/0.4 um, with longer retimer slave
-  devices and trip inverter (`doc/failures/sampling_core_skew_budget.rst`).
+  32 is at least 66.1 ps at its shortest corner, and it is 68.8 ps at fast. The skew row itself is
+  missed in the clean-clone run (3 sigma -16.05 to +13.89 ps), where earlier netlists of the same
+  core gave 3.65 and 4.33 ps sigma. Every change of the extracted netlist draws the 20 samples anew,
+  and one sample of this draw lies at -16.4 ps. The skew had been 8.7 ps sigma on the drawn core,
+  most of it from the trim's trip-stage load switch, which is now 12/0.4 um. The retimer and the
+  trim node now hold the largest shares (`doc/failures/sampling_core_skew_budget.rst`).
 - The trim bench tracks each channel for two cycles, where the frame tracks four. Against a settled
   hand reference it reads the range at slow_cold about 7 ps short and the skew at code 32 2 to 3 ps
   off, and it cannot be made shorter without moving the delays
   (`doc/failures/trim_bench_extracted_runtime.rst`).
-- The edge spread row is missed at every corner (1.5 to 5.3 ps in the clean-clone run). The bench's
-  step moved single samples by 1 to 4 ps, so the adc bench now holds the step near 2 ps around each
-  kept sampling edge with a pacing source that touches nothing in the macro, for 22% more Newton
-  iterations at typ. It then reads 1.02 ps at typ, 1.48 at fast, 5.68 at slow and 7.68 at slow_cold.
-  At typ that is within 0.06 ps of runs at much shorter steps, and all of it is the switch turning
-  off later at low inputs. At slow_cold the drawn retimer's master is still settling when the clock
-  rises, so the sampling edge follows the track request's arrival
-  (`doc/failures/adc_edge_spread.rst`).
+- The edge spread row is met at slow_cold (0.22 ps) and missed at typ, slow and fast (1.00, 0.65
+  and 1.42 ps). The clock path's phase holds within 0.2 ps at every corner, and the rest is the
+  switch turning off later at low inputs. The bench's step used to move single samples by 1 to 4
+  ps, so the adc bench now holds the step near 2 ps around each kept sampling edge with a pacing
+  source that touches nothing in the macro. The paced bench then showed that the drawn retimer's
+  master was still settling at slow_cold when the clock rose, so the edge followed the track
+  request's arrival. Its input gate is now 4 um wide (`doc/failures/adc_edge_spread.rst`,
+  `doc/failures/retimer_setup_drawn.rst`).
 - The first form of the new comparator decided wrongly at ff, 1.08 V and 85 C. The crossed corners
   found it, and it was mended (`doc/crossed_corners.rst`).
 
@@ -109,21 +111,22 @@ simulations at once:
 
 | Bench | Runs | Minutes a run | Budget of the plan |
 |---|---|---|---|
-| adc | 4 corners | 22.3 to 24.5 | 15 |
-| trim | 4 corners | 22.2 to 26.7 | 5 |
-| thd | slow, slow_cold | 23.7 to 24.2 | 6 |
-| soa | 4 corners | 3.0 to 3.2 | 1 |
-| skew | 20 samples at typ | 0.8 to 1.1 | |
-| comparator | 4 corners and 20 samples | 0.3 to 1.9 | 1 and 0.3 |
+| adc | 4 corners | 25.8 to 27.7 | 15 |
+| trim | 4 corners | 9.6 to 10.3 | 5 |
+| thd | slow, slow_cold | 12.5 to 13.2 | 6 |
+| soa | 4 corners | 1.5 to 2.1 | 1 |
+| skew | 20 samples at typ | about 0.6 | |
+| comparator | 4 corners and 20 samples | 1.5 to 2.3, and about 0.3 | 1 and 0.3 |
 | settling | 4 corners | 0.8 to 0.9 | 1 |
 | capdac_weights | 20 samples at typ | under 0.1 | |
 | edges and the core's DRC, LVS and extraction (core.toml) | 4 corners, once | 1.7 in all | 7 |
-| planted faults | comparator at 4 corners, layout LVS | 1.3 and 0.2 | 9 |
+| planted faults | comparator at 4 corners, layout LVS | 1.4 and 0.2 | 9 |
 
-The whole `.ci/run` took 50 minutes and 258 CPU-minutes, over the 200 that a 2-core machine
-allows. The trim bench (64 codes, one transient each, at most 10 ps steps), the adc bench and the
-thd bench set that time on the extracted core. No shorter trim stimulus keeps the frame's delays
-(`doc/failures/trim_bench_extracted_runtime.rst`, `doc/failures/adc_bench_runtime.rst`).
+The whole `.ci/run` took 31 minutes and 176 CPU-minutes. The extracted core is simulated with each
+device's fingers merged into one instance, which halves its MOS, and the trim and thd benches run at
+reltol 3e-4 (`doc/failures/adc_bench_runtime.rst`). The adc bench's step pacing costs it about a
+fifth more iterations, and the trim bench is still twice its budget because no shorter stimulus
+keeps the frame's delays (`doc/failures/trim_bench_extracted_runtime.rst`).
 
 ## Interface
 
@@ -238,8 +241,9 @@ comes from PyPI for the layout scripts; no package was replaced by another.
 `signoff/pending` lists every row that is not met and every part of the specification that is not
 built yet. Built and unmet:
 
-- The sampling-edge spread over the samples (project row, 0.3 ps) is missed at every corner.
-- The whole run takes 258 CPU-minutes against the 200 that a 2-core machine allows.
+- The sampling-edge spread over the samples (project row, 0.3 ps) is met at slow_cold only, and
+  missed at 0.65 to 1.42 ps elsewhere.
+- The skew row before trim (3 sigma -16.05 ps against 15 ps in the clean-clone run).
 - The kit's isolbox has no device kind in signoff, so the extracted core leaves out the wells'
   junctions (a 'tool:' item).
 
