@@ -26,7 +26,8 @@ layout:
 	sh layout/build.sh
 
 # the netlist that the adc configuration simulates: Magic's extraction through signoff, with each
-# device's fingers merged into one instance (tools/merge_parallel.py says why that is exact)
+# device's fingers merged into one instance (tools/merge_parallel.py says why that is exact
+# for the nominal models and the more pessimistic for mismatch)
 pex: layout
 	signoff extract signoff/core.toml sampling_core
 	$(PYTHON) tools/merge_parallel.py build/extracted/sampling_core.spice $(BUILD)/layout/sampling_core_pex.sp

@@ -64,3 +64,7 @@ Drawn core
    The sine was fitted on the dvalid crossings, which the time step moves by up to 4 ps. The
    separate and merged runs above gave the same codes and code errors of 0.362 and 0.392 LSB for
    that reason alone. The fit now takes the launching clock edges, which gives 0.368 LSB for both.
+
+   With the step pacing of the edge-spread row (``adc_edge_spread.rst``) the adc bench took 28.5
+   to 30.0 minutes a corner in the clean-clone CI run of commit 1bf370a, with eight simulations
+   at a time, and the whole ``.ci/run`` 34 minutes and 181 CPU-minutes.

@@ -111,18 +111,18 @@ simulations at once:
 
 | Bench | Runs | Minutes a run | Budget of the plan |
 |---|---|---|---|
-| adc | 4 corners | 25.8 to 27.7 | 15 |
-| trim | 4 corners | 9.6 to 10.3 | 5 |
-| thd | slow, slow_cold | 12.5 to 13.2 | 6 |
-| soa | 4 corners | 1.5 to 2.1 | 1 |
-| skew | 20 samples at typ | about 0.6 | |
-| comparator | 4 corners and 20 samples | 1.5 to 2.3, and about 0.3 | 1 and 0.3 |
-| settling | 4 corners | 0.8 to 0.9 | 1 |
+| adc | 4 corners | 28.5 to 30.0 | 15 |
+| trim | 4 corners | 11.4 to 12.1 | 5 |
+| thd | slow, slow_cold | 11.8 to 12.6 | 6 |
+| soa | 4 corners | 1.6 to 2.5 | 1 |
+| skew | 20 samples at typ | about 0.9 | |
+| comparator | 4 corners and 20 samples | 1.7 to 2.0, and about 0.4 | 1 and 0.3 |
+| settling | 4 corners | 0.8 to 1.1 | 1 |
 | capdac_weights | 20 samples at typ | under 0.1 | |
-| edges and the core's DRC, LVS and extraction (core.toml) | 4 corners, once | 1.7 in all | 7 |
-| planted faults | comparator at 4 corners, layout LVS | 1.4 and 0.2 | 9 |
+| edges and the core's DRC, LVS and extraction (core.toml) | 4 corners, once | 1.8 in all | 7 |
+| planted faults | comparator at 4 corners, layout LVS | 1.6 and 0.1 | 9 |
 
-The whole `.ci/run` took 31 minutes and 176 CPU-minutes. The extracted core is simulated with each
+The whole `.ci/run` took 34 minutes and 181 CPU-minutes. The extracted core is simulated with each
 device's fingers merged into one instance, which halves its MOS, and the trim and thd benches run at
 reltol 3e-4 (`doc/failures/adc_bench_runtime.rst`). The adc bench's step pacing costs it about a
 fifth more iterations, and the trim bench is still twice its budget because no shorter stimulus
