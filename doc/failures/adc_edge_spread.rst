@@ -206,7 +206,9 @@ Conclusion of the third attempt
    edge alone. Only after that can the switch's own share be judged at the slow corners.
 
 After the retimer's fix
-   The master's input gate of the retimer is now 4 um wide (``retimer_setup_drawn.rst``). The
+   The master's input gate of the retimer is now 4 um wide (``retimer_setup_drawn.rst``), and the
+   paced windows end 1.20 ns after the clk_in edge at typ and fast and 1.76 ns at ss, where the
+   gate at slow had come within 18 ps of the old window's end. The
    clean-clone CI run of commit 8c16ded (paced bench, extracted core, schematic of every other
    block) gives:
 
