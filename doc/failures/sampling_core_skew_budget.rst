@@ -44,3 +44,27 @@ Fix
    sigma, an estimate that was not simulated. The trim still covers 50 ps plus
    this 3 sigma at fast (68.8 ps against 66.1 ps). The row stays in signoff/pending until the
    retimer's and the trim node's shares (2.1 and 2.0 ps above) come down.
+
+   To see where the present sigma sits, the first 10 sample decks of that CI run were run again
+   with the mismatch of all MOS but one group turned off (mm_ok=0 on the others, which keeps each
+   sample's draws). Groups follow each device's drain and source nets (scratch decks, not
+   committed). Standard deviation of A minus B over the 10 samples:
+
+   ==============================================  ==========
+   Group                                           Skew sigma
+   ==============================================  ==========
+   retimer, local clock inverters                  1.33 ps
+   retimer, master                                 0.61 ps
+   retimer, slave pass gates and keeper            1.57 ps
+   retimer, q and x drivers                        1.03 ps
+   trim, precharge, switch and starving device     1.72 ps
+   trim, trip stage (xcn, xcl, xce)                2.00 ps
+   trim, o2 and o3 inverters                       1.40 ps
+   trim, capacitor bank switches                   0.10 ps
+   bootstrapped switches                           1.50 ps
+   clock buffer, trim bias, all MOS off            0.10 to 0.16 ps
+   ==============================================  ==========
+
+   The whole retimer gives 3.01 ps and the whole trim 3.22 ps in the same samples. No group
+   dominates, so the next step is more area over several of them, weighed against the delay and
+   the power that it adds.
