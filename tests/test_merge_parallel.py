@@ -62,6 +62,7 @@ def test_other_lines_are_kept_in_place():
     "X1 a g b vss sg13_lv_nmos ad=1q pd=2u as=2p ps=4u w=1u l=0.13u",     # an unreadable value
     "X1 a g b vss sg13_lv_nmos ad=1p pd=2u as=2p ps=4u w=1u l=0.13u m=2",  # merged already
     "X1 a g b vss sg13_lv_nmos ad=1p pd=2u as=2p ps=4u w=1u l=0.13u 7",   # a stray field
+    "X1 a g b vss sg13_lv_nmos ad=1p pd=2u as=2p ps=4u w=1u l=0.13u ng=2",  # a parameter it would drop
 ])
 def test_garbled_device_fails(line):
     with pytest.raises(merge_parallel.NetlistError):

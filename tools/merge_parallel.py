@@ -19,6 +19,7 @@ import sys
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 GEOMETRY = ("ad", "pd", "as", "ps")
+KNOWN = {"w", "l", "m", "pre_layout", *GEOMETRY}
 
 
 class NetlistError(ValueError):
@@ -55,6 +56,8 @@ def read_mos(line):
         if "=" not in field:
             raise NetlistError(f"a MOS line holds {field!r}, which is no parameter: {line}")
         key, value = field.split("=", 1)
+        if key.lower() not in KNOWN:
+            raise NetlistError(f"a MOS line has the parameter {key}, which the merge would drop: {line}")
         params[key.lower()] = value
     for key in ("w", "l") + GEOMETRY:
         if key not in params:

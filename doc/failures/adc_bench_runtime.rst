@@ -46,7 +46,8 @@ Drawn core
    1/sqrt(m w l), as the separate fingers add up to, and draws one width offset for all of them,
    which is the more pessimistic. signoff matches the merged netlist to the schematic like its own.
 
-   Measured on this machine with four other simulations running (user seconds):
+   Measured on this machine with four other simulations running (user seconds, ``signoff sim``
+   of commit e0561e1 for the separate fingers and 3036f9e for the merged ones):
 
    =====================  ========  ======  ================================
    bench, corner          separate  merged  figures

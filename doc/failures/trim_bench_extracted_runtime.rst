@@ -124,7 +124,7 @@ Open points
 
 Merged fingers
    With each device's fingers merged into one instance (``make pex``) and reltol 3e-4, the
-   bench takes 9.3 to 10.1 minutes a corner, measured in a whole ``signoff run`` of adc.toml with
+   bench takes 9.3 to 10.1 minutes a corner, measured in a whole ``signoff run`` of adc.toml at commit 519e2bc with
    four simulations at a time beside four others on this machine (140 CPU-minutes for the
    configuration). The stimulus and its errors above are unchanged. That is still twice the
    plan's 5 minutes, but CI as a whole fits its budget.

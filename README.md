@@ -32,7 +32,7 @@ printed with its gain.
 The figures below come from the sampling core as drawn and extracted (Magic, capacitance only, each
 device's fingers merged into one instance) and
 from the schematic netlists of every other block, with the logic in Icarus through d_cosim. They
-were made by one `.ci/run` of this design on a clean clone (signoff run of both configurations:
+were made by one `.ci/run` of commit 1bf370a on a clean clone (signoff run of both configurations:
 adc.toml SIGNOFF OPEN, core.toml SIGNOFF PASS). No figure here comes from the model, which is not
 built yet.
 
