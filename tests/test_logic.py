@@ -81,3 +81,14 @@ def test_redundancy_of_the_weights():
 def test_generator_refuses_bad_weights(weights):
     with pytest.raises(ValueError):
         gen_capdac.check(weights)
+
+
+@pytest.mark.parametrize("unit_w_um", [1.14, 1.0])
+def test_generator_refuses_a_unit_under_the_mim_area(unit_w_um):
+    with pytest.raises(ValueError, match="MIM.f"):
+        gen_capdac.check(unit_w_um=unit_w_um)
+
+
+def test_generator_takes_the_smallest_legal_unit():
+    gen_capdac.check(unit_w_um=1.15)
+    assert gen_capdac.UNIT_W_UM ** 2 >= 1.30

@@ -81,11 +81,11 @@ def test_driver_is_high_only_on_the_side_that_falls():
 # NETLISTS
 CAPDAC = """
 .subckt capdac top b1 b2 vss
-xu1_0 top b1 cap_cmim w=1.14u l=1.14u mm_ok=1
-xu1_1 top b1 cap_cmim w=1.14u l=1.14u mm_ok=1
-xu1_2 top b1 cap_cmim w=1.14u l=1.14u mm_ok=1
-xu2_0 top b2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xud top vss cap_cmim w=1.14u l=1.14u mm_ok=1
+xu1_0 top b1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xu1_1 top b1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xu1_2 top b1 cap_cmim w=1.15u l=1.15u mm_ok=1
+xu2_0 top b2 cap_cmim w=1.15u l=1.15u mm_ok=1
+xud top vss cap_cmim w=1.15u l=1.15u mm_ok=1
 .ends capdac
 """
 
