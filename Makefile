@@ -21,16 +21,28 @@ capdac:
 	$(PYTHON) tools/gen_capdac.py $(BUILD)/capdac.sp
 	cmp $(BUILD)/capdac.sp circuit/capdac.sp
 
-# the drawn sampling core and the views that LVS and extraction read
-layout:
+# the drawn sampling core and the views that LVS and extraction read, rebuilt only when a
+# source of the core changes, so that make all and make test draw and extract it once
+CORE_SOURCES := layout/sampling_core.tcl layout/build.sh layout/finish_gds.py \
+	$(addprefix circuit/,clock_buffer.sp retimer.sp trim_bias.sp delay_trim.sp boot_switch.sp sampling_core.sp)
+GDS := $(BUILD)/layout/sampling_core.gds
+PEX := $(BUILD)/layout/sampling_core_pex.sp
+
+layout: $(GDS)
+
+$(GDS): $(CORE_SOURCES)
 	sh layout/build.sh
 
-# the netlist that the adc configuration simulates: Magic's extraction through signoff, with each
+# the netlists that the adc configuration simulates: Magic's extraction through signoff, with each
 # device's fingers merged into one instance (tools/merge_parallel.py says why that is exact
-# for the nominal models and the more pessimistic for mismatch)
-pex: layout
+# for the nominal models and the more pessimistic for mismatch), and the same with the
+# isolbox lines added back (the wells view)
+pex: $(PEX)
+
+$(PEX): $(GDS) tools/merge_parallel.py signoff/core.toml
 	signoff extract signoff/core.toml sampling_core
-	$(PYTHON) tools/merge_parallel.py build/extracted/sampling_core.spice $(BUILD)/layout/sampling_core_pex.sp
+	$(PYTHON) tools/merge_parallel.py build/extracted/sampling_core.spice $(PEX) \
+	    --wells circuit/sampling_core.sp $(BUILD)/layout/sampling_core_wells.sp
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -51,13 +63,16 @@ CROSSED_BENCHES := comparator settling soa skew
 
 crossed: all
 	mkdir -p $(BUILD)/crossed
+	failed=""; \
 	for bench in $(CROSSED_BENCHES); do \
 	  for corner in $(CROSSED_CORNERS); do \
 	    signoff sim corners/adc.toml $$bench --corner $$corner --samples 0 \
-	      --out $(BUILD)/crossed/$$bench.$$corner > $(BUILD)/crossed/$$bench.$$corner.log 2>&1; \
+	      --out $(BUILD)/crossed/$$bench.$$corner > $(BUILD)/crossed/$$bench.$$corner.log 2>&1 \
+	      || failed="$$failed $$bench.$$corner"; \
 	    grep '^row' $(BUILD)/crossed/$$bench.$$corner.log; \
 	  done; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "crossed runs that failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -324,6 +324,14 @@ def edge_spread_ps(delays):
     return float(np.ptp(delays) * 1e12)
 
 
+def cp_mismatch_pct(gain_a, gain_b):
+    """The two channels' top-plate parasitics apart, in percent of their mean, from gains 1 + Cp/Ct."""
+    excess = np.array([gain_a, gain_b], dtype=float) - 1
+    if not np.all(np.isfinite(excess)) or np.any(excess <= 0):
+        raise BenchError(f"gains {gain_a}, {gain_b} hold no top-plate parasitic")
+    return float(abs(excess[0] - excess[1]) / excess.mean() * 100)
+
+
 def average_power_mw(wave, start, stop, volts, column):
     """Mean power drawn from one source between two times; ngspice's branch current flows into the source."""
     time = wave["time"]
@@ -368,6 +376,12 @@ def judge(wave, c):
     error, gain = sinefit.code_error(values, edges, SIGNAL_HZ, applied_amplitude_v(c["vref"]) / lsb)
     residual = values - (fit.amplitude * np.cos(2 * np.pi * SIGNAL_HZ * edges + fit.phase) + fit.offset)
 
+    # EACH CHANNEL'S GAIN
+    # Top-plate sampling makes each channel's gain 1 + Cp/Ct, so the two channels' Cp compare as
+    # their gains less one. The comparator's kickback adds to both.
+    gains = [sinefit.code_error(values[channels == channel], edges[channels == channel], SIGNAL_HZ,
+                                applied_amplitude_v(c["vref"]) / lsb)[1] for channel in (0, 1)]
+
     # SAMPLING EDGES
     spreads, phases, offs = {}, {}, []
     for channel, name in enumerate("ab"):
@@ -387,6 +401,9 @@ def judge(wave, c):
         "codes": list(zip(edges, channels, values.astype(int))),
         "code_error_lsb": error,
         "gain": gain,
+        "gain_a": gains[0],
+        "gain_b": gains[1],
+        "cp_mismatch_pct": cp_mismatch_pct(*gains),
         "largest_residual_lsb": float(np.max(np.abs(residual))),
         "edge_spread_a_ps": spreads["a"],
         "edge_spread_b_ps": spreads["b"],

@@ -45,7 +45,7 @@ xclkload clkb 0 cparasitic c=30f
 
 xdut clk_in track_a track_b code_low code_low code_low code_low code_low code_high
 + code_low code_low code_low code_low code_low code_high
-+ vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 sampling_core
++ vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 sampling_core_wells
 
 * LARGEST TERMINAL-PAIR VOLTAGE
 * Every MOS of the four switches, gd, gs, gb, ds, db and sb, over three frames.

@@ -211,3 +211,16 @@ def test_a_turn_off_after_its_window_fails():
     delays[-1] = 1.15e-9
     with pytest.raises(adc.BenchError):
         adc.check_paced(launches, delays, 1.16e-9)
+
+
+def test_cp_mismatch_of_known_gains():
+    # Cp/Ct of 5% and 4%: 1 point apart over a mean of 4.5
+    assert adc.cp_mismatch_pct(1.05, 1.04) == pytest.approx(100 / 4.5)
+    assert adc.cp_mismatch_pct(1.04, 1.05) == pytest.approx(100 / 4.5)
+    assert adc.cp_mismatch_pct(1.03, 1.03) == 0
+
+
+@pytest.mark.parametrize("gains", [(1.0, 1.03), (0.99, 1.02), (float("nan"), 1.03)])
+def test_cp_mismatch_without_a_parasitic_fails(gains):
+    with pytest.raises(adc.BenchError):
+        adc.cp_mismatch_pct(*gains)

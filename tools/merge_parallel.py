@@ -10,11 +10,18 @@ current, charge and junction by m. Its mismatch draw scales delvto and factuo by
 as N separate fingers add up to, but draws one width offset for all N fingers, which is the more
 pessimistic. Every other line is copied as it is.
 
+The second form also writes the wells view: the merged netlist with the isolbox lines of the
+schematic added back, on the extracted nets of each instance that holds them. signoff has no device
+kind for the isolbox, so extraction leaves the wells' junctions out, and they load the switches'
+bootstrap and pull-down nodes by about as much as their whole wiring.
+
     merge_parallel.py EXTRACTED.spice MERGED.spice
+    merge_parallel.py EXTRACTED.spice MERGED.spice --wells SCHEMATIC.sp WELLS.spice
 """
 
 import re
 import sys
+from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -107,21 +114,106 @@ def merge(text):
     return "\n".join(written) + "\n", read, len(groups)
 
 
+# WELLS VIEW
+def subcircuits(path):
+    """{name: (ports, body lines)} of a schematic and every file it includes, by file name."""
+    path = Path(path)
+    found = {}
+    current = None
+    for line in logical_lines(path.read_text()):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".include":
+            found.update(subcircuits(path.parent / fields[1].strip("'\"")))
+        elif word == ".subckt":
+            current = fields[1]
+            found[current] = ([f for f in fields[2:] if "=" not in f], [])
+        elif word == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line.split("$")[0].strip())
+    return found
+
+
+def well_lines(schematic, top):
+    """The isolbox lines of every instance in the top cell, on the extracted nets: an instance's
+    own node n of instance xi becomes xi_n, as Magic names it, and a port its connection."""
+    cells = subcircuits(schematic)
+    if top not in cells:
+        raise NetlistError(f"{schematic} has no subcircuit {top}")
+    lines = []
+    for line in cells[top][1]:
+        fields = line.split()
+        if not fields[0].lower().startswith("x"):
+            continue
+        instance, cell = fields[0], fields[-1]
+        if cell not in cells:
+            continue
+        ports, body = cells[cell]
+        nets = dict(zip(ports, fields[1:-1]))
+        for inner in body:
+            parts = inner.split()
+            if "isolbox" not in (part.lower() for part in parts):
+                continue
+            if len(parts) < 5 or parts[4].lower() != "isolbox" or [p for p in parts[5:] if "=" not in p]:
+                raise NetlistError(f"cannot read the isolbox line {inner!r}")
+            mapped = [nets.get(node, f"{instance}_{node}") for node in parts[1:4]]
+            lines.append(" ".join([f"{parts[0]}_{instance}", *mapped, "isolbox", *parts[5:]]))
+    if not lines:
+        raise NetlistError(f"{top} in {schematic} holds no isolbox")
+    return lines
+
+
+def add_wells(merged, lines, top):
+    """The merged netlist with the well lines before the top cell's .ends, each of whose nets must
+    be a net of the extracted netlist, and the top cell renamed TOP_wells, so that a bench names
+    the view it holds."""
+    known = set()
+    for line in merged.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xXcCrR":
+            known.update(f for f in fields[1:] if "=" not in f)
+        elif fields and fields[0].lower() == ".subckt":
+            known.update(fields[2:])
+    for line in lines:
+        missing = [net for net in line.split()[1:4] if net not in known]
+        if missing:
+            raise NetlistError(f"the extracted netlist has no net {', '.join(missing)} for {line.split()[0]}")
+    end = f".ends {top}"
+    if merged.count(end) != 1:
+        raise NetlistError(f"the merged netlist has no single '{end}'")
+    block = "* ISOLATED WELLS, from the schematic\n" + "\n".join(lines) + "\n"
+    view = merged.replace(end, block + f".ends {top}_wells")
+    return re.sub(rf"^\.subckt {re.escape(top)}\b", f".subckt {top}_wells", view, count=1,
+                  flags=re.MULTILINE | re.IGNORECASE)
+
+
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 6) or (len(argv) == 6 and argv[3] != "--wells"):
         sys.exit(__doc__)
     with open(argv[1]) as source:
         text = source.read()
     try:
         merged, read, written = merge(text)
-    except NetlistError as problem:
-        sys.exit(f"merge_parallel: {problem}")
+        if len(argv) == 6:
+            top = next(line.split()[1] for line in merged.splitlines() if line.lower().startswith(".subckt"))
+            wells = add_wells(merged, well_lines(argv[4], top), top)
+    except (NetlistError, OSError, StopIteration) as problem:
+        sys.exit(f"merge_parallel: {problem or 'no subcircuit in the extracted netlist'}")
     if read == 0:
         sys.exit(f"merge_parallel: {argv[1]} holds no MOS")
+    head = f"* written by tools/merge_parallel.py from {argv[1]}: {read} fingers as {written} devices\n"
     with open(argv[2], "w") as target:
-        target.write(f"* written by tools/merge_parallel.py from {argv[1]}: {read} fingers as {written} devices\n")
+        target.write(head)
         target.write(merged)
     print(f"merge_parallel: {read} fingers as {written} devices")
+    if len(argv) == 6:
+        with open(argv[5], "w") as target:
+            target.write(head.rstrip() + f", with the wells of {argv[4]}\n")
+            target.write(wells)
+        print(f"merge_parallel: {wells.count(' isolbox ')} wells added back in {argv[5]}")
 
 
 if __name__ == "__main__":
