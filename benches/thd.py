@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Held-sample THD of channel A, 24.2 MHz at 1.6 Vpp, with the bottom plates driven through each conversion."""
+"""Held-sample THD and held drift of channel A at 24 MHz, with the bottom plates driven through each conversion."""
 
 import math
 import os
@@ -13,6 +13,9 @@ import numpy as np
 from core_nets import MissingNet, core_net
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from gen_capdac import redundancy  # noqa: E402
 
 # CONDITIONS
 CLOCK_HZ = 400e6
@@ -25,6 +28,7 @@ SIGNAL_HZ = 25e6 * 23 / 24       # 23.96 MHz, coherent: one period of the alias 
 FUNDAMENTAL_BIN = 1
 HARMONICS = range(2, 11)
 AMPLITUDE = 0.4                  # V a side, 1.6 Vpp differential
+DRIFT_AMPLITUDE = AMPLITUDE * 10 ** (-1 / 20)   # -1 dBFS
 EDGE_S = 50e-12
 TRIM_CODE = 32
 LSB_V = 1.6 / 1024
@@ -38,6 +42,23 @@ EARLY_READ = 1.0e-9              # after the gate falls through vcm + 0.45 V
 # again when the held charge is read just before the next rising edge 13 closes the switch.
 RETURN_EDGE = 11.5
 AFTER_READ = 13.0
+
+# RECORDS
+# reltol 3e-4 moved THD by 0.3 dB against 1e-4 at slow, at 0.7 of its time. The drift record reads
+# only differences within one hold, which reltol 3e-3 leaves within 0.01 units of 3e-4 at 0.45 of
+# the time. Its plates stay down through decision 11 and return on the falling edge after the
+# read, as the logic clears the bits.
+THD_RECORD = {"name": "thd", "amplitude": AMPLITUDE, "return_edge": RETURN_EDGE, "reltol": 3e-4}
+DRIFT_RECORD = {"name": "drift", "amplitude": DRIFT_AMPLITUDE, "return_edge": 13.5, "reltol": 3e-3}
+
+# HELD DRIFT
+EARLY_DECISIONS = 7              # the decisions with redundancy left
+STEP_SETTLE = 1.3e-9             # driver input edge to a DAC step settled to about 0.03 units
+STEP_GUARD = 0.1e-9              # quiet up to this close to the next driver edge
+HOLD_SETTLE = 0.5e-9             # sampling-edge crossing of the gate to a quiet top plate
+FIT_POINTS = 41                  # on each side of a step
+FIT_SPAN = 1.5e-9                # longest stretch fitted on each side
+UNIT_SPREAD = 0.02               # the frames' DAC unit steps agree to this share
 
 
 class BenchError(Exception):
@@ -136,20 +157,20 @@ def sampling_edges():
     return [FIRST_EDGE + FRAME_CYCLES * (frame + 1) * PERIOD for frame in range(SETTLE_FRAMES + SAMPLES)]
 
 
-def held_input(time):
-    return 2 * AMPLITUDE * math.sin(2 * math.pi * SIGNAL_HZ * time)
+def held_input(time, amplitude=AMPLITUDE):
+    return 2 * amplitude * math.sin(2 * math.pi * SIGNAL_HZ * time)
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
 
 
-def driver_waves(edges, weights, vdd, vref):
+def driver_waves(edges, weights, vdd, vref, amplitude=AMPLITUDE, return_edge=RETURN_EDGE):
     """Driver inputs of each side: high from the decision that moves that plate until the return."""
     sides = {"p": [[(0.0, 0.0)] for _ in weights], "n": [[(0.0, 0.0)] for _ in weights]}
     for edge in edges:
-        bits = decisions(held_input(edge + SAMPLING_DELAY), weights, vref)
-        back = edge + RETURN_EDGE * PERIOD + LATCH_DELAY
+        bits = decisions(held_input(edge + SAMPLING_DELAY, amplitude), weights, vref)
+        back = edge + return_edge * PERIOD + LATCH_DELAY
         for index, bit in enumerate(bits):
             side = "p" if bit else "n"
             start = edge + DECISION_EDGES[index] * PERIOD + LATCH_DELAY
@@ -172,10 +193,11 @@ def track_request(edges, vdd):
     return points
 
 
-def deck(c, weights, sizes, stop, gate):
+def deck(c, weights, sizes, stop, gate, record=THD_RECORD):
     vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
+    amplitude = record["amplitude"]
     edges = sampling_edges()
-    waves = driver_waves(edges, weights, vdd, vref)
+    waves = driver_waves(edges, weights, vdd, vref, amplitude, record["return_edge"])
     count = len(weights)
     trim = []
     for _prefix in ("a", "b"):
@@ -185,8 +207,7 @@ def deck(c, weights, sizes, stop, gate):
         f'.include "{c["header"]}"',
         f'.include "{c["netlist"]}"',
         "",
-        "* reltol 3e-4 moved THD by 0.3 dB against 1e-4 at slow, at 0.7 of its time",
-        ".options reltol=3e-4",
+        f".options reltol={record['reltol']:g}",
         "",
         "* SUPPLIES AND CLOCK",
         f"vdd vdd 0 {vdd}",
@@ -207,8 +228,8 @@ def deck(c, weights, sizes, stop, gate):
         "vcode_low code_low 0 0",
         "",
         "* INPUT FROM 25 OHM A SIDE",
-        f"vinp source_p 0 sin({vcm} {AMPLITUDE} {SIGNAL_HZ})",
-        f"vinn source_n 0 sin({vcm} {-AMPLITUDE} {SIGNAL_HZ})",
+        f"vinp source_p 0 sin({vcm} {amplitude:.6g} {SIGNAL_HZ})",
+        f"vinn source_n 0 sin({vcm} {-amplitude:.6g} {SIGNAL_HZ})",
         "rinp source_p vinp 25",
         "rinn source_n vinn 25",
         "",
@@ -237,7 +258,7 @@ def deck(c, weights, sizes, stop, gate):
         f"save v(topap) v(topan) v(xdut.{gate})",
         f"tran 50p {stop:.5e}",
         "set wr_singlescale",
-        f"wrdata thd_wave.txt v(topap) v(topan) v(xdut.{gate})",
+        f"wrdata {record['name']}_wave.txt v(topap) v(topan) v(xdut.{gate})",
         ".endc",
         ".end",
     ]
@@ -268,24 +289,121 @@ def reads(table, edges, level):
     return np.array(early), np.array(decision), np.array(after)
 
 
+def decision_instants(edge):
+    return [edge + e * PERIOD for e in DECISION_EDGES]
+
+
+def step_instants(edge, count):
+    """Driver input edges of the bits' steps, each just after its own decision."""
+    return [edge + e * PERIOD + LATCH_DELAY for e in DECISION_EDGES[:count]]
+
+
+def step_size(time, held, before, after, instant):
+    """Height of a DAC step at instant, from one cubic with a jump fitted to the quiet stretches
+    either side of it, so that what the input couples in meanwhile is not taken for the step."""
+    (first, last), (resume, stop) = before, after
+    first, stop = max(first, last - FIT_SPAN), min(stop, resume + FIT_SPAN)
+    if not (time[0] <= first and stop <= time[-1] and last - first >= 0.3e-9 and stop - resume >= 0.3e-9):
+        raise BenchError(f"no quiet stretches around the DAC step at {instant * 1e9:.2f} ns")
+    grid = np.concatenate([np.linspace(first, last, FIT_POINTS), np.linspace(resume, stop, FIT_POINTS)])
+    offset = (grid - instant) / 1e-9
+    model = np.column_stack([offset ** 0, offset, offset ** 2, offset ** 3, (offset > 0).astype(float)])
+    solution, *_ = np.linalg.lstsq(model, np.interp(grid, time, held), rcond=None)
+    return solution[-1]
+
+
+def frame_drift(time, held, hold_start, edge, bits, weights):
+    """Movement of the held differential from each decision to decision 11 with the DAC's own steps
+    taken out, in DAC units, and that unit (V) as the same frame's steps show it."""
+    count = len(weights)
+    if len(bits) != count or len(DECISION_EDGES) != count + 1:
+        raise BenchError(f"{len(bits)} bits for {count} weights")
+    steps = step_instants(edge, count)
+    instants = decision_instants(edge)
+    if not (time[0] <= instants[0] and instants[-1] <= time[-1]):
+        raise BenchError(f"the record does not hold the conversion after {edge * 1e9:.2f} ns")
+    starts = [hold_start + HOLD_SETTLE] + [step + STEP_SETTLE for step in steps]
+    ends = [step - STEP_GUARD for step in steps] + [instants[-1] + STEP_GUARD + 0.3e-9]
+    stretches = list(zip(starts, ends))
+    jumps = np.array([step_size(time, held, stretches[k], stretches[k + 1], steps[k]) for k in range(count)])
+    falls = np.array([1 if bit else -1 for bit in bits])
+    if np.any(np.sign(jumps) != -falls):
+        raise BenchError(f"a DAC step went the wrong way: {np.round(jumps * 1e3, 3)} mV for bits {bits}")
+    unit = float(np.sum(np.abs(jumps)) / np.sum(weights))
+    held_at = np.interp(instants, time, held)
+    drift = [(held_at[-1] - held_at[j] - np.sum(jumps[j:])) / unit for j in range(count)]
+    return np.array(drift), unit
+
+
+def drift_figures(drifts, units, weights):
+    """Worst drift of decisions 1 to 7 over their redundancy, and of decisions 8 on in LSB."""
+    drifts = np.abs(np.asarray(drifts, dtype=float))
+    units = np.asarray(units, dtype=float)
+    early = EARLY_DECISIONS
+    spare = np.array(redundancy(weights)[:early], dtype=float)
+    if len(weights) <= early or not np.all(spare > 0):
+        raise BenchError(f"weights {weights} leave no redundancy to decisions 1 to {early}")
+    if drifts.ndim != 2 or drifts.shape[1] != len(weights) or len(units) != len(drifts) or not np.all(np.isfinite(drifts)):
+        raise BenchError(f"drift table of shape {drifts.shape} for {len(units)} frames and {len(weights)} weights")
+    if not np.all(units > 0) or units.max() > (1 + UNIT_SPREAD) * units.min():
+        raise BenchError(f"the DAC unit steps of the frames disagree: {units.min() * 1e3:.4f} to {units.max() * 1e3:.4f} mV")
+    worst = drifts.max(axis=0)
+    result = {
+        "held_early_ratio": float(np.max(worst[:early] / spare)),
+        "held_late_lsb": float(np.max(worst[early:])),
+        "held_unit_mv": float(np.mean(units) * 1e3),
+    }
+    for decision, value in enumerate(worst, start=1):
+        result[f"held_drift_{decision}"] = float(value)
+    return result
+
+
+def drift_reads(table, edges, level, weights, vref, amplitude=DRIFT_AMPLITUDE):
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 100:
+        raise BenchError(f"the waveform table has shape {table.shape}")
+    time, held, gate = table[:, 0], table[:, 1] - table[:, 2], table[:, 3]
+    crossings = falling_crossings(time, gate, level)
+    drifts, units = [], []
+    for edge in edges:
+        own = crossings[(crossings > edge) & (crossings < edge + 3 * PERIOD)]
+        if len(own) != 1:
+            raise BenchError(f"{len(own)} sampling edges follow the clock edge at {edge * 1e9:.2f} ns")
+        bits = decisions(held_input(edge + SAMPLING_DELAY, amplitude), weights, vref)
+        drift, unit = frame_drift(time, held, own[0], edge, bits, weights)
+        drifts.append(drift)
+        units.append(unit)
+    return drift_figures(drifts, units, weights)
+
+
+def simulate(c, weights, sizes, gate, record):
+    edges = sampling_edges()
+    stop = edges[-1] + (AFTER_READ + 0.2) * PERIOD
+    folder = c["folder"]
+    name = record["name"]
+    (folder / f"{name}.cir").write_text(deck(c, weights, sizes, stop, gate, record))
+    run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(text)
+    if run.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise BenchError(f"ngspice failed on {name}.cir:\n" + text[-2000:])
+    return np.loadtxt(folder / f"{name}_wave.txt", ndmin=2)
+
+
 def main():
     try:
         c = corner()
         netlist = Path(c["netlist"]).read_text()
         weights = capdac_weights(netlist)
         sizes = driver_sizes((ROOT / "circuit" / "channel.sp").read_text(), len(weights))
-        edges = sampling_edges()
-        stop = edges[-1] + (AFTER_READ + 0.2) * PERIOD
-        folder = c["folder"]
         gate = core_net(netlist, "xswap", "g")
-        (folder / "thd.cir").write_text(deck(c, weights, sizes, stop, gate))
-        run = subprocess.run(["ngspice", "-b", "thd.cir"], cwd=folder, capture_output=True, text=True)
-        (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-        text = run.stdout + run.stderr
-        if run.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-            raise BenchError("ngspice failed:\n" + text[-2000:])
-        table = np.loadtxt(folder / "thd_wave.txt", skiprows=0, ndmin=2)
-        result = figures(*reads(table, edges[SETTLE_FRAMES:], c["vcm"] + 0.45))
+        edges = sampling_edges()[SETTLE_FRAMES:]
+        level = c["vcm"] + 0.45
+
+        table = simulate(c, weights, sizes, gate, THD_RECORD)
+        result = figures(*reads(table, edges, level))
+
+        table = simulate(c, weights, sizes, gate, DRIFT_RECORD)
+        result.update(drift_reads(table, edges, level, weights, c["vref"]))
     except (BenchError, MissingNet, OSError, ValueError) as error:
         sys.exit(f"thd: {error}")
     print("figures from the sampling core with channel A's capdac and drivers")

@@ -145,3 +145,118 @@ def test_bench_without_its_environment_fails():
     done = subprocess.run([sys.executable, str(BENCHES / "thd.py")], capture_output=True, text=True, env=environment)
     assert done.returncode != 0
     assert "SIGNOFF_" in done.stderr
+
+
+# HELD DRIFT
+WEIGHTS = [236, 126, 68, 37, 20, 11, 6, 4, 2, 1]
+UNIT = 1.5e-3
+EDGE = 40e-9
+OMEGA = 2 * math.pi * thd.SIGNAL_HZ
+
+
+def _held(bits, coupling_v, phase=0.4, tau=0.1e-9, edge=EDGE):
+    """Held differential of one frame: DAC steps that settle with tau, plus a coupled sine."""
+    time = np.arange(edge, edge + 14 * thd.PERIOD, 5e-12)
+    held = 0.05 + coupling_v * np.sin(OMEGA * time + phase)
+    for start, bit, weight in zip(thd.step_instants(edge, len(WEIGHTS)), bits, WEIGHTS):
+        start += 0.05e-9
+        after = time > start
+        held[after] -= (2 * bit - 1) * weight * UNIT * (1 - np.exp(-(time[after] - start) / tau))
+    return time, held
+
+
+def _expected(coupling_v, phase=0.4, edge=EDGE):
+    instants = np.array(thd.decision_instants(edge))
+    moved = coupling_v * (np.sin(OMEGA * instants[-1] + phase) - np.sin(OMEGA * instants + phase))
+    return moved[:-1] / UNIT
+
+
+BITS = [1, 0, 0, 1, 1, 0, 1, 0, 0, 1]
+
+
+def test_drift_known_answer():
+    time, held = _held(BITS, 3e-3)
+    drift, unit = thd.frame_drift(time, held, EDGE + 1.65e-9, EDGE, BITS, WEIGHTS)
+    assert unit == pytest.approx(UNIT, rel=1e-3)
+    assert drift == pytest.approx(_expected(3e-3), abs=0.01)
+    assert abs(drift[6]) > 1.0
+
+
+def test_drift_follows_the_sign_of_the_coupling():
+    time, held = _held(BITS, -3e-3)
+    drift, _ = thd.frame_drift(time, held, EDGE + 1.65e-9, EDGE, BITS, WEIGHTS)
+    assert drift == pytest.approx(_expected(-3e-3), abs=0.01)
+
+
+def test_drift_without_coupling_is_zero():
+    time, held = _held(BITS, 0.0)
+    drift, _ = thd.frame_drift(time, held, EDGE + 1.65e-9, EDGE, BITS, WEIGHTS)
+    assert np.max(np.abs(drift)) < 0.01
+
+
+def test_drift_refuses_a_step_on_the_wrong_side():
+    time, held = _held(BITS, 3e-3)
+    swapped = [1 - bit for bit in BITS]
+    with pytest.raises(thd.BenchError):
+        thd.frame_drift(time, held, EDGE + 1.65e-9, EDGE, swapped, WEIGHTS)
+
+
+def test_drift_refuses_a_record_that_stops_early():
+    time, held = _held(BITS, 3e-3)
+    keep = time < EDGE + 11.5 * thd.PERIOD
+    with pytest.raises(thd.BenchError):
+        thd.frame_drift(time[keep], held[keep], EDGE + 1.65e-9, EDGE, BITS, WEIGHTS)
+
+
+def _drift_table(early_worst, late_worst):
+    drifts = np.full((3, 10), 0.01)
+    drifts[early_worst[0], early_worst[1]] = early_worst[2]
+    drifts[late_worst[0], late_worst[1]] = late_worst[2]
+    return drifts
+
+
+def test_drift_figures_known_answer():
+    # 1.2 units at decision 6 (3 units of redundancy) and -0.3 LSB at decision 9
+    result = thd.drift_figures(_drift_table((1, 5, 1.2), (2, 8, -0.3)), [UNIT] * 3, WEIGHTS)
+    assert result["held_early_ratio"] == pytest.approx(0.4)
+    assert result["held_late_lsb"] == pytest.approx(0.3)
+    assert result["held_drift_6"] == pytest.approx(1.2)
+    assert result["held_unit_mv"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("first, second", [((0, 0, 8.0), (1, 6, 0.5)), ((1, 6, 0.5), (0, 0, 8.0))])
+def test_drift_figures_pick_the_worst_share_in_both_orders(first, second):
+    drifts = np.full((3, 10), 0.01)
+    for frame, index, value in (first, second):
+        drifts[frame, index] = value
+    # 8 units of 40 is 0.2, 0.5 units of 2 is 0.25
+    assert thd.drift_figures(drifts, [UNIT] * 3, WEIGHTS)["held_early_ratio"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.4), (0.4, 0.12)])
+def test_drift_figures_pick_the_worst_late_decision_in_both_orders(first, second):
+    drifts = np.full((2, 10), 0.01)
+    drifts[0, 7], drifts[1, 9] = first, second
+    assert thd.drift_figures(drifts, [UNIT] * 2, WEIGHTS)["held_late_lsb"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("drifts, units", [
+    (np.full((3, 9), 0.1), [UNIT] * 3),
+    (np.full((3, 10), np.nan), [UNIT] * 3),
+    (np.full((3, 10), 0.1), [UNIT] * 2),
+    (np.full((3, 10), 0.1), [UNIT, UNIT, 1.1 * UNIT]),
+    (np.full((3, 10), 0.1), [UNIT, 0.0, UNIT]),
+])
+def test_garbled_drift_table_fails(drifts, units):
+    with pytest.raises(thd.BenchError):
+        thd.drift_figures(drifts, units, WEIGHTS)
+
+
+def test_drift_record_is_one_db_below_full_scale():
+    assert 2 * thd.DRIFT_RECORD["amplitude"] == pytest.approx(0.7130, abs=1e-4)
+    assert thd.SIGNAL_HZ * thd.SAMPLES / 25e6 == pytest.approx(23)
+
+
+def test_garbled_drift_record_fails():
+    with pytest.raises(thd.BenchError):
+        thd.drift_reads(np.zeros((500, 3)), [40e-9], 1.05, WEIGHTS, 0.8)
