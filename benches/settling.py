@@ -41,9 +41,12 @@ FRAMES = 3
 FRAMES_START_S = 3e-9
 
 # BUDGET
-# The comparator's offset change is booked at 0.3 of each decision's redundancy and is judged by the
-# comparator's own rows. Noise is booked at 4 sigma of its 300 uV rms budget.
+# The comparator's offset change is booked at 0.3 of each decision's redundancy and the held input's
+# coupling at 0.1, each judged by its own rows (comparator and thd benches). Noise is booked at
+# 4 sigma of its 300 uV rms budget.
 OFFSET_SHARE = 0.3
+COUPLING_SHARE = 0.1
+EARLY_DECISIONS = 7
 NOISE_BOOKED_V = 4 * 300e-6
 LSB_V = 1.6 / 1024
 TOP_PARASITIC_F = 25e-15   # comparator inputs and switch junction, estimate
@@ -241,14 +244,20 @@ def budget(dac_lsb, reference_lsb, noise_lsb, redundancy_units=None):
     if len(dac_lsb) != 10 or len(reference_lsb) != 11 or len(redundancy_units) != 11:
         raise BenchError("ten DAC errors and eleven reference errors are needed")
     dac = np.concatenate([[0.0], dac_lsb])
-    early = redundancy_units[:7]
+    reference = np.asarray(reference_lsb, dtype=float)
+    if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(reference))):
+        raise BenchError("a DAC or reference error is not a number")
+    count = EARLY_DECISIONS
+    early = redundancy_units[:count]
     if np.any(early <= 0):
-        raise BenchError("decisions 1 to 7 need redundancy")
+        raise BenchError(f"decisions 1 to {count} need redundancy")
+    booked = (OFFSET_SHARE + COUPLING_SHARE) * early + noise_lsb
     return {
-        "dac_ratio": float(np.max(dac[1:7] / early[1:])),
-        "dac_late_lsb": float(np.max(dac[7:])),
-        "budget_ratio": float(np.max((dac[:7] + reference_lsb[:7] + OFFSET_SHARE * early + noise_lsb) / early)),
-        "ref_error_lsb": float(np.max(reference_lsb)),
+        "dac_ratio": float(np.max(dac[1:count] / early[1:])),
+        "dac_late_lsb": float(np.max(dac[count:])),
+        "budget_ratio": float(np.max((dac[:count] + reference[:count] + booked) / early)),
+        "ref_error_lsb": float(np.max(reference)),
+        "ref_late_lsb": float(np.max(reference[count:])),
     }
 
 

@@ -106,7 +106,42 @@ def test_budget_known_answer():
     assert figures["dac_ratio"] == pytest.approx(4.8 / 24)
     assert figures["dac_late_lsb"] == pytest.approx(0.1)
     assert figures["ref_error_lsb"] == pytest.approx(0.2)
-    assert figures["budget_ratio"] == pytest.approx((0.2 + 0.3 * 2 + NOISE) / 2)
+    assert figures["ref_late_lsb"] == 0
+    # offset change 0.3 and coupling 0.1 of the 2 units of decision 7, noise and its reference error
+    assert figures["budget_ratio"] == pytest.approx((0.2 + 0.3 * 2 + 0.1 * 2 + NOISE) / 2)
+
+
+def test_budget_books_coupling_at_every_early_decision():
+    # with no DAC or reference error, decision 7 is the worst: (0.4 * 2 + noise) / 2
+    figures = settling.budget(np.zeros(10), np.zeros(11), NOISE)
+    assert figures["budget_ratio"] == pytest.approx(0.4 + NOISE / 2)
+    assert settling.budget(np.zeros(10), np.zeros(11), 0.0)["budget_ratio"] == pytest.approx(0.4)
+
+
+def test_budget_adds_the_measured_errors_of_one_decision():
+    # 20 LSB of reference error at decision 1 (40 units) counts for decision 1 alone
+    dac, reference = np.zeros(10), np.zeros(11)
+    reference[0] = 20.0
+    figures = settling.budget(dac, reference, 0.0)
+    assert figures["budget_ratio"] == pytest.approx(0.4 + 20.0 / 40)
+
+
+@pytest.mark.parametrize("first,second", [(7, 10), (10, 7)])
+def test_late_reference_error_picks_the_worst_in_both_orders(first, second):
+    reference = np.zeros(11)
+    reference[first] = 0.08
+    reference[second] = 0.03
+    reference[6] = 0.5     # decision 7 counts for the early rows only
+    figures = settling.budget(np.zeros(10), reference, NOISE)
+    assert figures["ref_late_lsb"] == pytest.approx(0.08)
+    assert figures["ref_error_lsb"] == pytest.approx(0.5)
+
+
+def test_budget_refuses_a_missing_figure():
+    reference = np.zeros(11)
+    reference[9] = np.nan
+    with pytest.raises(settling.BenchError):
+        settling.budget(np.zeros(10), reference, NOISE)
 
 
 @pytest.mark.parametrize("first,second", [(0, 5), (5, 0)])
