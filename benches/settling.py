@@ -13,6 +13,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from gen_capdac import WEIGHTS, redundancy  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+from core_nets import MissingNet  # noqa: E402
+from top_plate import top_plate_load  # noqa: E402
+
 # TIMING
 PERIOD_S = 2.5e-9
 EDGE_S = 50e-12
@@ -25,14 +30,16 @@ LATCH_R = 300.0            # about the bit latch's output inverter
 CLEAR_EDGES = 13.5         # bit latches cleared on the falling edge after edge 13
 CLEAR_DELAY_S = 0.43e-9    # slowest Liberty clock-to-output of the logic
 TRACK_EDGES = 13           # the switch closes on edge 13 and opens on edge 16, the next frame's 0
-SWITCH_W = "20u"           # as the sampling switch, gate at vcm + vdd as its bootstrap gives
 DECISION_EDGES = (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12)
 FRAME_EDGES = 16
 CHANNEL_B_EDGES = 8
 
 # DAC STEPS ALONE
+# The steps-alone DAC tracks vcm until its first step. Each step then falls on the higher plate, as
+# monotonic switching of a zero input does, so both plates end near 0.2 V and the switch stays off.
 STEP_GAP_S = 10e-9         # each step settles fully before the next one
 STEPS_START_S = 3e-9
+STEPS_TRACK_S = 2e-9
 
 # REFERENCE
 REFERENCE_R = 5.0
@@ -49,9 +56,13 @@ COUPLING_SHARE = 0.1
 EARLY_DECISIONS = 7
 NOISE_BOOKED_V = 4 * 300e-6
 LSB_V = 1.6 / 1024
-TOP_PARASITIC_F = 25e-15   # comparator inputs and switch junction, estimate
 
 SIDES = ("p", "n")
+
+# TOP PLATES
+# Each DAC carries its channel's switch and top-plate wiring from the extracted core, and the
+# comparator's inputs with clk low, as they stand when it fires.
+TOP_PORTS = (("topap", "topan"), ("topbp", "topbn"))
 
 # reference pins: name, channel (0 is A) and the loop time of its steps
 PAIRS = (("a", 0, LOOP_S), ("b", 1, LOOP_S), ("c", 0, FAST_LOOP_S), ("d", 1, FAST_LOOP_S))
@@ -82,17 +93,16 @@ def step_wave(times_high, times_low, vdd):
     return points
 
 
-def dac_instance(name, vref_node, top_ic, vref, lines, track=None):
+def dac_instance(name, vref_node, top_ic, vref, lines, channel=0, track="0"):
     lines.append(f"* {name.upper()}")
-    for side in SIDES:
-        if track:
-            lines.append(f"x{name}sw{side} {name}top{side} {track} vcm_src 0 sg13_lv_nmos w={SWITCH_W} l=0.13u")
+    for side, port in zip(SIDES, TOP_PORTS[channel]):
+        lines.append(f"x{name}load{side} {name}top{side} {track} vcm_src top_{port}")
         bottoms = " ".join(f"{name}b{side}{k}" for k in range(1, len(WEIGHTS) + 1))
         lines.append(f"x{name}dac{side} {name}top{side} {bottoms} 0 capdac")
-        lines.append(f"x{name}cp{side} {name}top{side} 0 cparasitic c={TOP_PARASITIC_F * 1e15:g}f")
         for k in range(1, len(WEIGHTS) + 1):
             lines.append(f"x{name}drv{side}{k} {name}d{side}{k} {name}b{side}{k} {vref_node} 0 dac_driver "
                          + driver_sizes(k))
+    lines.append(f"x{name}cmp {name}topp {name}topn 0 vdd {name}setp {name}setn vdd 0 comparator_core")
     # start as after tracking, so the first steps see no power-up
     lines.append(f".ic v({name}topp)={top_ic} v({name}topn)={top_ic}")
     for side in SIDES:
@@ -106,6 +116,17 @@ def driver_sizes(bit):
         if fields and fields[0] == f"xdrvp{bit}":
             return " ".join(f for f in fields if f.startswith(("wn=", "wp=")))
     raise BenchError(f"no driver of bit {bit} in circuit/channel.sp")
+
+
+def step_sides(weights=WEIGHTS):
+    """Side of each step: the plate that has fallen less so far, p on a tie."""
+    fallen = {"p": 0, "n": 0}
+    sides = []
+    for weight in weights:
+        side = "p" if fallen["p"] <= fallen["n"] else "n"
+        fallen[side] += weight
+        sides.append(side)
+    return sides
 
 
 def step_times():
@@ -143,7 +164,15 @@ def deck(c):
         f'.include "{c["header"]}"',
         f'.include "{c["netlist"]}"',
         "",
+        "",
+        "* TOP-PLATE LOADS FROM THE EXTRACTED CORE",
+    ]
+    for ports in TOP_PORTS:
+        lines += [top_plate_load(c["netlist_text"], port, f"top_{port}") for port in ports]
+    lines += [
+        "",
         "* SOURCES",
+        f"vdd vdd 0 {vdd}",
         f"vref_src vref_src 0 {vref}",
     ]
     for name, _, _ in PAIRS:
@@ -156,17 +185,19 @@ def deck(c):
     lines.append("")
 
     # one channel's steps, one at a time, on the reference source itself
-    dac_instance("s", "vref_src", vcm, vref, lines)
-    for k, (start, _, _) in enumerate(step_times(), start=1):
+    dac_instance("s", "vref_src", vcm, vref, lines, track="strk")
+    lines.append(f"vstrk strk 0 {pwl([(0.0, vdd + vcm), (STEPS_TRACK_S, vdd + vcm), (STEPS_TRACK_S + EDGE_S, 0.0)])}")
+    for k, ((start, _, _), side) in enumerate(zip(step_times(), step_sides()), start=1):
+        other = "n" if side == "p" else "p"
         lines.append(f"vs{k} ss{k} 0 {pwl(step_wave([start], [], vdd))}")
-        lines.append(f"rs{k} ss{k} sdp{k} {LATCH_R}")
-        lines.append(f"vsn{k} sdn{k} 0 0")
+        lines.append(f"rs{k} ss{k} sd{side}{k} {LATCH_R}")
+        lines.append(f"vs{other}{k} sd{other}{k} 0 0")
 
     # both channels converting a full-scale input on their own reference pins, once for each loop
     # time; each tracks vcm between conversions, so its reset draws the charge it draws in the macro
     lines.append(f"vvcm vcm_src 0 {vcm}")
     for name, channel, loop in PAIRS:
-        dac_instance(name, f"vref_{name}", vcm, vref, lines, track=f"{name}trk")
+        dac_instance(name, f"vref_{name}", vcm, vref, lines, channel, track=f"{name}trk")
         lines.append(f"v{name}trk {name}trk 0 {pwl(track_wave(channel, vdd + vcm))}")
         for k in range(1, len(WEIGHTS) + 1):
             rises, falls = [], []
@@ -216,10 +247,12 @@ def dac_errors(wave):
     """Unsettled error of each step at the next decision, in LSB of the top plate's own steps.
     Index j - 2 holds decision j's error, from step j - 1 (decisions 2..11)."""
     table = step_times()
-    settled = [at(wave, "top", table[0][0] - 0.2e-9)] + [at(wave, "top", end) for _, _, end in table]
-    lsb = (settled[0] - settled[-1]) / sum(WEIGHTS)
-    if not lsb > 0:
-        raise BenchError("the DAC's steps did not move its top plates down")
+    settled = np.array([at(wave, "top", table[0][0] - 0.2e-9)] + [at(wave, "top", end) for _, _, end in table])
+    moves = np.diff(settled)
+    falls = np.array([1 if side == "p" else -1 for side in step_sides()])
+    if np.any(np.sign(moves) != -falls):
+        raise BenchError(f"a DAC step moved the wrong plate: {np.round(moves * 1e3, 3)} mV")
+    lsb = float(np.sum(np.abs(moves)) / sum(WEIGHTS))
     errors = [abs(at(wave, "top", judged) - settled[k + 1]) / lsb for k, (_, judged, _) in enumerate(table)]
     return np.array(errors), lsb
 
@@ -273,9 +306,10 @@ def corner():
 
 
 def main():
-    c = corner()
-    folder = c["folder"]
     try:
+        c = corner()
+        c["netlist_text"] = Path(c["netlist"]).read_text()
+        folder = c["folder"]
         (folder / "settling.cir").write_text(deck(c))
         run = subprocess.run(["ngspice", "-b", "settling.cir"], cwd=folder, capture_output=True, text=True)
         text = run.stdout + run.stderr
@@ -287,9 +321,10 @@ def main():
         dac, lsb = dac_errors(wave)
         reference = reference_errors(wave, c["vref"])
         figures = budget(dac, reference, NOISE_BOOKED_V / LSB_V)
-    except BenchError as problem:
+    except (BenchError, MissingNet, OSError, KeyError) as problem:
         sys.exit(f"settling: {problem}")
-    print("figures from the schematic netlists of the capacitor DAC, its drivers and the reference decap")
+    print("figures from the schematic netlists of the capacitor DAC, its drivers, the reference decap and the")
+    print("comparator, with the switch and top-plate wiring of the extracted core")
     print(f"top_plate_lsb_mv = {lsb * 1e3:.4f}")
     for j in range(2, 12):
         print(f"dac_error_{j}_lsb = {dac[j - 2]:.4f}")

@@ -50,15 +50,22 @@ def test_driver_sizes_come_from_the_channel():
 # DAC ERROR
 
 def dac_record(lsb_v, unsettled_lsb):
-    """Top plate that steps down by each weight and is unsettled_lsb short of it at the next decision."""
+    """Top plates' difference that steps by each weight, down for a p step and up for an n step,
+    and is unsettled_lsb short of it at the next decision."""
     table = settling.step_times()
     time = np.linspace(0, table[-1][2] + 1e-9, 200001)
-    top = np.full_like(time, 0.6)
-    for (start, judged, _), weight, short in zip(table, WEIGHTS, unsettled_lsb):
+    top = np.zeros_like(time)
+    for (start, judged, _), weight, short, side in zip(table, WEIGHTS, unsettled_lsb, settling.step_sides()):
         tau = (judged - start) / np.log(weight / short)
         after = time >= start
-        top[after] -= weight * lsb_v * (1 - np.exp(-(time[after] - start) / tau))
+        top[after] -= (1 if side == "p" else -1) * weight * lsb_v * (1 - np.exp(-(time[after] - start) / tau))
     return {"time": time, "top": top}
+
+
+def test_steps_fall_on_the_higher_plate():
+    assert settling.step_sides([2, 1, 1, 1]) == ["p", "n", "n", "p"]
+    assert settling.step_sides([4, 2, 1, 1]) == ["p", "n", "n", "n"]
+    assert settling.step_sides(WEIGHTS) == ["p", "n", "n", "n", "n", "p", "p", "n", "p", "p"]
 
 
 def test_dac_errors_known_answer():
@@ -68,9 +75,9 @@ def test_dac_errors_known_answer():
     assert errors == pytest.approx(unsettled, rel=0.02)
 
 
-def test_dac_errors_refuse_a_top_plate_that_rises():
+def test_dac_errors_refuse_steps_on_the_wrong_plates():
     record = dac_record(1.5e-3, np.full(10, 0.1))
-    record["top"] = 1.2 - record["top"]
+    record["top"] = -record["top"]
     with pytest.raises(settling.BenchError):
         settling.dac_errors(record)
 
