@@ -48,15 +48,22 @@ built yet.
 | non-monotonic trim steps | 0 | 0 | 0 | 0 | 0 | trim, extracted |
 | edge range, worse channel (ps) | at least 60 | 85.8 | 99.0 | 100.6 | 68.8 | edges (core.toml), extracted |
 | held-sample THD, 23.96 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -76.9 | -76.7 | | thd, extracted |
+| held drift to decision 11 over redundancy, decisions 1 to 7, 24 MHz at -1 dBFS | at most 0.1 (project row) | | 1.304 | 1.304 | | thd, extracted |
+| held drift to decision 11, decisions 8 to 10 (LSB) | at most 0.15 (project row) | | 1.737 | 1.738 | | thd, extracted |
 | largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.410 | 1.297 | 1.343 | 1.513 | soa, extracted |
 | comparator, 1 mV resolved (ns) | at most 1.0 | 0.588 | 0.968 | 0.917 | 0.403 | comparator, schematic |
 | comparator noise, .noise estimate (uV rms) | at most 300 (project row) | 287 | 294 | 242 | 288 | comparator |
 | comparator supply power at 400 MHz (uW) | printed | 216 | 170 | 168 | 268 | comparator |
 | bit latches not holding their decision, two whole conversions | 0 (project row) | 0 | 0 | 0 | 0 | comparator |
-| reference error at the decisions (LSB) | at most 0.25 (project row) | 0.072 | 0.030 | 0.032 | 0.099 | settling, schematic |
-| DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0001 | 0.0014 | 0.0019 | 0.0001 | settling |
-| DAC error, decisions 8 to 11 (LSB) | at most 0.2 (project row) | 0.0003 | 0.0003 | 0.0003 | 0.0002 | settling |
-| decision budget over redundancy | at most 0.9 (project row) | 0.684 | 0.684 | 0.684 | 0.684 | settling |
+| reference error at the decisions (LSB) | at most 0.25 (project row) | 0.072 | 0.030 | 0.033 | 0.100 | settling, schematic with the extracted switch |
+| reference error, decisions 8 to 11 (LSB) | at most 0.1 (project row) | 0.0000 | 0.0000 | 0.0001 | 0.0001 | settling |
+| DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0014 | 0.0011 | 0.0009 | 0.0020 | settling |
+| DAC error, decisions 8 to 11 (LSB) | at most 0.15 (project row) | 0.0000 | 0.0002 | 0.0002 | 0.0000 | settling |
+| decision budget over redundancy | at most 0.9 (project row) | 0.784 | 0.785 | 0.785 | 0.784 | settling |
+
+The held-drift and settling rows, and the MSB weight and top-plate parasitic below, come from
+`signoff sim` runs of commit 5774a59 (thd at slow and slow_cold, settling at every corner,
+capdac_weights with 20 samples at typ), not from the clean-clone run.
 
 Mismatch figures, 20 fixed-seed samples at typ:
 
@@ -66,7 +73,8 @@ Mismatch figures, 20 fixed-seed samples at typ:
 | largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.113 | comparator |
 | largest offset change, decisions 8 to 11 | at most 0.15 LSB (project row) | 0.026 LSB | comparator |
 | skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -1.08 ps, sigma 4.99 ps, 3 sigma -16.05 to +13.89 ps (missed) | skew, extracted |
-| MSB weight, one sigma | reported | 0.117 units | capdac_weights, schematic |
+| MSB weight, one sigma | reported | 0.116 units | capdac_weights, schematic with the extracted switch |
+| rest of the top plate over 512 units (Cp/Ct), mean | reported | 0.070 | capdac_weights |
 
 - The whole converter had regressed to 8.5 to 12.1 LSB rms when the new comparator and the drawn
   core first went in together. A bit latch's cleared side floated and lost its charge to its set
@@ -78,6 +86,15 @@ Mismatch figures, 20 fixed-seed samples at typ:
   top-plate and input stubs ran side by side for 20 to 28 um down to their tracks. Both now leave
   on the first tracks, which cut the coupling to about 4.3 fF and the held differential's movement
   during a conversion from 10.6 to 2.8 LSB at slow (`doc/failures/core_input_coupling.rst`).
+- That coupling is still far over its share of the decision budget. At 24 MHz and -1 dBFS the held
+  differential moves by up to 2.61 units from decision 7 to decision 11, 1.30 of its redundancy,
+  and by 1.74 LSB from decision 8, against 0.1 of redundancy and 0.15 LSB. The layout with
+  cross-coupled off dummies and shielded stubs is not drawn yet
+  (`doc/failures/held_input_drift.rst`).
+- The settling and capdac_weights benches load each top plate with the comparator core (clk low)
+  and the switch and wiring of the extracted core, where they booked 25 fF. The rest of the top
+  plate is then 0.070 of Ct at typ, of which the comparator holds 0.041, against the plan's 0.03
+  (`doc/failures/settling_bench_top_load.rst`).
 - The comparator's input pairs are 2.5 times as wide as before, which brought its noise estimate
   under the 300 uV budget at every locked corner, though 16 uV over it at the crossed corner ff_hot_low
   (`doc/failures/comparator_noise.rst`). The top
@@ -113,12 +130,16 @@ simulations at once:
 |---|---|---|---|
 | adc | 4 corners | 28.5 to 30.0 | 15 |
 | trim | 4 corners | 11.4 to 12.1 | 5 |
-| thd | slow, slow_cold | 11.8 to 12.6 | 6 |
+| thd | slow, slow_cold | 11.8 to 12.6, before the drift record | 6 |
 | soa | 4 corners | 1.6 to 2.5 | 1 |
 | skew | 20 samples at typ | about 0.9 | |
 | comparator | 4 corners and 20 samples | 1.7 to 2.0, and about 0.4 | 1 and 0.3 |
-| settling | 4 corners | 0.8 to 1.1 | 1 |
+| settling | 4 corners | 0.8 to 1.1, before the top-plate loads | 1 |
 | capdac_weights | 20 samples at typ | under 0.1 | |
+
+The thd bench's held-drift record took it from 373 s of CPU to 519 s at slow (594 s at slow_cold),
+and the top-plate loads took the settling bench from 28 s to 60 to 66 s a corner, in `signoff sim`
+runs of one thread on this machine with other simulations running.
 | edges and the core's DRC, LVS and extraction (core.toml) | 4 corners, once | 1.8 in all | 7 |
 | planted faults | comparator at 4 corners, layout LVS | 1.6 and 0.1 | 9 |
 
