@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Capacitor DAC weights of one side, each bit driven alone in a small-signal run.
-
-The top plate sees every unit in series with the rest, so its response to bit k alone is C_k over
-the whole top-plate capacitance. The ten responses, scaled to add up to 511 units, are the weights
-the converter really has, and their sum is the share of the top plate that the bits hold."""
+"""Capacitor DAC weights of one side, each bit driven alone in a small-signal run."""
 
 import os
 import re
@@ -71,7 +67,10 @@ def responses(text):
 
 def figures(values):
     """Weights in units of 511, the bits' share of the top plate, and the rest of the top plate
-    (dummy unit excluded) over the 512 units."""
+    (dummy unit excluded) over the 512 units.
+
+    The top plate sees every unit in series with the rest, so its response to bit k alone is C_k
+    over the whole top-plate capacitance, load included."""
     total = sum(values)
     result = {f"weight_{k}": UNITS * value / total for k, value in enumerate(values, start=1)}
     result["bit_share"] = total

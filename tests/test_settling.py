@@ -169,3 +169,34 @@ def test_a_garbled_wave_file_fails(tmp_path):
     path.write_text("time top\n0 0.6\n1e-9 nan\n")
     with pytest.raises(settling.BenchError):
         settling.read_wave(path)
+
+
+CORE = """
+.subckt sampling_core vinp vinn topap topan topbp topbn vss
+X1 topap ga vinp wa sg13_lv_nmos w=5u l=0.13u m=4
+X2 topan gb vinn wb sg13_lv_nmos w=5u l=0.13u m=4
+X3 topbp gc vinp wc sg13_lv_nmos w=5u l=0.13u m=4
+X4 topbn gd vinn wd sg13_lv_nmos w=5u l=0.13u m=4
+C1 topap vinp 4.4e-15
+.ends
+"""
+
+
+def test_every_dac_carries_the_core_load_and_a_comparator():
+    corner = {"vdd": 1.2, "vref": 0.8, "vcm": 0.6, "header": "h.spice", "netlist": "n.spice", "netlist_text": CORE}
+    text = settling.deck(corner)
+    instances = [line.split() for line in text.splitlines() if line[:1] == "x"]
+    comparators = [fields for fields in instances if fields[-1] == "comparator_core"]
+    assert sorted(fields[1] for fields in comparators) == ["atopp", "btopp", "ctopp", "dtopp", "stopp"]
+    loads = {fields[1]: fields[-1] for fields in instances if fields[-1].startswith("top_")}
+    assert loads["atopp"] == "top_topap" and loads["btopn"] == "top_topbn" and loads["stopn"] == "top_topan"
+    assert len(loads) == 10
+    assert ".subckt top_topbp top gate input" in text
+    assert "cparasitic" not in text
+
+
+def test_deck_without_the_extracted_core_fails():
+    corner = {"vdd": 1.2, "vref": 0.8, "vcm": 0.6, "header": "h.spice", "netlist": "n.spice",
+              "netlist_text": ".subckt capdac top b1 vss\n.ends\n"}
+    with pytest.raises(settling.MissingNet):
+        settling.deck(corner)
