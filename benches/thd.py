@@ -45,7 +45,7 @@ AFTER_READ = 13.0
 
 # RECORDS
 # reltol 3e-4 moved THD by 0.3 dB against 1e-4 at slow, at 0.7 of its time. The drift record reads
-# only differences within one hold, which reltol 3e-3 leaves within 0.01 units of 3e-4 at 0.45 of
+# only differences within one hold, which reltol 3e-3 leaves within 0.02 units of 3e-4 at 0.43 of
 # the time. Its plates stay down through decision 11 and return on the falling edge after the
 # read, as the logic clears the bits.
 THD_RECORD = {"name": "thd", "amplitude": AMPLITUDE, "return_edge": RETURN_EDGE, "reltol": 3e-4}
