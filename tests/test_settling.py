@@ -50,15 +50,22 @@ def test_driver_sizes_come_from_the_channel():
 # DAC ERROR
 
 def dac_record(lsb_v, unsettled_lsb):
-    """Top plate that steps down by each weight and is unsettled_lsb short of it at the next decision."""
+    """Top plates' difference that steps by each weight, down for a p step and up for an n step,
+    and is unsettled_lsb short of it at the next decision."""
     table = settling.step_times()
     time = np.linspace(0, table[-1][2] + 1e-9, 200001)
-    top = np.full_like(time, 0.6)
-    for (start, judged, _), weight, short in zip(table, WEIGHTS, unsettled_lsb):
+    top = np.zeros_like(time)
+    for (start, judged, _), weight, short, side in zip(table, WEIGHTS, unsettled_lsb, settling.step_sides()):
         tau = (judged - start) / np.log(weight / short)
         after = time >= start
-        top[after] -= weight * lsb_v * (1 - np.exp(-(time[after] - start) / tau))
+        top[after] -= (1 if side == "p" else -1) * weight * lsb_v * (1 - np.exp(-(time[after] - start) / tau))
     return {"time": time, "top": top}
+
+
+def test_steps_fall_on_the_higher_plate():
+    assert settling.step_sides([2, 1, 1, 1]) == ["p", "n", "n", "p"]
+    assert settling.step_sides([4, 2, 1, 1]) == ["p", "n", "n", "n"]
+    assert settling.step_sides(WEIGHTS) == ["p", "n", "n", "n", "n", "p", "p", "n", "p", "p"]
 
 
 def test_dac_errors_known_answer():
@@ -68,9 +75,9 @@ def test_dac_errors_known_answer():
     assert errors == pytest.approx(unsettled, rel=0.02)
 
 
-def test_dac_errors_refuse_a_top_plate_that_rises():
+def test_dac_errors_refuse_steps_on_the_wrong_plates():
     record = dac_record(1.5e-3, np.full(10, 0.1))
-    record["top"] = 1.2 - record["top"]
+    record["top"] = -record["top"]
     with pytest.raises(settling.BenchError):
         settling.dac_errors(record)
 
@@ -106,7 +113,42 @@ def test_budget_known_answer():
     assert figures["dac_ratio"] == pytest.approx(4.8 / 24)
     assert figures["dac_late_lsb"] == pytest.approx(0.1)
     assert figures["ref_error_lsb"] == pytest.approx(0.2)
-    assert figures["budget_ratio"] == pytest.approx((0.2 + 0.3 * 2 + NOISE) / 2)
+    assert figures["ref_late_lsb"] == 0
+    # offset change 0.3 and coupling 0.1 of the 2 units of decision 7, noise and its reference error
+    assert figures["budget_ratio"] == pytest.approx((0.2 + 0.3 * 2 + 0.1 * 2 + NOISE) / 2)
+
+
+def test_budget_books_coupling_at_every_early_decision():
+    # with no DAC or reference error, decision 7 is the worst: (0.4 * 2 + noise) / 2
+    figures = settling.budget(np.zeros(10), np.zeros(11), NOISE)
+    assert figures["budget_ratio"] == pytest.approx(0.4 + NOISE / 2)
+    assert settling.budget(np.zeros(10), np.zeros(11), 0.0)["budget_ratio"] == pytest.approx(0.4)
+
+
+def test_budget_adds_the_measured_errors_of_one_decision():
+    # 20 LSB of reference error at decision 1 (40 units) counts for decision 1 alone
+    dac, reference = np.zeros(10), np.zeros(11)
+    reference[0] = 20.0
+    figures = settling.budget(dac, reference, 0.0)
+    assert figures["budget_ratio"] == pytest.approx(0.4 + 20.0 / 40)
+
+
+@pytest.mark.parametrize("first,second", [(7, 10), (10, 7)])
+def test_late_reference_error_picks_the_worst_in_both_orders(first, second):
+    reference = np.zeros(11)
+    reference[first] = 0.08
+    reference[second] = 0.03
+    reference[6] = 0.5     # decision 7 counts for the early rows only
+    figures = settling.budget(np.zeros(10), reference, NOISE)
+    assert figures["ref_late_lsb"] == pytest.approx(0.08)
+    assert figures["ref_error_lsb"] == pytest.approx(0.5)
+
+
+def test_budget_refuses_a_missing_figure():
+    reference = np.zeros(11)
+    reference[9] = np.nan
+    with pytest.raises(settling.BenchError):
+        settling.budget(np.zeros(10), reference, NOISE)
 
 
 @pytest.mark.parametrize("first,second", [(0, 5), (5, 0)])
@@ -127,3 +169,34 @@ def test_a_garbled_wave_file_fails(tmp_path):
     path.write_text("time top\n0 0.6\n1e-9 nan\n")
     with pytest.raises(settling.BenchError):
         settling.read_wave(path)
+
+
+CORE = """
+.subckt sampling_core vinp vinn topap topan topbp topbn vss
+X1 topap ga vinp wa sg13_lv_nmos w=5u l=0.13u m=4
+X2 topan gb vinn wb sg13_lv_nmos w=5u l=0.13u m=4
+X3 topbp gc vinp wc sg13_lv_nmos w=5u l=0.13u m=4
+X4 topbn gd vinn wd sg13_lv_nmos w=5u l=0.13u m=4
+C1 topap vinp 4.4e-15
+.ends
+"""
+
+
+def test_every_dac_carries_the_core_load_and_a_comparator():
+    corner = {"vdd": 1.2, "vref": 0.8, "vcm": 0.6, "header": "h.spice", "netlist": "n.spice", "netlist_text": CORE}
+    text = settling.deck(corner)
+    instances = [line.split() for line in text.splitlines() if line[:1] == "x"]
+    comparators = [fields for fields in instances if fields[-1] == "comparator_core"]
+    assert sorted(fields[1] for fields in comparators) == ["atopp", "btopp", "ctopp", "dtopp", "stopp"]
+    loads = {fields[1]: fields[-1] for fields in instances if fields[-1].startswith("top_")}
+    assert loads["atopp"] == "top_topap" and loads["btopn"] == "top_topbn" and loads["stopn"] == "top_topan"
+    assert len(loads) == 10
+    assert ".subckt top_topbp top gate input" in text
+    assert "cparasitic" not in text
+
+
+def test_deck_without_the_extracted_core_fails():
+    corner = {"vdd": 1.2, "vref": 0.8, "vcm": 0.6, "header": "h.spice", "netlist": "n.spice",
+              "netlist_text": ".subckt capdac top b1 vss\n.ends\n"}
+    with pytest.raises(settling.MissingNet):
+        settling.deck(corner)
