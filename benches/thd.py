@@ -193,7 +193,7 @@ def track_request(edges, vdd):
     return points
 
 
-def deck(c, weights, sizes, stop, gate, record=THD_RECORD):
+def deck(c, weights, sizes, stop, gate, record=THD_RECORD, core="sampling_core"):
     vdd, vref, vcm = c["vdd"], c["vref"], c["vcm"]
     amplitude = record["amplitude"]
     edges = sampling_edges()
@@ -251,7 +251,7 @@ def deck(c, weights, sizes, stop, gate, record=THD_RECORD):
         "xclkload clkb 0 cparasitic c=30f",
         "",
         "xdut clk_in track_a track_b " + " ".join(trim),
-        "+ vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 sampling_core",
+        f"+ vinp vinn topap topan topbp topbn clkb phia phib vddc vdd 0 {core}",
         "",
         ".control",
         "set num_threads=1",
@@ -375,12 +375,12 @@ def drift_reads(table, edges, level, weights, vref, amplitude=DRIFT_AMPLITUDE):
     return drift_figures(drifts, units, weights)
 
 
-def simulate(c, weights, sizes, gate, record):
+def simulate(c, weights, sizes, gate, record, core="sampling_core"):
     edges = sampling_edges()
     stop = edges[-1] + (AFTER_READ + 0.2) * PERIOD
     folder = c["folder"]
     name = record["name"]
-    (folder / f"{name}.cir").write_text(deck(c, weights, sizes, stop, gate, record))
+    (folder / f"{name}.cir").write_text(deck(c, weights, sizes, stop, gate, record, core))
     run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
     text = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(text)
@@ -389,8 +389,27 @@ def simulate(c, weights, sizes, gate, record):
     return np.loadtxt(folder / f"{name}_wave.txt", ndmin=2)
 
 
+def arguments(argv):
+    """The core's subcircuit and the records to run: --core NAME, --records thd,drift."""
+    options = {"core": "sampling_core", "records": ["thd", "drift"]}
+    words = list(argv)
+    while words:
+        key = words.pop(0)
+        if key not in ("--core", "--records") or not words:
+            raise BenchError(f"usage: thd.py [--core NAME] [--records thd,drift], not {argv}")
+        value = words.pop(0)
+        if key == "--core":
+            options["core"] = value
+        else:
+            options["records"] = value.split(",")
+            if not options["records"] or set(options["records"]) - {"thd", "drift"}:
+                raise BenchError(f"records are thd and drift, not {value}")
+    return options
+
+
 def main():
     try:
+        options = arguments(sys.argv[1:])
         c = corner()
         netlist = Path(c["netlist"]).read_text()
         weights = capdac_weights(netlist)
@@ -399,14 +418,16 @@ def main():
         edges = sampling_edges()[SETTLE_FRAMES:]
         level = c["vcm"] + 0.45
 
-        table = simulate(c, weights, sizes, gate, THD_RECORD)
-        result = figures(*reads(table, edges, level))
-
-        table = simulate(c, weights, sizes, gate, DRIFT_RECORD)
-        result.update(drift_reads(table, edges, level, weights, c["vref"]))
+        result = {}
+        if "thd" in options["records"]:
+            table = simulate(c, weights, sizes, gate, THD_RECORD, options["core"])
+            result.update(figures(*reads(table, edges, level)))
+        if "drift" in options["records"]:
+            table = simulate(c, weights, sizes, gate, DRIFT_RECORD, options["core"])
+            result.update(drift_reads(table, edges, level, weights, c["vref"]))
     except (BenchError, MissingNet, OSError, ValueError) as error:
         sys.exit(f"thd: {error}")
-    print("figures from the sampling core with channel A's capdac and drivers")
+    print(f"figures from {options['core']} with channel A's capdac and drivers")
     for name, value in result.items():
         print(f"{name} = {value:.3f}")
 

@@ -260,3 +260,26 @@ def test_drift_record_is_one_db_below_full_scale():
 def test_garbled_drift_record_fails():
     with pytest.raises(thd.BenchError):
         thd.drift_reads(np.zeros((500, 3)), [40e-9], 1.05, WEIGHTS, 0.8)
+
+
+# ARGUMENTS
+def test_arguments_default_to_the_core_and_both_records():
+    assert thd.arguments([]) == {"core": "sampling_core", "records": ["thd", "drift"]}
+
+
+def test_arguments_name_the_wells_view_and_one_record():
+    assert thd.arguments(["--records", "thd"]) == {"core": "sampling_core", "records": ["thd"]}
+    assert thd.arguments(["--core", "sampling_core_wells", "--records", "drift"]) == {
+        "core": "sampling_core_wells", "records": ["drift"]}
+
+
+@pytest.mark.parametrize("argv", [["--core"], ["--records", "thd,noise"], ["--records", ""], ["--speed", "2"]])
+def test_garbled_arguments_fail(argv):
+    with pytest.raises(thd.BenchError):
+        thd.arguments(argv)
+
+
+def test_deck_instantiates_the_named_core():
+    c = {"vdd": 1.2, "vref": 0.8, "vcm": 0.6, "header": "h.spice", "netlist": "n.spice"}
+    text = thd.deck(c, [4, 2, 1], ["wp=1 wn=1"] * 3, 1e-8, "xswap_g", core="sampling_core_wells")
+    assert "vdd 0 sampling_core_wells\n" in text
