@@ -414,7 +414,7 @@ def main():
         netlist = Path(c["netlist"]).read_text()
         weights = capdac_weights(netlist)
         sizes = driver_sizes((ROOT / "circuit" / "channel.sp").read_text(), len(weights))
-        gate = core_net(netlist, "xswap", "g")
+        gate = core_net(netlist, "xswap", "g", options["core"])
         edges = sampling_edges()[SETTLE_FRAMES:]
         level = c["vcm"] + 0.45
 

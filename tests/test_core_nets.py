@@ -37,3 +37,10 @@ def test_unknown_instance_fails():
 def test_netlist_without_the_core_fails():
     with pytest.raises(core_nets.MissingNet):
         core_nets.core_net(".subckt capdac top vss\n.ends capdac\n", "xswap", "g")
+
+
+def test_wells_view_is_found_by_its_own_name_only():
+    wells = EXTRACTED.replace("sampling_core", "sampling_core_wells")
+    assert core_nets.core_net(wells, "xswap", "g", "sampling_core_wells") == "xswap_g"
+    with pytest.raises(core_nets.MissingNet, match="no sampling_core subcircuit"):
+        core_nets.core_net(wells, "xswap", "g")
