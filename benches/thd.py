@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from core_nets import MissingNet, core_net
+from core_nets import MissingNet, core_net, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -411,7 +411,7 @@ def main():
     try:
         options = arguments(sys.argv[1:])
         c = corner()
-        netlist = Path(c["netlist"]).read_text()
+        netlist = read_netlist(c["netlist"])
         weights = capdac_weights(netlist)
         sizes = driver_sizes((ROOT / "circuit" / "channel.sp").read_text(), len(weights))
         gate = core_net(netlist, "xswap", "g", options["core"])

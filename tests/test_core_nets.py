@@ -44,3 +44,17 @@ def test_wells_view_is_found_by_its_own_name_only():
     assert core_nets.core_net(wells, "xswap", "g", "sampling_core_wells") == "xswap_g"
     with pytest.raises(core_nets.MissingNet, match="no sampling_core subcircuit"):
         core_nets.core_net(wells, "xswap", "g")
+
+
+def test_included_netlist_is_read_in_place(tmp_path):
+    (tmp_path / "core.sp").write_text(EXTRACTED)
+    (tmp_path / "cells.spice").write_text(f'* cells\n.include "{tmp_path / "core.sp"}"\n.subckt capdac top vss\n.ends capdac\n')
+    text = core_nets.read_netlist(tmp_path / "cells.spice")
+    assert core_nets.core_net(text, "xswap", "g") == "xswap_g"
+    assert text.index("xswap_xs") < text.index("capdac")
+
+
+def test_missing_included_netlist_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text('.include "gone.sp"\n')
+    with pytest.raises(OSError):
+        core_nets.read_netlist(tmp_path / "cells.spice")
