@@ -37,7 +37,7 @@ LSB_V = 1.6 / 1024
 DECISION_EDGES = (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12)
 LATCH_DELAY = 0.35e-9            # comparator and bit latch after the rising edge
 SAMPLING_DELAY = 1.0e-9          # clock edge to switch opening, only to pick each conversion's bits
-EARLY_READ = 1.0e-9              # after the gate falls through vcm + 0.45 V
+EARLY_READ = 1.0e-9              # after the gate falls through vcm
 # The plates go back to vref on the falling edge after decision 10, so that they have settled
 # again when the held charge is read just before the next rising edge 13 closes the switch.
 RETURN_EDGE = 11.5
@@ -416,7 +416,9 @@ def main():
         sizes = driver_sizes((ROOT / "circuit" / "channel.sp").read_text(), len(weights))
         gate = core_net(netlist, "xswap", "g", options["core"])
         edges = sampling_edges()[SETTLE_FRAMES:]
-        level = c["vcm"] + 0.45
+        # With the wells added back the boosted gate stands only about 0.82 V above a 0.2 V input at
+        # slow, under vcm + 0.45 V, so the sampling edge is taken where the gate falls through vcm.
+        level = c["vcm"]
 
         result = {}
         if "thd" in options["records"]:
