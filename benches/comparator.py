@@ -44,6 +44,16 @@ HOLD_PATTERNS = {
 
 # NOISE
 NOISE_SWING = 0.5                          # preamp output movement up to the latch taking over
+NOISE_COMMON_MODES = {"pmos": 0.2, "nmos": 0.6}
+BOLTZMANN = 1.380649e-23
+GAIN_STEP_MV = 1.0                         # differential input of the gain runs, both signs
+INJECTED_CHARGE = 30e-18                   # differential charge on di1/di2 after reset, about 2 mV
+LETGO_FRACTION = 0.8                       # of vdd; the latch has let go once its common mode is below this
+
+# INPUT CAPACITANCE
+CIN_COMMON_MODES = (0.2, 0.4, 0.6)
+CIN_STEP_MV = 10.0
+CIN_WINDOW = 0.3e-9
 
 
 def decision_common_modes():
@@ -440,13 +450,288 @@ def integration_time(time, clock, first, second, vdd, rising):
 
 def run_noise(env, windows):
     results = {}
-    for path, common in (("pmos", 0.2), ("nmos", 0.6)):
+    for path, common in NOISE_COMMON_MODES.items():
         ngspice(env["folder"], f"noise_{path}", noise_deck(env, common, path))
         table = np.loadtxt(env["folder"] / f"noise_{path}.txt")
         if table.ndim != 2 or table.shape[1] != 2:
             sys.exit(f"comparator: noise_{path}.txt has an unexpected shape")
         results[path] = integrated_noise(table[:, 0], table[:, 1], windows[path])
     return results
+
+
+# RESET NOISE
+
+def node_capacitance_deck(env, common):
+    """Each preamp output's capacitance in reset, from the imaginary part of its admittance."""
+    vdd = env["vdd"]
+    lines = [
+        "* comparator preamp node capacitance in reset",
+        f'.include "{env["header"]}"',
+        probe_core(Path(env["netlist"]).read_text()),
+        ".param ac1=0 ac2=0 ac3=0 ac4=0",
+        f"vdd vdd 0 {vdd}",
+        "vclk clk 0 0",
+        f"ven en 0 {vdd}",
+        f"vinp inp 0 {common}",
+        f"vinn inn 0 {common}",
+        "xdut dq1 dq2 di1 di2 inp inn clk en setp setn vdd 0 comparator_probe",
+        "xsetp setp 0 cparasitic c=18f",
+        "xsetn setn 0 cparasitic c=18f",
+        "* held at their reset levels, one at a time driven",
+        "vdq1 dq1 0 dc 0 ac {ac1}",
+        "vdq2 dq2 0 dc 0 ac {ac2}",
+        f"vdi1 di1 0 dc {vdd} ac {{ac3}}",
+        f"vdi2 di2 0 dc {vdd} ac {{ac4}}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for k, node in enumerate(("dq1", "dq2", "di1", "di2"), start=1):
+        lines += [
+            "alterparam ac1=0", "alterparam ac2=0", "alterparam ac3=0", "alterparam ac4=0",
+            f"alterparam ac{k}=1",
+            "reset",
+            "ac lin 1 100meg 100meg",
+            f"let cap_{node} = -imag(i(v{node}))/(2*pi*100e6)",
+            f"print cap_{node}",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_printed(log, names):
+    """Values printed by ngspice as 'name = value', one for each name."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            values[parts[0].strip()] = float(parts[1].split()[0])
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise ValueError("not printed: " + " ".join(missing))
+    return values
+
+
+def gain_deck(env, common):
+    """Four decisions at one common mode: the input at +GAIN_STEP_MV and -GAIN_STEP_MV, then a
+    differential charge of both signs put on di1/di2 just after their reset lets go."""
+    vdd = env["vdd"]
+    half = GAIN_STEP_MV * 1e-3 / 2
+    pulse = INJECTED_CHARGE / 10e-12
+    lines = [
+        "* comparator preamp gain at latch takeover",
+        f'.include "{env["header"]}"',
+        probe_core(Path(env["netlist"]).read_text()),
+        ".param step=0 charge=0",
+        f"vdd vdd 0 {vdd}",
+        f"vclk clk 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
+        f"ven en 0 {vdd}",
+        f"vinp inp 0 {{{common}+step*{half}}}",
+        f"vinn inn 0 {{{common}-step*{half}}}",
+        "xdut dq1 dq2 di1 di2 inp inn clk en setp setn vdd 0 comparator_probe",
+        "xsetp setp 0 cparasitic c=18f",
+        "xsetn setn 0 cparasitic c=18f",
+        "* 10 ps of current into di1 and out of di2 once clk is high",
+        f"iinject1 0 di1 pulse(0 {{charge*{pulse}}} 1.06n 1p 1p 10p 1)",
+        f"iinject2 di2 0 pulse(0 {{charge*{pulse}}} 1.06n 1p 1p 10p 1)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for k, (step, charge) in enumerate(((1, 0), (-1, 0), (0, 1), (0, -1))):
+        lines += [
+            f"alterparam step={step}",
+            f"alterparam charge={charge}",
+            "reset",
+            "tran 5p 2.2n 0 5p",
+            f"wrdata gain{k}.txt v(clk) v(dq1) v(dq2) v(di1) v(di2) v(xdut.lp) v(xdut.ln)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def takeover(table, vdd):
+    """Time at which the latch lets go (its common mode falls below LETGO_FRACTION of vdd after the
+    clock edge) and the dq and di differences there. table: time, clk, dq1, dq2, di1, di2, lp, ln."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 8 or len(table) < 10 or not np.all(np.isfinite(table)):
+        raise ValueError("a gain record needs time, clk, dq1, dq2, di1, di2, lp and ln columns")
+    time = table[:, 0]
+    edge = crossing(time, table[:, 1], vdd / 2, time[0], time[-1])
+    if edge is None:
+        raise ValueError("no clock edge in the gain record")
+    latch = (table[:, 6] + table[:, 7]) / 2
+    moment = crossing(time, -latch, -LETGO_FRACTION * vdd, edge, time[-1])
+    if moment is None:
+        raise ValueError("the latch never let go")
+    dq = np.interp(moment, time, table[:, 2] - table[:, 3])
+    di = np.interp(moment, time, table[:, 4] - table[:, 5])
+    return moment, dq, di
+
+
+def takeover_gains(plus, minus, injected_plus, injected_minus, step_v, inject_at, vdd):
+    """Preamp gain at takeover, and how much of an offset left on di reaches dq by then.
+
+    plus and minus are gain records at +step_v and -step_v of input, injected_plus and
+    injected_minus at zero input with a differential charge of both signs on di. Returns the
+    input-to-dq gain and the di-to-dq transfer, each by magnitude.
+    """
+    if step_v <= 0:
+        raise ValueError("a positive input step is needed")
+    _, dq_plus, _ = takeover(plus, vdd)
+    _, dq_minus, _ = takeover(minus, vdd)
+    gain = abs(dq_plus - dq_minus) / (2 * step_v)
+    offsets = []
+    for table in (injected_plus, injected_minus):
+        table = np.asarray(table, dtype=float)
+        _, dq, _ = takeover(table, vdd)
+        di = np.interp(inject_at, table[:, 0], table[:, 4] - table[:, 5])
+        offsets.append((dq, di))
+    di_step = offsets[0][1] - offsets[1][1]
+    if abs(di_step) < 1e-6:
+        raise ValueError("the injected charge left no offset on di")
+    transfer = abs(offsets[0][0] - offsets[1][0]) / abs(di_step)
+    if gain <= 0:
+        raise ValueError("the input moved nothing at dq by the takeover")
+    return gain, transfer
+
+
+def reset_noise(temperature_c, dq_caps, di_caps, gain, transfer):
+    """Input-referred rms of the kT/C that reset leaves on dq1/dq2 and di1/di2.
+
+    Each node's kT/C is independent. dq's difference reaches the latch as it is and di's through
+    transfer, and both are divided by the input-to-dq gain.
+    """
+    caps = list(dq_caps) + list(di_caps)
+    if len(dq_caps) != 2 or len(di_caps) != 2 or not all(math.isfinite(c) and c > 0 for c in caps):
+        raise ValueError("two positive capacitances for dq and two for di are needed")
+    if not (math.isfinite(gain) and gain > 0 and math.isfinite(transfer) and transfer >= 0):
+        raise ValueError("a positive gain and a transfer of at least zero are needed")
+    if temperature_c < -273.15:
+        raise ValueError("a temperature above absolute zero is needed")
+    thermal = BOLTZMANN * (temperature_c + 273.15)
+    variance = sum(thermal / c for c in dq_caps) + transfer ** 2 * sum(thermal / c for c in di_caps)
+    return math.sqrt(variance) / gain
+
+
+def total_noise(parts):
+    """Largest root-sum-square over the paths. parts: {path: (preamp rms, reset rms)}."""
+    if not parts:
+        raise ValueError("no noise path")
+    totals = {}
+    for path, values in parts.items():
+        if len(values) != 2 or not all(math.isfinite(v) and v >= 0 for v in values):
+            raise ValueError(f"a garbled noise figure for {path}")
+        totals[path] = math.hypot(*values)
+    path = max(totals, key=totals.get)
+    return totals[path], path
+
+
+def run_reset_noise(env):
+    """Reset kT/C of the preamp outputs at each path's common mode, input-referred."""
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temperature):
+        sys.exit("comparator: SIGNOFF_TEMP is not set")
+    results = {}
+    for path, common in NOISE_COMMON_MODES.items():
+        log = ngspice(env["folder"], f"nodes_{path}", node_capacitance_deck(env, common))
+        names = ["cap_dq1", "cap_dq2", "cap_di1", "cap_di2"]
+        caps = read_printed(log, names)
+        ngspice(env["folder"], f"gain_{path}", gain_deck(env, common))
+        records = []
+        for k in range(4):
+            source = env["folder"] / f"gain{k}.txt"
+            records.append(np.loadtxt(source))
+            source.rename(env["folder"] / f"gain_{path}{k}.txt")
+        gain, transfer = takeover_gains(*records, GAIN_STEP_MV * 1e-3, 1.075e-9, env["vdd"])
+        dq_caps = (caps["cap_dq1"], caps["cap_dq2"])
+        di_caps = (caps["cap_di1"], caps["cap_di2"])
+        results[path] = {
+            "dq_ff": [1e15 * c for c in dq_caps], "di_ff": [1e15 * c for c in di_caps],
+            "gain": gain, "transfer": transfer,
+            "rms": reset_noise(temperature, dq_caps, di_caps, gain, transfer),
+        }
+    return results
+
+
+# INPUT CAPACITANCE
+
+def cin_deck(env):
+    """Core with ideal inputs, +CIN_STEP_MV apart, clk high from 1 to 4 ns. Each input steps up by
+    CIN_STEP_MV once in the high phase and once in the low phase."""
+    vdd = env["vdd"]
+    step = CIN_STEP_MV * 1e-3
+    lines = [
+        "* comparator input capacitance",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        ".param common=0.4",
+        f"vdd vdd 0 {vdd}",
+        f"vclk clk 0 pwl(0 0 1n 0 {1e-9 + EDGE:.4e} {vdd} 4n {vdd} {4e-9 + EDGE:.4e} 0)",
+        f"ven en 0 {vdd}",
+        f"vinp inp 0 pwl(0 {{common+{step / 2}}} 2.5n {{common+{step / 2}}} 2.6n {{common+{1.5 * step}}} "
+        f"5n {{common+{1.5 * step}}} 5.1n {{common+{2.5 * step}}})",
+        f"vinn inn 0 pwl(0 {{common-{step / 2}}} 3.2n {{common-{step / 2}}} 3.3n {{common+{step / 2}}} "
+        f"5.7n {{common+{step / 2}}} 5.8n {{common+{1.5 * step}}})",
+        "xdut inp inn clk en setp setn vdd 0 comparator_core",
+        "xsetp setp 0 cparasitic c=18f",
+        "xsetn setn 0 cparasitic c=18f",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for k, common in enumerate(CIN_COMMON_MODES):
+        lines += [
+            f"alterparam common={common}",
+            "reset",
+            "tran 5p 6.3n 0 5p",
+            f"wrdata cin{k}.txt i(vinp) i(vinn)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CIN_STEPS = {"high": {"inp": 2.5e-9, "inn": 3.2e-9}, "low": {"inp": 5.0e-9, "inn": 5.7e-9}}
+
+
+def step_capacitance(time, current, start, step_v, window):
+    """Capacitance that takes the charge of a voltage step starting at start, from the current of
+    its ideal source. The window before the step is the baseline, for leakage and slow drift."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 10 or not np.all(np.isfinite(current)):
+        raise ValueError("one current for each time is needed")
+    if step_v == 0 or window <= 0 or start - window < time[0] or start + window > time[-1]:
+        raise ValueError("a nonzero step and a window inside the record are needed")
+
+    def charge(begin, end):
+        inside = (time > begin) & (time < end)
+        grid = np.concatenate(([begin], time[inside], [end]))
+        return np.trapezoid(np.interp(grid, time, current), grid)
+
+    # an ngspice source's current flows into its positive node from outside, so the charge it
+    # delivers is minus the integral
+    delivered = -(charge(start, start + window) - charge(start - window, start))
+    return delivered / step_v
+
+
+def input_capacitance(path):
+    """Largest capacitance per side for each clock phase, from one cin record."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.ndim != 2 or table.shape[1] != 3 or len(table) < 10:
+        raise ValueError(f"{path} has an unexpected shape")
+    time = table[:, 0]
+    currents = {"inp": table[:, 1], "inn": table[:, 2]}
+    result = {}
+    for phase, starts in CIN_STEPS.items():
+        result[phase] = max(step_capacitance(time, currents[side], start, CIN_STEP_MV * 1e-3, CIN_WINDOW)
+                            for side, start in starts.items())
+    return result
+
+
+def run_cin(env):
+    ngspice(env["folder"], "cin", cin_deck(env))
+    return {common: input_capacitance(env["folder"] / f"cin{k}.txt")
+            for k, common in enumerate(CIN_COMMON_MODES)}
 
 
 # HOLD OVER A CONVERSION
@@ -665,17 +950,38 @@ def main():
         return
     times, labels, inputs, powers, exclusive, windows = run_resolve(env)
     noise = run_noise(env, windows)
+    resets = run_reset_noise(env)
     held, cleared = run_hold(env)
+    capacitances = run_cin(env)
     print("figures from the schematic netlist of the comparator, its bit latches and the bench's floating DAC")
     for label, value, applied in zip(labels, times, inputs):
         print(f"{label} ({applied:+.3f} mV at the inputs): " + ("late or wrong, or the first decision or the input was" if value is None else f"{value:.3f} ns"))
     print("equal inputs: " + ("no bit latch had both sides set" if exclusive else "a bit latch had both sides set"))
     print(f"power_uw = {1e6 * np.mean(powers):.2f}")
-    print("noise: an estimate from .noise of each preamp held halfway through its integration and seen")
-    print("through that integration's window, because ngspice's devices make no noise in transient")
-    for path, common in (("pmos", 0.2), ("nmos", 0.6)):
+    print("noise: an estimate. The preamp's own noise comes from .noise with each preamp held halfway")
+    print("through its integration and seen through that integration's window, because ngspice's devices")
+    print("make no noise in transient. The reset noise is the kT/C of dq1/dq2 and di1/di2 on their")
+    print("capacitance in reset (.ac), divided by the input-to-dq gain where the latch lets go (transient")
+    print("at +-1 mV), with di's part carried to dq by the transfer of a charge put on di after reset.")
+    parts = {}
+    for path, common in NOISE_COMMON_MODES.items():
+        reset = resets[path]
+        parts[path] = (noise[path], reset["rms"])
         print(f"{path} pair at {common} V: {1e6 * noise[path]:.1f} uV rms over {1e9 * windows[path]:.3f} ns")
-    print(f"noise_uv = {1e6 * max(noise.values()):.1f}")
+        print(f"  reset: dq {reset['dq_ff'][0]:.1f}/{reset['dq_ff'][1]:.1f} fF, di {reset['di_ff'][0]:.1f}/"
+              f"{reset['di_ff'][1]:.1f} fF, gain {reset['gain']:.2f}, di to dq {reset['transfer']:.3f}, "
+              f"{1e6 * reset['rms']:.1f} uV rms")
+        print(f"  together {1e6 * math.hypot(*parts[path]):.1f} uV rms")
+    total, path = total_noise(parts)
+    print(f"noise_uv = {1e6 * total:.1f}")
+    print(f"noisier path: {path}")
+    print("input capacitance per side from a 10 mV step of each input, clk high settled and clk low:")
+    for common, phases in capacitances.items():
+        print(f"{common} V: clk high {1e15 * phases['high']:.1f} fF, clk low {1e15 * phases['low']:.1f} fF")
+    highest = {phase: max(c[phase] for c in capacitances.values()) for phase in ("high", "low")}
+    print(f"cin_high_ff = {1e15 * highest['high']:.1f}")
+    print(f"cin_low_ff = {1e15 * highest['low']:.1f}")
+    print(f"cin_ff = {1e15 * max(highest.values()):.1f}")
     print("hold: two conversions of alternating decisions, the bits read one cycle after decision 11;")
     print("hold_cleared_max is the highest level of a cleared side after its decision, a fraction of vdd")
     print(f"hold_errors = {held}")

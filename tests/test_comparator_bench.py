@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import numpy as np
@@ -331,3 +332,165 @@ def test_hold_refuses_garbled_input(tmp_path):
         bench.hold_errors(tmp_path / "bad.txt", SIGNS, 35e-9, 1.2)
     with pytest.raises((ValueError, OSError)):
         bench.hold_errors(tmp_path / "missing.txt", SIGNS, 35e-9, 1.2)
+
+
+# RESET NOISE
+
+KT_85C = 1.380649e-23 * 358.15
+
+
+def test_reset_noise_known_answer():
+    # 15 fF on each dq node at 85 C leaves 0.81 mV of difference
+    rms = bench.reset_noise(85, (15e-15, 15e-15), (15e-15, 15e-15), 1.0, 0.0)
+    assert rms == pytest.approx(math.sqrt(2 * KT_85C / 15e-15), rel=1e-9)
+    assert rms == pytest.approx(0.813e-3, rel=0.01)
+
+
+def test_reset_noise_divides_by_the_gain_and_adds_di():
+    alone = bench.reset_noise(85, (15e-15, 15e-15), (15e-15, 15e-15), 4.0, 0.0)
+    assert alone == pytest.approx(0.813e-3 / 4, rel=0.01)
+    # di at half the capacitance, carried over whole, triples the variance
+    both = bench.reset_noise(85, (15e-15, 15e-15), (7.5e-15, 7.5e-15), 4.0, 1.0)
+    assert both == pytest.approx(alone * math.sqrt(3), rel=1e-9)
+
+
+def test_reset_noise_unequal_nodes_in_either_order():
+    first = bench.reset_noise(27, (10e-15, 40e-15), (20e-15, 5e-15), 3.0, 0.5)
+    second = bench.reset_noise(27, (40e-15, 10e-15), (5e-15, 20e-15), 3.0, 0.5)
+    kt = 1.380649e-23 * 300.15
+    expected = math.sqrt(kt / 10e-15 + kt / 40e-15 + 0.25 * (kt / 20e-15 + kt / 5e-15)) / 3.0
+    assert first == pytest.approx(expected, rel=1e-9)
+    assert second == pytest.approx(expected, rel=1e-9)
+
+
+def test_reset_noise_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        bench.reset_noise(27, (15e-15,), (15e-15, 15e-15), 4.0, 0.1)
+    with pytest.raises(ValueError):
+        bench.reset_noise(27, (15e-15, -1e-15), (15e-15, 15e-15), 4.0, 0.1)
+    with pytest.raises(ValueError):
+        bench.reset_noise(27, (15e-15, 15e-15), (15e-15, float("nan")), 4.0, 0.1)
+    with pytest.raises(ValueError):
+        bench.reset_noise(27, (15e-15, 15e-15), (15e-15, 15e-15), 0.0, 0.1)
+    with pytest.raises(ValueError):
+        bench.reset_noise(-300, (15e-15, 15e-15), (15e-15, 15e-15), 4.0, 0.1)
+
+
+def test_total_noise_in_either_order():
+    assert bench.total_noise({"pmos": (3.0, 4.0), "nmos": (1.0, 1.0)}) == (pytest.approx(5.0), "pmos")
+    assert bench.total_noise({"pmos": (1.0, 1.0), "nmos": (4.0, 3.0)}) == (pytest.approx(5.0), "nmos")
+
+
+def test_total_noise_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        bench.total_noise({})
+    with pytest.raises(ValueError):
+        bench.total_noise({"pmos": (1.0,)})
+    with pytest.raises(ValueError):
+        bench.total_noise({"pmos": (1.0, float("nan"))})
+
+
+def gain_record(dq_difference, di_difference=0.0, letgo=1.3e-9, vdd=1.2, di_at=None):
+    """dq and di spread linearly apart from the edge at 1 ns; the latch falls from vdd at letgo."""
+    time = np.linspace(0, 2e-9, 2001)
+    clock = np.where(time > 1e-9, vdd, 0.0)
+    ramp = np.clip((time - 1e-9) / (letgo - 1e-9), 0, None)
+    dq_common = 0.5 * ramp
+    dq1 = dq_common + dq_difference * ramp / 2
+    dq2 = dq_common - dq_difference * ramp / 2
+    spread = di_difference if di_at is None else np.where(time > di_at, di_difference, 0.0)
+    di1 = vdd + spread / 2 + 0 * time
+    di2 = vdd - spread / 2 + 0 * time
+    latch = np.where(time < letgo, vdd, vdd - (time - letgo) * 4e9)
+    return np.column_stack([time, clock, dq1, dq2, di1, di2, latch, latch])
+
+
+def test_takeover_reads_the_differences_where_the_latch_lets_go():
+    # the latch common mode reaches 0.8 vdd 60 ps after letgo
+    moment, dq, di = bench.takeover(gain_record(4e-3, 2e-3), 1.2)
+    assert moment == pytest.approx(1.36e-9, abs=2e-12)
+    assert dq == pytest.approx(4e-3 * 0.36 / 0.3, rel=0.01)
+    assert di == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_takeover_refuses_a_latch_that_holds_or_a_garbled_record():
+    held = gain_record(4e-3)
+    held[:, 6:] = 1.2
+    with pytest.raises(ValueError):
+        bench.takeover(held, 1.2)
+    with pytest.raises(ValueError):
+        bench.takeover(gain_record(4e-3)[:, :7], 1.2)
+
+
+def test_takeover_gains_known_answer_and_sign():
+    # +-1 mV at the input gives -+4.8 mV of dq at takeover: a gain of 4.8 by magnitude
+    plus = gain_record(-4e-3)
+    minus = gain_record(4e-3)
+    injected_plus = gain_record(1e-3, 2e-3, di_at=1.05e-9)
+    injected_minus = gain_record(-1e-3, -2e-3, di_at=1.05e-9)
+    gain, transfer = bench.takeover_gains(plus, minus, injected_plus, injected_minus, 1e-3, 1.075e-9, 1.2)
+    assert gain == pytest.approx(4.8, rel=0.01)
+    assert transfer == pytest.approx(1.2e-3 / 2e-3, rel=0.01)
+    swapped = bench.takeover_gains(minus, plus, injected_minus, injected_plus, 1e-3, 1.075e-9, 1.2)
+    assert swapped == (pytest.approx(gain), pytest.approx(transfer))
+
+
+def test_takeover_gains_refuse_a_missing_injection_or_step():
+    plus, minus = gain_record(-4e-3), gain_record(4e-3)
+    flat = gain_record(0.0)
+    with pytest.raises(ValueError):
+        bench.takeover_gains(plus, minus, flat, flat, 1e-3, 1.075e-9, 1.2)
+    with pytest.raises(ValueError):
+        bench.takeover_gains(plus, minus, plus, minus, 0.0, 1.075e-9, 1.2)
+    with pytest.raises(ValueError):
+        bench.takeover_gains(flat, flat, gain_record(1e-3, 2e-3), gain_record(-1e-3, -2e-3), 1e-3, 1.075e-9, 1.2)
+
+
+def test_read_printed_values():
+    log = "noise\ncap_dq1 = 3.07e-14\n cap_dq2 = 3.1e-14\ncap_di1 = 1.5e-14\n"
+    values = bench.read_printed(log, ["cap_dq1", "cap_dq2", "cap_di1"])
+    assert values["cap_dq2"] == pytest.approx(3.1e-14)
+    with pytest.raises(ValueError):
+        bench.read_printed(log, ["cap_dq1", "cap_di2"])
+
+
+# INPUT CAPACITANCE
+
+def charging_current(capacitance, start, step=0.01, ramp=0.1e-9, leak=0.0):
+    """Current of an ideal source into a capacitor, in ngspice's sign, for a step ramped from start."""
+    time = np.linspace(0, 7e-9, 7001)
+    current = np.where((time > start) & (time < start + ramp), -capacitance * step / ramp, 0.0)
+    return time, current - leak
+
+
+def test_step_capacitance_known_answer_with_leakage():
+    time, current = charging_current(30e-15, 2.5e-9, leak=2e-9)
+    assert bench.step_capacitance(time, current, 2.5e-9, 0.01, 0.3e-9) == pytest.approx(30e-15, rel=0.01)
+
+
+def test_step_capacitance_refuses_garbled_input():
+    time, current = charging_current(30e-15, 2.5e-9)
+    with pytest.raises(ValueError):
+        bench.step_capacitance(time, current[:-1], 2.5e-9, 0.01, 0.3e-9)
+    with pytest.raises(ValueError):
+        bench.step_capacitance(time, current, 6.9e-9, 0.01, 0.3e-9)
+    with pytest.raises(ValueError):
+        bench.step_capacitance(time, current, 2.5e-9, 0.0, 0.3e-9)
+
+
+def test_input_capacitance_takes_the_larger_side_in_either_order(tmp_path):
+    for first, second in ((20e-15, 50e-15), (50e-15, 20e-15)):
+        time, high_p = charging_current(first, 2.5e-9)
+        _, high_n = charging_current(second, 3.2e-9)
+        _, low_p = charging_current(second / 2, 5.0e-9)
+        _, low_n = charging_current(first / 2, 5.7e-9)
+        np.savetxt(tmp_path / "c.txt", np.column_stack([time, high_p + low_p, high_n + low_n]))
+        result = bench.input_capacitance(tmp_path / "c.txt")
+        assert result["high"] == pytest.approx(50e-15, rel=0.01)
+        assert result["low"] == pytest.approx(25e-15, rel=0.01)
+
+
+def test_input_capacitance_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "c.txt").write_text("0 1\n1 2\n")
+    with pytest.raises(ValueError):
+        bench.input_capacitance(tmp_path / "c.txt")
