@@ -656,22 +656,25 @@ def run_reset_noise(env):
 # INPUT CAPACITANCE
 
 def cin_deck(env):
-    """Core with ideal inputs, +CIN_STEP_MV apart, clk high from 1 to 4 ns. Each input steps up by
-    CIN_STEP_MV once in the high phase and once in the low phase."""
+    """Core with ideal inputs, +CIN_STEP_MV apart, clk high from 1 to 6 ns. Each input steps up by
+    CIN_STEP_MV once in the high phase and once in the low phase, the other input's step after it."""
     vdd = env["vdd"]
     step = CIN_STEP_MV * 1e-3
+    rise = 100e-12
+    p_high, n_high = CIN_STEPS["high"]["inp"], CIN_STEPS["high"]["inn"]
+    p_low, n_low = CIN_STEPS["low"]["inp"], CIN_STEPS["low"]["inn"]
     lines = [
         "* comparator input capacitance",
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
         ".param common=0.4",
         f"vdd vdd 0 {vdd}",
-        f"vclk clk 0 pwl(0 0 1n 0 {1e-9 + EDGE:.4e} {vdd} 4n {vdd} {4e-9 + EDGE:.4e} 0)",
+        f"vclk clk 0 pwl(0 0 1n 0 {1e-9 + EDGE:.4e} {vdd} {CIN_CLOCK_FALL:.4e} {vdd} {CIN_CLOCK_FALL + EDGE:.4e} 0)",
         f"ven en 0 {vdd}",
-        f"vinp inp 0 pwl(0 {{common+{step / 2}}} 2.5n {{common+{step / 2}}} 2.6n {{common+{1.5 * step}}} "
-        f"5n {{common+{1.5 * step}}} 5.1n {{common+{2.5 * step}}})",
-        f"vinn inn 0 pwl(0 {{common-{step / 2}}} 3.2n {{common-{step / 2}}} 3.3n {{common+{step / 2}}} "
-        f"5.7n {{common+{step / 2}}} 5.8n {{common+{1.5 * step}}})",
+        f"vinp inp 0 pwl(0 {{common+{step / 2}}} {p_high:.4e} {{common+{step / 2}}} {p_high + rise:.4e} "
+        f"{{common+{1.5 * step}}} {p_low:.4e} {{common+{1.5 * step}}} {p_low + rise:.4e} {{common+{2.5 * step}}})",
+        f"vinn inn 0 pwl(0 {{common-{step / 2}}} {n_high:.4e} {{common-{step / 2}}} {n_high + rise:.4e} "
+        f"{{common+{step / 2}}} {n_low:.4e} {{common+{step / 2}}} {n_low + rise:.4e} {{common+{1.5 * step}}})",
         "xdut inp inn clk en setp setn vdd 0 comparator_core",
         "xsetp setp 0 cparasitic c=18f",
         "xsetn setn 0 cparasitic c=18f",
@@ -683,19 +686,22 @@ def cin_deck(env):
         lines += [
             f"alterparam common={common}",
             "reset",
-            "tran 5p 6.3n 0 5p",
+            f"tran 5p {n_low + 2 * CIN_WINDOW:.4e} 0 5p",
             f"wrdata cin{k}.txt i(vinp) i(vinn)",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-CIN_STEPS = {"high": {"inp": 2.5e-9, "inn": 3.2e-9}, "low": {"inp": 5.0e-9, "inn": 5.7e-9}}
+# the high phase's steps come after the decision has settled
+CIN_CLOCK_FALL = 6e-9
+CIN_STEPS = {"high": {"inp": 4.0e-9, "inn": 4.7e-9}, "low": {"inp": 9.0e-9, "inn": 9.7e-9}}
 
 
 def step_capacitance(time, current, start, step_v, window):
     """Capacitance that takes the charge of a voltage step starting at start, from the current of
-    its ideal source. The window before the step is the baseline, for leakage and slow drift."""
+    its ideal source. The window before the step is the baseline, for leakage and slow drift, and
+    must carry less than a fifth of the step's charge, or the comparator had not settled."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or len(time) < 10 or not np.all(np.isfinite(current)):
@@ -710,7 +716,10 @@ def step_capacitance(time, current, start, step_v, window):
 
     # an ngspice source's current flows into its positive node from outside, so the charge it
     # delivers is minus the integral
-    delivered = -(charge(start, start + window) - charge(start - window, start))
+    baseline = -charge(start - window, start)
+    delivered = -charge(start, start + window) - baseline
+    if abs(baseline) > 0.2 * abs(delivered):
+        raise ValueError(f"the input current had not settled before the step at {start * 1e9:.2f} ns")
     return delivered / step_v
 
 
