@@ -12,10 +12,12 @@ xgn2 gatemid en vss vss sg13_lv_nmos w=3u l=0.13u
 
 * PMOS preamp, integrates dq1/dq2 up from vss
 xpt ptail nclk vdd vdd sg13_lv_pmos w=3u l=0.13u         $ narrow on purpose: near 0.2 V it lowers the pair's Vov and so raises the gain ahead of the latch
-xp1 dq1 inp ptail vdd sg13_lv_pmos w=25u l=0.2u          $ wide for noise at 0.2 V (294 uV at slow); area for about 1.4 mV pair sigma
-xp2 dq2 inn ptail vdd sg13_lv_pmos w=25u l=0.2u
+xp1 dq1 inp ptail vdd sg13_lv_pmos w=25u l=0.13u         $ wide for noise at 0.2 V, short for input capacitance; about 1.7 mV pair sigma
+xp2 dq2 inn ptail vdd sg13_lv_pmos w=25u l=0.13u
 xpr1 dq1 nclk vss vss sg13_lv_nmos w=1u l=0.13u          $ empties dq within the low phase
 xpr2 dq2 nclk vss vss sg13_lv_nmos w=1u l=0.13u
+xcq1 dq1 vss cap_cmim w=2.3u l=2.3u                      $ 8 fF more to integrate on, for the noise and kT/C of dq
+xcq2 dq2 vss cap_cmim w=2.3u l=2.3u
 
 * NMOS preamp, integrates di1/di2 down from vdd
 xnt1 ntail clk ntailmid vss sg13_lv_nmos w=3u l=0.13u    $ clk and en in series, so no gate delay
@@ -24,11 +26,13 @@ xn1 di1 inp ntail vss sg13_lv_nmos w=14u l=0.35u         $ noise near 0.6 V; are
 xn2 di2 inn ntail vss sg13_lv_nmos w=14u l=0.35u
 xnr1 di1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u           $ precharge within the low phase
 xnr2 di2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xci1 di1 vss cap_cmim w=1.6u l=1.6u                      $ 4 fF, lengthens the NMOS pair's integration for noise near 0.6 V
+xci2 di2 vss cap_cmim w=1.6u l=1.6u
 
 * fold
 * di1 falls first when inp is high, and then charges dq2, as a lower inn would.
-xf1 dq2 di1 vdd vdd sg13_lv_pmos w=2u l=0.2u             $ off below about 0.45 V, where di stays at vdd
-xf2 dq1 di2 vdd vdd sg13_lv_pmos w=2u l=0.2u
+xf1 dq2 di1 vdd vdd sg13_lv_pmos w=4u l=0.2u             $ off below about 0.45 V, where di stays at vdd; wide for the gain into dq near 0.6 V
+xf2 dq1 di2 vdd vdd sg13_lv_pmos w=4u l=0.2u
 
 * latch
 * lp and ln start at vdd, held by xlh1/xlh2 while dq is low. The side whose dq rises first lets go
@@ -36,8 +40,8 @@ xf2 dq1 di2 vdd vdd sg13_lv_pmos w=2u l=0.2u
 * are still high and its gates are well on, which is what keeps it fast at slow_cold.
 xlt1 ltail clk ltailmid vss sg13_lv_nmos w=4u l=0.13u
 xlt2 ltailmid en vss vss sg13_lv_nmos w=4u l=0.13u
-xln1 lp ln ltail vss sg13_lv_nmos w=3u l=0.3u            $ long, for a latch offset the preamp gain can hide
-xln2 ln lp ltail vss sg13_lv_nmos w=3u l=0.3u
+xln1 lp ln ltail vss sg13_lv_nmos w=3u l=0.2u            $ longer than minimum for a latch offset the preamp gain can hide; 0.3 um was 80 ps slower at slow
+xln2 ln lp ltail vss sg13_lv_nmos w=3u l=0.2u
 xlp1 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u             $ pulls the winner back up for xdp
 xlp2 ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlh1 lp dq1 vdd vdd sg13_lv_pmos w=6u l=0.13u            $ must outpull the latch until dq rises, or the latch decides alone
