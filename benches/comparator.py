@@ -52,7 +52,8 @@ LETGO_FRACTION = 0.8                       # of vdd; the latch has let go once i
 
 # INPUT CAPACITANCE
 CIN_COMMON_MODES = (0.2, 0.4, 0.6)
-CIN_STEP_MV = 10.0
+CIN_STEP_MV = 20.0
+CIN_SPLIT_MV = 10.0                        # inp above inn throughout, so the latch keeps its side
 CIN_WINDOW = 0.3e-9
 
 
@@ -656,10 +657,11 @@ def run_reset_noise(env):
 # INPUT CAPACITANCE
 
 def cin_deck(env):
-    """Core with ideal inputs, +CIN_STEP_MV apart, clk high from 1 to 6 ns. Each input steps up by
-    CIN_STEP_MV once in the high phase and once in the low phase, the other input's step after it."""
+    """Core with ideal inputs, inp CIN_SPLIT_MV above inn, clk high from 1 to 8 ns. Each input steps
+    up by CIN_STEP_MV once in the high phase and once in the low phase, inp first."""
     vdd = env["vdd"]
     step = CIN_STEP_MV * 1e-3
+    split = CIN_SPLIT_MV * 1e-3
     rise = 100e-12
     p_high, n_high = CIN_STEPS["high"]["inp"], CIN_STEPS["high"]["inn"]
     p_low, n_low = CIN_STEPS["low"]["inp"], CIN_STEPS["low"]["inn"]
@@ -671,10 +673,12 @@ def cin_deck(env):
         f"vdd vdd 0 {vdd}",
         f"vclk clk 0 pwl(0 0 1n 0 {1e-9 + EDGE:.4e} {vdd} {CIN_CLOCK_FALL:.4e} {vdd} {CIN_CLOCK_FALL + EDGE:.4e} 0)",
         f"ven en 0 {vdd}",
-        f"vinp inp 0 pwl(0 {{common+{step / 2}}} {p_high:.4e} {{common+{step / 2}}} {p_high + rise:.4e} "
-        f"{{common+{1.5 * step}}} {p_low:.4e} {{common+{1.5 * step}}} {p_low + rise:.4e} {{common+{2.5 * step}}})",
-        f"vinn inn 0 pwl(0 {{common-{step / 2}}} {n_high:.4e} {{common-{step / 2}}} {n_high + rise:.4e} "
-        f"{{common+{step / 2}}} {n_low:.4e} {{common+{step / 2}}} {n_low + rise:.4e} {{common+{1.5 * step}}})",
+        f"vinp inp 0 pwl(0 {{common+{split / 2}}} {p_high:.4e} {{common+{split / 2}}} {p_high + rise:.4e} "
+        f"{{common+{split / 2 + step}}} {p_low:.4e} {{common+{split / 2 + step}}} {p_low + rise:.4e} "
+        f"{{common+{split / 2 + 2 * step}}})",
+        f"vinn inn 0 pwl(0 {{common-{split / 2}}} {n_high:.4e} {{common-{split / 2}}} {n_high + rise:.4e} "
+        f"{{common-{split / 2 - step}}} {n_low:.4e} {{common-{split / 2 - step}}} {n_low + rise:.4e} "
+        f"{{common-{split / 2 - 2 * step}}})",
         "xdut inp inn clk en setp setn vdd 0 comparator_core",
         "xsetp setp 0 cparasitic c=18f",
         "xsetn setn 0 cparasitic c=18f",
@@ -686,7 +690,7 @@ def cin_deck(env):
         lines += [
             f"alterparam common={common}",
             "reset",
-            f"tran 5p {n_low + 2 * CIN_WINDOW:.4e} 0 5p",
+            f"tran 5p {n_low + 3 * CIN_WINDOW:.4e} 0 5p",
             f"wrdata cin{k}.txt i(vinp) i(vinn)",
         ]
     lines += [".endc", ".end"]
@@ -694,20 +698,21 @@ def cin_deck(env):
 
 
 # the high phase's steps come after the decision has settled
-CIN_CLOCK_FALL = 6e-9
-CIN_STEPS = {"high": {"inp": 4.0e-9, "inn": 4.7e-9}, "low": {"inp": 9.0e-9, "inn": 9.7e-9}}
+CIN_CLOCK_FALL = 8e-9
+CIN_STEPS = {"high": {"inp": 6.0e-9, "inn": 6.7e-9}, "low": {"inp": 11.0e-9, "inn": 11.7e-9}}
 
 
 def step_capacitance(time, current, start, step_v, window):
     """Capacitance that takes the charge of a voltage step starting at start, from the current of
-    its ideal source. The window before the step is the baseline, for leakage and slow drift, and
-    must carry less than a fifth of the step's charge, or the comparator had not settled."""
+    its ideal source. The mean current of a window before the step and of one after it is taken
+    off, for leakage and slow drift, and that drift must carry less than half the step's charge,
+    or the comparator had not settled."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or len(time) < 10 or not np.all(np.isfinite(current)):
         raise ValueError("one current for each time is needed")
-    if step_v == 0 or window <= 0 or start - window < time[0] or start + window > time[-1]:
-        raise ValueError("a nonzero step and a window inside the record are needed")
+    if step_v == 0 or window <= 0 or start - window < time[0] or start + 2 * window > time[-1]:
+        raise ValueError("a nonzero step and windows inside the record are needed")
 
     def charge(begin, end):
         inside = (time > begin) & (time < end)
@@ -716,10 +721,10 @@ def step_capacitance(time, current, start, step_v, window):
 
     # an ngspice source's current flows into its positive node from outside, so the charge it
     # delivers is minus the integral
-    baseline = -charge(start - window, start)
-    delivered = -charge(start, start + window) - baseline
-    if abs(baseline) > 0.2 * abs(delivered):
-        raise ValueError(f"the input current had not settled before the step at {start * 1e9:.2f} ns")
+    drift = -(charge(start - window, start) + charge(start + window, start + 2 * window)) / 2
+    delivered = -charge(start, start + window) - drift
+    if abs(drift) > 0.5 * abs(delivered):
+        raise ValueError(f"the input current had not settled around the step at {start * 1e9:.2f} ns")
     return delivered / step_v
 
 
@@ -984,7 +989,7 @@ def main():
     total, path = total_noise(parts)
     print(f"noise_uv = {1e6 * total:.1f}")
     print(f"noisier path: {path}")
-    print("input capacitance per side from a 10 mV step of each input, clk high settled and clk low:")
+    print(f"input capacitance per side from a {CIN_STEP_MV:g} mV step of each input, clk high settled and clk low:")
     for common, phases in capacitances.items():
         print(f"{common} V: clk high {1e15 * phases['high']:.1f} fF, clk low {1e15 * phases['low']:.1f} fF")
     highest = {phase: max(c[phase] for c in capacitances.values()) for phase in ("high", "low")}

@@ -458,7 +458,7 @@ def test_read_printed_values():
 
 def charging_current(capacitance, start, step=0.01, ramp=0.1e-9, leak=0.0):
     """Current of an ideal source into a capacitor, in ngspice's sign, for a step ramped from start."""
-    time = np.linspace(0, 11e-9, 11001)
+    time = np.linspace(0, 13e-9, 13001)
     current = np.where((time > start) & (time < start + ramp), -capacitance * step / ramp, 0.0)
     return time, current - leak
 
@@ -480,17 +480,17 @@ def test_step_capacitance_refuses_garbled_input():
     with pytest.raises(ValueError):
         bench.step_capacitance(time, current[:-1], 2.5e-9, 0.01, 0.3e-9)
     with pytest.raises(ValueError):
-        bench.step_capacitance(time, current, 10.9e-9, 0.01, 0.3e-9)
+        bench.step_capacitance(time, current, 12.9e-9, 0.01, 0.3e-9)
     with pytest.raises(ValueError):
         bench.step_capacitance(time, current, 2.5e-9, 0.0, 0.3e-9)
 
 
 def test_input_capacitance_takes_the_larger_side_in_either_order(tmp_path):
     for first, second in ((20e-15, 50e-15), (50e-15, 20e-15)):
-        time, high_p = charging_current(first, 4.0e-9)
-        _, high_n = charging_current(second, 4.7e-9)
-        _, low_p = charging_current(second / 2, 9.0e-9)
-        _, low_n = charging_current(first / 2, 9.7e-9)
+        time, high_p = charging_current(first, 6.0e-9)
+        _, high_n = charging_current(second, 6.7e-9)
+        _, low_p = charging_current(second / 2, 11.0e-9)
+        _, low_n = charging_current(first / 2, 11.7e-9)
         np.savetxt(tmp_path / "c.txt", np.column_stack([time, high_p + low_p, high_n + low_n]))
         result = bench.input_capacitance(tmp_path / "c.txt")
         assert result["high"] == pytest.approx(50e-15, rel=0.01)
