@@ -33,3 +33,6 @@ Fix
    where more capacitance on dq and di had only lengthened it. The margin at slow is 6 uV on the
    noise row and 32 ps on the resolve row, and the crossed corner ff_hot_low (ff, 1.08 V, 85 C) is
    16 uV over the 300 uV share.
+
+   This estimate left out the kT/C that reset leaves on dq and di. With it the figures above
+   rose past 300 uV, and the design changed again (``comparator_reset_noise.rst``).

@@ -49,22 +49,27 @@ built yet.
 | edge range, worse channel (ps) | at least 60 | 85.8 | 99.0 | 100.6 | 68.8 | edges (core.toml), extracted |
 | held-sample THD, 23.96 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -76.9 | -76.7 | | thd, extracted |
 | largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.410 | 1.297 | 1.343 | 1.513 | soa, extracted |
-| comparator, 1 mV resolved (ns) | at most 1.0 | 0.588 | 0.968 | 0.917 | 0.403 | comparator, schematic |
-| comparator noise, .noise estimate (uV rms) | at most 300 (project row) | 287 | 294 | 242 | 288 | comparator |
-| comparator supply power at 400 MHz (uW) | printed | 216 | 170 | 168 | 268 | comparator |
+| comparator, 1 mV resolved (ns) | at most 1.0 | 0.547 | 0.889 | 0.960 | 0.374 | comparator, schematic |
+| comparator noise, estimate with reset kT/C (uV rms) | at most 300 (project row) | 276 | 284 | 236 | 279 | comparator |
+| comparator input capacitance a side, clk low (fF) | printed, about 22 for the 3% Cp budget | 42.3 | 41.7 | 42.0 | 42.9 | comparator |
+| comparator input capacitance a side, clk high (fF) | printed, about 22 for the 3% Cp budget | 96.5 | 84.9 | 85.2 | 105.2 | comparator |
+| comparator supply power at 400 MHz (uW) | printed | 243 | 195 | 194 | 295 | comparator |
 | bit latches not holding their decision, two whole conversions | 0 (project row) | 0 | 0 | 0 | 0 | comparator |
 | reference error at the decisions (LSB) | at most 0.25 (project row) | 0.072 | 0.030 | 0.032 | 0.099 | settling, schematic |
 | DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0001 | 0.0014 | 0.0019 | 0.0001 | settling |
 | DAC error, decisions 8 to 11 (LSB) | at most 0.2 (project row) | 0.0003 | 0.0003 | 0.0003 | 0.0002 | settling |
 | decision budget over redundancy | at most 0.9 (project row) | 0.684 | 0.684 | 0.684 | 0.684 | settling |
 
+The comparator's rows, here and below, come from `signoff sim signoff/adc.toml comparator` of
+commit b55b486 at the four corners and with 20 samples at typ, not from the clean-clone run.
+
 Mismatch figures, 20 fixed-seed samples at typ:
 
 | Figure | Limit | Result | Bench, netlist |
 |---|---|---|---|
-| comparator offset at decision 11's common mode, one sigma | reported | 3.52 mV | comparator, schematic |
-| largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.113 | comparator |
-| largest offset change, decisions 8 to 11 | at most 0.15 LSB (project row) | 0.026 LSB | comparator |
+| comparator offset at decision 11's common mode, one sigma | reported | 5.59 mV | comparator, schematic |
+| largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.110 | comparator |
+| largest offset change, decisions 8 to 11 | at most 0.1 LSB (project row) | 0.051 LSB | comparator |
 | skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -1.08 ps, sigma 4.99 ps, 3 sigma -16.05 to +13.89 ps (missed) | skew, extracted |
 | MSB weight, one sigma | reported | 0.117 units | capdac_weights, schematic |
 
@@ -84,6 +89,16 @@ Mismatch figures, 20 fixed-seed samples at typ:
   plates now carry more of the comparator's kickback. The side whose bottom plates are held at vref
   by the weaker PMOS moves further, so the kick becomes a differential input that follows the
   input and shows mostly as gain (1.05 in place of 1.02).
+- The comparator's noise estimate now counts the kT/C that reset leaves on its preamp outputs,
+  which first put it 16 uV over its row at typ. The PMOS pair is now 0.13 um long, capacitors on
+  dq and di lengthen the integrations and a wider fold raises the gain near 0.6 V
+  (`doc/failures/comparator_reset_noise.rst`). Its input still holds about 42 fF a side with clk
+  low and up to 105 fF with clk high, against the 22 fF that the 3% Cp budget leaves it. No sizing
+  tried met both that and the noise row, and a unit of 1.47 to 2.18 um would
+  (`doc/failures/comparator_input_capacitance.rst`).
+- The two sides of a bit latch share their selecting device, so a latch holds 13 MOS. The adc
+  bench's time did not move (823 and 825 CPU-seconds at typ, alone), because what costs time is what
+  the decisions set in motion, not the idle latches (`doc/failures/adc_bench_bit_latch.rst`).
 - The trim covers 50 ps of injected skew plus the skew's 3 sigma if its range either side of code
   32 is at least 66.1 ps at its shortest corner, and it is 68.8 ps at fast. The skew row itself is
   missed in the clean-clone run (3 sigma -16.05 to +13.89 ps), where earlier netlists of the same
@@ -171,7 +186,7 @@ the unmoved DAC bit means.
 | Cell | File | Contents |
 |---|---|---|
 | sampling_core | `circuit/sampling_core.sp` | includes `clock_buffer.sp`, `retimer.sp`, `trim_bias.sp`, `delay_trim.sp` and `boot_switch.sp`: clock buffer, two retimers, two 6-bit delay trims with a shared rppd bias, four bootstrapped switches in isolated wells; drawn by `layout/sampling_core.tcl` |
-| comparator | `circuit/comparator.sp` | includes `comparator_core.sp` and `bit_latch.sp`: PMOS signal path with a folded NMOS pair for the high common mode, a balanced latch with a differential detector, clock gate, eleven 14-MOS bit latches |
+| comparator | `circuit/comparator.sp` | includes `comparator_core.sp` and `bit_latch.sp`: PMOS signal path with a folded NMOS pair for the high common mode, a balanced latch with a differential detector, clock gate, eleven 13-MOS bit latches |
 | capdac | `circuit/capdac.sp` | 512 unit cap_cmim a side (ten sub-binary weights and a dummy), each unit its own instance with mm_ok=1; written by `tools/gen_capdac.py` |
 | dac_driver | `circuit/dac_driver.sp` | bottom-plate inverter between vref and vss, sized per weight |
 | logic_buffer | `circuit/logic_buffer.sp` | one inverter between each inverting logic bridge and its analog pin |
