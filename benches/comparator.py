@@ -48,6 +48,9 @@ NOISE_COMMON_MODES = {"pmos": 0.2, "nmos": 0.6}
 BOLTZMANN = 1.380649e-23
 GAIN_STEP_MV = 1.0                         # differential input of the gain runs, both signs
 INJECTED_CHARGE = 30e-18                   # differential charge on di1/di2 after reset, about 2 mV
+INJECTION_START = 1.06e-9                  # once the reset PMOS are off, the clock edge being at 1 ns
+INJECTION_LENGTH = 10e-12
+INJECTION_READ = INJECTION_START + INJECTION_LENGTH + 5e-12
 LETGO_FRACTION = 0.8                       # of vdd; the latch has let go once its common mode is below this
 
 # INPUT CAPACITANCE
@@ -517,7 +520,7 @@ def gain_deck(env, common):
     differential charge of both signs put on di1/di2 just after their reset lets go."""
     vdd = env["vdd"]
     half = GAIN_STEP_MV * 1e-3 / 2
-    pulse = INJECTED_CHARGE / 10e-12
+    pulse = INJECTED_CHARGE / INJECTION_LENGTH
     lines = [
         "* comparator preamp gain at latch takeover",
         f'.include "{env["header"]}"',
@@ -531,9 +534,9 @@ def gain_deck(env, common):
         "xdut dq1 dq2 di1 di2 inp inn clk en setp setn vdd 0 comparator_probe",
         "xsetp setp 0 cparasitic c=18f",
         "xsetn setn 0 cparasitic c=18f",
-        "* 10 ps of current into di1 and out of di2 once clk is high",
-        f"iinject1 0 di1 pulse(0 {{charge*{pulse}}} 1.06n 1p 1p 10p 1)",
-        f"iinject2 di2 0 pulse(0 {{charge*{pulse}}} 1.06n 1p 1p 10p 1)",
+        "* current into di1 and out of di2 once clk is high",
+        f"iinject1 0 di1 pulse(0 {{charge*{pulse}}} {INJECTION_START:.4e} 1p 1p {INJECTION_LENGTH:.4e} 1)",
+        f"iinject2 di2 0 pulse(0 {{charge*{pulse}}} {INJECTION_START:.4e} 1p 1p {INJECTION_LENGTH:.4e} 1)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -643,7 +646,7 @@ def run_reset_noise(env):
             source = env["folder"] / f"gain{k}.txt"
             records.append(np.loadtxt(source))
             source.rename(env["folder"] / f"gain_{path}{k}.txt")
-        gain, transfer = takeover_gains(*records, GAIN_STEP_MV * 1e-3, 1.075e-9, env["vdd"])
+        gain, transfer = takeover_gains(*records, GAIN_STEP_MV * 1e-3, INJECTION_READ, env["vdd"])
         dq_caps = (caps["cap_dq1"], caps["cap_dq2"])
         di_caps = (caps["cap_di1"], caps["cap_di2"])
         results[path] = {
