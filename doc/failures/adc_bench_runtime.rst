@@ -34,8 +34,8 @@ Open point
    (18 to 20 CPU-minutes), still
    over the budget. The 22 bit latches are 58% of the MOS, so a leaner latch is the largest lever
    left. A faster settling of the trim bias would save up to 100 ns of the 500 ns run.
-   A 13-MOS latch later saved nothing measurable, and removing the latches' keepers saved nothing
-   either, so their device count is not the lever (``adc_bench_bit_latch.rst``).
+   A 13-MOS latch later saved nothing that a whole run shows, and removing all four keepers of
+   every latch saved 7%, so their device count is not the lever (``adc_bench_bit_latch.rst``).
 
 Drawn core
    Once the sampling core was simulated as extracted, the adc, trim and thd benches took 22 to 27

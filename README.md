@@ -97,8 +97,10 @@ Mismatch figures, 20 fixed-seed samples at typ:
   tried met both that and the noise row, and a unit of 1.47 to 2.18 um would
   (`doc/failures/comparator_input_capacitance.rst`).
 - The two sides of a bit latch share their selecting device, so a latch holds 13 MOS. The adc
-  bench's time did not move (823 and 825 CPU-seconds at typ, alone), because what costs time is what
-  the decisions set in motion, not the idle latches (`doc/failures/adc_bench_bit_latch.rst`).
+  bench's time did not move beyond the spread of this shared machine (823 and 825 CPU-seconds at
+  typ). Paired runs show that the latches' devices cost about 0.1% of the time each, and that most
+  of their share is the DAC switching that the decisions start (`doc/failures/adc_bench_bit_latch.rst`).
+  With the new comparator the adc bench gave 0.244 LSB and a gain of 1.046 at typ (b55b486).
 - The trim covers 50 ps of injected skew plus the skew's 3 sigma if its range either side of code
   32 is at least 66.1 ps at its shortest corner, and it is 68.8 ps at fast. The skew row itself is
   missed in the clean-clone run (3 sigma -16.05 to +13.89 ps), where earlier netlists of the same
