@@ -18,7 +18,9 @@ How it is measured
 
    The adc bench's gain of 1.0499 at typ matches the clk low figure. 46.9 fF and about 9 fF of
    switch and wiring on 1110 fF give 1.050, because the gate charge that a high phase takes is
-   returned when the comparator resets, before the next decision.
+   returned when the comparator resets, before the next decision. With the kept design below
+   (42.3 fF) the adc bench gave 1.046 at typ, as the same sum predicts (``signoff sim
+   signoff/adc.toml adc --corner typ`` of b55b486, core extracted).
 
 Attempts
    The figures are from the bench's own functions at slow, run outside signoff, schematic.
