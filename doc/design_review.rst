@@ -5,9 +5,12 @@ The plan was read before any design work by reviewers who had no part in it and 
 specification and the plan. A second reading of the plan added cases C1 to C4. The first whole
 circuit was then read block by block in the same way (F1 to F9 and the minor points MF1 to MF9),
 and the plan repaired after it was read once more by a reviewer given only the specification and
-the repaired plan (P1 to P5). That last reading is the review of the architecture change that
-brought eleven decisions with sub-binary weights, a reference pin for each channel and the clock
-path's own supply pin.
+the repaired plan (P1 to P5). That reading is the review of the architecture change that brought
+eleven decisions with sub-binary weights, a reference pin for each channel and the clock path's own
+supply pin. The converter with its sampling core drawn and extracted was read in three parts (the
+drawn core, the conversion path, and the benches with their rows and CI), which gave G1 to G7 and
+the minor points MG1 to MG5, and the plan with those fixes folded in was read once more by hand
+against its budgets (H1 to H5).
 
 Each row names the failing case, its severity, the fix, and the test or run that covers it now or
 the part of the plan that will. "Planned" means the covering part is not built yet and stands in
@@ -280,3 +283,118 @@ the part of the plan that will. "Planned" means the covering part is not built y
        dominant tone, and a record holding anything but numbers is refused.
      - ``tests/test_skew.py`` refusal cases ``white_noise_4lsb``, ``white_noise_40lsb`` and
        ``text_among_codes``.
+   * - G1
+     - Channel A reached every shared pin through 575 um of 0.3 um Metal4 with single vias. With
+       resistance extracted the switch gates' A - B difference was +140.9 ps (typ, code 32), against
+       -1.6 ps capacitance-only, and A's input straps added 183 to 232 ps of track lag.
+     - serious
+     - Every shared pin on the mirror axis, each channel fed by its own mirrored strap, wide and
+       with via arrays, each channel's own vddc decoupling beside it.
+     - ``make rc`` (outside CI): the edges bench on the core extracted with resistance, A - B
+       beside the capacitance-only figure, and each switch's input resistance
+       (``doc/sampling_core_layout.rst``); the edges bench in CI.
+   * - G2
+     - The wells' junctions were in no simulation (70 to 93 fF on each bootstrap node), and the
+       schematic stand-in named by the 'tool:' row did not run.
+     - serious
+     - ``make pex`` also writes the wells view, the merged extracted core with the isolbox lines
+       added back at their drawn sizes, a cell of its own.
+     - ``switch_soa`` on the wells view alone at every corner; ``thd_wells``, ``held_drift`` and
+       ``held_drift_late`` at slow and slow_cold; ``tests/test_wells_view.py`` (the drawn wells
+       against the schematic's sizes).
+   * - G3
+     - The span was 1.52 Vpp (gain 1.049 to 1.054), and the span row (gain at least 0.97) could not
+       fail; the settling and capdac_weights benches booked 25 fF.
+     - serious
+     - A span row of gain at most 1.031 and a row on the two channels' Cp; the real top-plate load
+       in the settling and capdac_weights benches; the comparator's input capacitance printed.
+     - ``span_max`` and ``cp_match`` (adc bench, every corner); ``comparator.cin_ff``; the settling
+       and capdac_weights benches carry a comparator core and the extracted switch and wiring.
+       ``span_max`` is missed (gain 1.046 at typ): the comparator holds 42 fF a side after three
+       recorded attempts (``doc/failures/comparator_input_capacitance.rst``), and the larger unit
+       that would hold it is not built.
+   * - G4
+     - The moving input coupled onto the held plates (4.45 and 4.18 fF of wiring), 1.9 LSB from
+       decision 8 at 24 MHz, and no budget term held it.
+     - serious
+     - Cross-coupled off dummies and shielded stubs; the drift booked like the reference error.
+     - ``held_drift`` (0.1 of redundancy, decisions 1 to 7) and ``held_drift_late`` (0.15 LSB),
+       thd bench on the wells view; both missed until the dummies are drawn
+       (``doc/failures/held_input_drift.rst``).
+   * - G5
+     - The 1.14 um capdac unit has 1.2996 um2, under the 1.30 um2 of MIM.f.
+     - serious
+     - A 1.15 um unit; the generator refuses a smaller one.
+     - ``tools/gen_capdac.py``; ``tests/test_logic.py::test_generator_refuses_a_unit_under_the_mim_area``.
+   * - G6
+     - The comparator's noise estimate left out the kT/C left on its integrating nodes at reset.
+     - serious
+     - The reset kT/C of dq and di, with capacitances and the preamp's gain at latch takeover
+       from simulation, added to the .noise estimate.
+     - ``comparator_noise`` (276 to 284 uV with the reset noise, comparator bench at every
+       corner); ``doc/failures/comparator_reset_noise.rst``.
+   * - G7
+     - CI took 230.6 CPU-minutes, not the 181 that the README stated, and the core was drawn and
+       extracted twice.
+     - serious
+     - .ci/run prints its own wall time and CPU-minutes; the core is built once; the comparator
+       fault aims at a row at typical alone.
+     - The closing line of ``.ci/run``; ``comparator_resolve_typ`` as the fault's row; the
+       Makefile's file targets for the core.
+   * - MG1
+     - The skew before trim is judged on the merged netlist, whose one width offset per device is
+       pessimistic, on 20 samples.
+     - minor
+     - None yet; the skew row and its samples move to the model bench's runs.
+     - ``edge_skew``; planned with the model bench.
+   * - MG2
+     - The layout note quoted an old skew sigma, and the layout picture had no scale, block names
+       or pins.
+     - minor
+     - Figures from the run that made them; a labelled picture.
+     - ``doc/sampling_core_layout.rst`` and its picture.
+   * - MG3
+     - The comparator fault reran the resolve row at four corners.
+     - minor
+     - A project row at typical alone with the locked limit.
+     - ``comparator_resolve_typ``.
+   * - MG4
+     - ``make crossed`` ignored each run's exit status, and .ci/run did not check for patch.
+     - minor
+     - The target fails on a failed run; .ci/run installs make and patch if missing and checks
+       every tool it calls.
+     - ``make crossed`` (``doc/crossed_corners.rst``); ``.ci/run``.
+   * - MG5
+     - The procedure still stops on a damped move.
+     - minor
+     - One last undamped move (P3).
+     - planned with the production command line.
+   * - H1
+     - The booked shares of decisions 1 to 7 added up to 0.9 before noise, 1.28 of redundancy at
+       decision 7.
+     - serious
+     - DAC and reference errors enter as measured; offset change 0.3, coupling 0.1 and 4 sigma of
+       300 uV as booked.
+     - ``decision_budget`` (0.784 to 0.785 at every corner, settling bench).
+   * - H2
+     - The rows of decisions 8 to 11 spent 0.75 LSB against their 0.5.
+     - serious
+     - Offset change 0.1, DAC error 0.15, reference error 0.1 and coupling 0.15 LSB.
+     - ``comparator_late_offset`` (0.1 LSB), ``dac_settling_late`` (0.15 LSB),
+       ``reference_error_late`` (0.1 LSB), ``held_drift_late`` (0.15 LSB).
+   * - H3
+     - The feedthrough dummies and shields spend part of the 33 fF Cp budget.
+     - serious
+     - Cp counts them.
+     - ``span_max`` reads the whole Cp from the converter's gain.
+   * - H4
+     - Smaller input pairs alone cannot hold the 300 uV noise row.
+     - serious
+     - Shorter pairs, more preamp gain, or a larger unit.
+     - ``comparator_noise``, ``comparator_resolve``, ``span_max``; the three attempts in
+       ``doc/failures/comparator_input_capacitance.rst``.
+   * - H5
+     - The CPU table added up to 201, not 190.
+     - serious
+     - soa on the wells view only; skew and capdac weights from the model bench's runs.
+     - The closing line of ``.ci/run``; skew and weights planned with the model bench.
