@@ -200,7 +200,7 @@ proc row_block {cell devices low middle high} {
                 }
                 rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.18}] \
                     [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.18}]
-                set ends($side,$net) [list [tcl::mathfunc::min {*}$xs] $y]
+                set ends($side,$net) [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs]]
             }
         }
     }
@@ -368,6 +368,13 @@ proc stack {x y layers} {
         rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
+# a block of cuts between two metals, both drawn over it
+proc vias {layer x1 y1 x2 y2} {
+    set index [string index $layer end]
+    rect m$index $x1 $y1 $x2 $y2
+    rect m[expr {$index + 1}] $x1 $y1 $x2 $y2
+    rect $layer [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
 proc riser_to {net x y} {
     global ends
     lassign $ends(riser,$net) rx ry
@@ -482,6 +489,98 @@ foreach side {p n} offset {-3 3} depth {3 4.4} {
     riser_to ct_$side $cap_x $pad_y
 }
 
+# FEEDS
+# Every shared net enters the channel at the mirror axis, x = -half_gap here, on
+# straps of its own, so that channel A's wiring is exactly channel B's, resistance
+# included. The inputs run below the row, where no clock or edge net lies, with
+# the vss strap between them and the row. At the axis they cross the clock
+# buffer's and bias risers over a Metal4 vss shield.
+set half_gap 14
+set axis [expr {-$half_gap}]
+set vss_low -36
+set vss_y -33
+set vddc_y 66.8
+set vss_spine {-6.5 -2.5}
+lassign $vss_spine spine_left spine_right
+
+# inputs: Metal5 from the axis, Metal4 beside it, a Metal3 riser to each switch's track
+set input_x {}
+foreach net {vinp vinn} y1 {-44 -52} y2 {-37 -45} {
+    lassign $ends(low,$net) first y last
+    set x [expr {($first + $last) / 2.0}]
+    lappend input_x $x
+    set input_y($net) [expr {($y1 + $y2) / 2.0}]
+    rect m5 $axis $y1 [expr {$x + 1.5}] $y2
+    rect m4 [expr {$spine_right + 1}] $y1 [expr {$x + 1.5}] $y2
+    vias via4 [expr {$spine_right + 1}] $y1 [expr {$spine_right + 4}] $y2
+    vias via4 [expr {$x - 6}] $y1 [expr {$x - 2}] $y2
+    rect m3 [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] [expr {$y + 0.18}]
+    vias via3 [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] $y2
+    rect via2 [expr {$x - 1.4}] [expr {$y - 0.13}] [expr {$x + 1.4}] [expr {$y + 0.13}]
+}
+
+# vss: Metal2 under the whole row, Metal3 beside the input risers, a spine up the
+# axis to the decoupling, and the shield
+rect m2 $axis $vss_low $right $low_y
+set x $spine_left
+foreach riser [concat $input_x $right] {
+    set end [expr {$riser == $right ? $right : $riser - 2.2}]
+    rect m3 $x $vss_low $end [expr {$low_y - 0.4}]
+    rect via2 [expr {$x + 0.5}] [expr {$vss_y - 0.4}] [expr {$end - 0.5}] [expr {$vss_y + 0.4}]
+    set x [expr {$riser + 2.2}]
+}
+rect m4 $axis -53 $spine_right -36.5
+vias via3 $spine_left -53 $spine_right -36.5
+
+# vddc: Metal2 and Metal4 along the top of the row, joined where no riser stands
+set vddc_top 68.4
+rect m2 $axis $high_y $right $vddc_top
+rect m4 $axis [expr {$high_y + 0.2}] $right $vddc_top
+foreach {x1 x2} {2 110 180 236 252 316} {
+    rect m3 $x1 65.5 $x2 68.2
+    rect via2 [expr {$x1 + 0.1}] 65.7 [expr {$x2 - 0.1}] 66.4
+    rect via3 [expr {$x1 + 0.1}] 67.3 [expr {$x2 - 0.1}] 68.0
+}
+
+# DECOUPLING
+# Four 30 um MIMs, the kit's largest, under one Metal5 sheet on vss and one
+# TopMetal1 sheet on vddc. The sheet's TopVia1 row lands on the vddc strap right
+# below, and its Metal5 reaches the vss spine at the axis.
+set decap_x 45
+set decap_y 104.5
+set pitch_cap 32.5
+foreach dx {-1 1} {
+    foreach dy {-1 1} {
+        cap xdc[expr {$dx > 0}][expr {$dy > 0}] [expr {$decap_x + $dx * $pitch_cap / 2}] \
+            [expr {$decap_y + $dy * $pitch_cap / 2}] 30
+    }
+}
+set plate [expr {$pitch_cap / 2 + 15.6}]
+rect m5 [expr {$decap_x - $plate}] [expr {$decap_y - $plate}] [expr {$decap_x + $plate}] [expr {$decap_y + $plate}]
+rect m6 [expr {$decap_x - $plate + 1}] [expr {$decap_y - $plate + 1}] [expr {$decap_x + $plate - 1}] [expr {$decap_y + $plate - 1}]
+rect m6 19.5 69 70.5 [expr {$decap_y - $plate + 2}]
+rect m5 20 68.9 70 71.3
+rect via5 20.3 70.49 69.7 71.11
+rect m4 20 $high_y 70 71.3
+rect via4 20.3 69.1 69.7 69.8
+rect m5 $spine_left [expr {$decap_y - 3}] [expr {$decap_x - $plate + 0.5}] [expr {$decap_y + 3}]
+vias via3 $spine_left [expr {$decap_y - 3}] $spine_right $decap_y
+vias via4 $spine_left $decap_y $spine_right [expr {$decap_y + 3}]
+rect m3 $spine_left $vss_low $spine_right $decap_y
+
+# vdd: the switches' riser widened above the boot capacitors, then Metal4 and
+# Metal5 along the top to the axis
+set vdd_top [expr {$high_y + 85}]
+lassign $ends(riser,vdd) x y
+rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 70
+rect m3 [expr {$x - 0.15}] 70 [expr {$x + 1.85}] [expr {$vdd_top + 2}]
+rect m4 $axis [expr {$vdd_top - 2}] [expr {$x + 1.85}] [expr {$vdd_top + 2}]
+vias via3 [expr {$x - 0.15}] [expr {$vdd_top - 2}] [expr {$x + 1.85}] [expr {$vdd_top + 2}]
+foreach x1 [list $axis [expr {$x - 10}]] {
+    vias via4 $x1 [expr {$vdd_top - 2}] [expr {$x1 + 8}] [expr {$vdd_top + 2}]
+}
+rect m5 $axis [expr {$vdd_top - 2}] [expr {$x + 1.85}] [expr {$vdd_top + 2}]
+
 array set channel_end [array get ends]
 
 # CLOCK BUFFER AND TRIM BIAS
@@ -542,10 +641,10 @@ foreach {name size top bottom offset} {xcn 26 vbn vss 8 xcp 4 vbp vddc 30} {
 # TOP LEVEL
 # Channel B is the channel cell as drawn, channel A its mirror image about x = 0.
 # The clock buffer and bias sit below, with the clock buffer's output riser on
-# the axis, so that clkr splits there into two equal wires.
+# the axis, so that clkr splits there into two equal wires. The space between
+# them and the row is left to the channels' input and vss straps.
 array set centre_end [array get ends]
 load sampling_core
-set half_gap 8
 box 0 0 0 0
 getcell channel child 0 0 parent $half_gap 0
 identify channel_b
@@ -556,7 +655,7 @@ select clear
 lassign $extent channel_right channel_low channel_high
 lassign $centre_end(riser,clkr) clock_x clock_y
 set centre_x [expr {-$clock_x}]
-set centre_y [expr {$channel_low - 6 - ([lindex $centre_extent 2] + 75)}]
+set centre_y [expr {$channel_low - 31 - ([lindex $centre_extent 2] + 75)}]
 box 0 0 0 0
 getcell centre child 0 0 parent $centre_x $centre_y
 identify centre
@@ -579,12 +678,20 @@ proc link {side net} {
     rect m4 [expr {$a + 0.6}] [expr {$y - 0.15}] [expr {$b - 0.6}] [expr {$y + 0.15}]
     return $y
 }
-proc from_centre {net y} {
+# A riser of the centre up to y, stepped onto the axis at the height jog if one is given
+proc from_centre {net y vias {jog ""}} {
     global centre_end centre_x centre_y
     lassign $centre_end(riser,$net) x top
     set x [expr {$centre_x + $x}]
-    rect m3 [expr {$x - 0.15}] [expr {$centre_y + $top}] [expr {$x + 0.15}] $y
-    stack $x $y via3
+    set start [expr {$centre_y + $top}]
+    if {$jog ne ""} {
+        rect m3 [expr {$x - 0.15}] $start [expr {$x + 0.15}] $jog
+        rect m3 -0.15 [expr {$jog - 0.15}] [expr {$x + 0.15}] [expr {$jog + 0.15}]
+        set x 0
+        set start $jog
+    }
+    rect m3 [expr {$x - 0.15}] $start [expr {$x + 0.15}] $y
+    stack $x $y $vias
 }
 proc port {name x y layer} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -593,23 +700,17 @@ proc port {name x y layer} {
 }
 
 # shared nets
-foreach {side net} {middle clkr middle vbn middle vbp low vss high vddc} {
-    from_centre $net [link $side $net]
-}
-link low vinp
-link low vinn
-lassign $channel_end(riser,vdd) x y
-set top [expr {$channel_high + 85}]
-foreach end [list [expr {-$half_gap - $x}] [expr {$half_gap + $x}]] {
-    rect m3 [expr {$end - 0.15}] $y [expr {$end + 0.15}] $top
-    stack $end $top via3
-}
-rect m4 [expr {-$half_gap - $x}] [expr {$top - 0.3}] [expr {$half_gap + $x}] [expr {$top + 0.3}]
+# The bias lines step onto the axis above the clock's riser, so that both
+# channels' halves of them start at x = 0 too.
+from_centre clkr [link middle clkr] via3
+from_centre vbn [link middle vbn] via3 12.5
+from_centre vbp [link middle vbp] via3 16.3
+from_centre vss $vss_y via2
+from_centre vddc $vddc_y {via2 via3}
 
 # PORTS
 set ports {track_a a low track track_b b low track phia a middle phi phib b middle phi
-    topap a low topp topan a low topn topbp b low topp topbn b low topn
-    vinp b low vinp vinn b low vinn vss b low vss vddc b high vddc}
+    topap a low topp topan a low topn topbp b low topp topbn b low topn}
 foreach {name half side net} $ports {
     lassign [channel_point $side $net] a b y
     port $name [set $half] $y m2
@@ -619,11 +720,18 @@ foreach {bit row} {0 7 1 7 2 7 3 6 4 4 5 0} {
     port ta$bit [expr {-$half_gap - $x + 0.15}] $y m1
     port tb$bit [expr {$half_gap + $x - 0.15}] $y m1
 }
-foreach {name side} {clk_in middle clkb low} {
-    lassign $centre_end($side,$name) x y
-    port $name [expr {$centre_x + $x}] [expr {$centre_y + $y}] m2
+lassign $centre_end(low,clkb) x y
+port clkb [expr {$centre_x + $x}] [expr {$centre_y + $y}] m2
+lassign $centre_end(middle,clk_in) x y
+set y [expr {$centre_y + $y}]
+rect m2 [expr {$centre_x + $x}] [expr {$y - 0.18}] 0.15 [expr {$y + 0.18}]
+port clk_in 0 $y m2
+foreach net {vinp vinn} {
+    port $net 0 $input_y($net) m5
 }
-port vdd 0 $top m4
+port vss 0 $vss_y m2
+port vddc 0 $vddc_y m4
+port vdd 0 $vdd_top m4
 
 select top cell
 gds write $out/sampling_core_magic.gds
