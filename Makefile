@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/adc.toml
 BUILD := build
 
-.PHONY: setup all logic capdac layout pex test adc settling crossed signoff clean
+.PHONY: setup all logic capdac layout pex rc test adc settling crossed signoff clean
 
 all: logic capdac layout pex
 
@@ -31,6 +31,27 @@ layout:
 pex: layout
 	signoff extract signoff/core.toml sampling_core
 	$(PYTHON) tools/merge_parallel.py build/extracted/sampling_core.spice $(BUILD)/layout/sampling_core_pex.sp
+
+# Outside CI: the edges bench at typ and fast on the core extracted with resistance, as drawn and
+# flipped about the axis, beside the capacitance-only extraction, and each switch's input
+# resistance from its pin. The range row may miss on the resistive netlists, which CI does not
+# judge; a run that gives no figure fails.
+RC := $(BUILD)/rc
+
+rc: layout
+	mkdir -p $(RC)
+	$(PYTHON) tools/rc_compare.py mirror $(BUILD)/layout/sampling_core.gds $(RC)/sampling_core_mirrored.gds
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/core.toml > $(RC)/core.toml
+	sed 's|^layout = .*|layout = "$(RC)/sampling_core_mirrored.gds"|' $(RC)/core.toml > $(RC)/core_mirrored.toml
+	grep -q '^parasitics = "rc"$$' $(RC)/core.toml
+	grep -q 'sampling_core_mirrored.gds' $(RC)/core_mirrored.toml
+	signoff sim signoff/core.toml edges --corner typ,fast -j 2 --out $(RC)/c > $(RC)/c.log
+	signoff sim $(RC)/core.toml edges --corner typ,fast -j 2 --out $(RC)/rc > $(RC)/rc.log \
+	  || grep -q '^row edge_range, missed' $(RC)/rc.log
+	signoff sim $(RC)/core_mirrored.toml edges --corner typ,fast -j 2 --out $(RC)/mirrored > $(RC)/mirrored.log \
+	  || grep -q '^row edge_range, missed' $(RC)/mirrored.log
+	$(PYTHON) tools/rc_compare.py report $(RC)/c.log $(RC)/rc.log $(RC)/mirrored.log \
+	  $(RC)/rc/netlists/sampling_core.spice
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -96,7 +96,8 @@ let range_ps = 1e12*(range_a + range_b - abs(range_a - range_b))/2
 let range_a_ps = 1e12*range_a
 let range_b_ps = 1e12*range_b
 let skew_ps = 1e12*(delay_a[1] - delay_b[1])
-print range_ps range_a_ps range_b_ps skew_ps
+let gate_skew_ps = 1e12*(gate_a[1] - gate_b[1])
+print range_ps range_a_ps range_b_ps skew_ps gate_skew_ps
 
 * DELAYS AT CODES 0, 32 AND 63
 let phia_0_ps = 1e12*delay_a[0]
