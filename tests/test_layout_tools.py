@@ -89,3 +89,19 @@ def test_picture_of_nothing_fails(tmp_path):
     _write(tmp_path / "empty.gds", {})
     with pytest.raises(ValueError):
         plot_layout.plot(str(tmp_path / "empty.gds"), str(tmp_path / "out.png"))
+
+
+def test_scale_bar_is_a_round_fifth_at_most():
+    assert plot_layout.scale_length(680) == 100
+    assert plot_layout.scale_length(400) == 50
+    assert plot_layout.scale_length(9.9) == 1
+    with pytest.raises(ValueError):
+        plot_layout.scale_length(0)
+
+
+def test_block_names_are_read_with_their_place():
+    assert plot_layout.block("channel A@-170,20.5") == ("channel A", -170.0, 20.5)
+    with pytest.raises(ValueError):
+        plot_layout.block("channel A@-170")
+    with pytest.raises(ValueError):
+        plot_layout.block("@1,2")
