@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/adc.toml
 BUILD := build
 
-.PHONY: setup all logic capdac layout pex rc test adc settling crossed signoff clean
+.PHONY: setup all logic capdac layout pex rc picture test adc settling crossed signoff clean
 
 all: logic capdac layout pex
 
@@ -52,6 +52,14 @@ rc: layout
 	  || grep -q '^row edge_range, missed' $(RC)/mirrored.log
 	$(PYTHON) tools/rc_compare.py report $(RC)/c.log $(RC)/rc.log $(RC)/mirrored.log \
 	  $(RC)/rc/netlists/sampling_core.spice
+
+# the layout note's picture, with the blocks named where they are drawn (um)
+picture: layout
+	$(PYTHON) tools/plot_layout.py $(BUILD)/layout/sampling_core.gds doc/sampling_core_layout.png \
+	  --block "channel A@-200,-90" --block "channel B@160,-90" --block "retimer@-60,28" \
+	  --block "delay trim@-140,28" --block "switches p@-235,28" --block "switches n@-312,28" \
+	  --block "trim bank@-175,142" --block "decoupling@-75,104" --block "boot capacitors@-285,100" \
+	  --block "clock buffer@-75,-150" --block "trim bias@45,-100"
 
 test: all
 	$(PYTHON) -m pytest -q tests

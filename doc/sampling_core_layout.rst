@@ -14,40 +14,84 @@ Floorplan
 - Each switch's phi_late has an empty track on both sides and a riser of its own, because the nets that rise beside it at the sampling edge lifted it past vddc (failures/sampling_core_extracted_soa.rst).
 - The trim bank lies above the delay trim. The lower plates of its 63 units form one Metal5 sheet, the trim node. Each unit's upper plate has a TopMetal1 pad of its own that drops through a hole in the sheet to its own 0.3 um switch, and a TopMetal1 grid on the trim node runs between the pads, so every unit sees the same surroundings and no bank's weight depends on its neighbours. Dummy switches close each row. The boot capacitors lie above their switches.
 - xs and xin with xk share one isolated p-well, and the cascode xc has its own, each with a dummy at both ends and a tap. xtop and xch share an n-well tied to ct.
-- The clock buffer and the trim bias (its 18.5 kohm rppd resistor, the 1 pF and 25 fF capacitors) sit below the axis.
+- The clock buffer and the trim bias (its 18.5 kohm rppd resistor, the 1 pF and 25 fF capacitors) sit below the axis, under the input straps.
+
+Feeds and decoupling
+--------------------
+
+Every shared pin sits on the axis, and each channel reaches it through straps of its own that are drawn in the channel cell and end at the axis. Channel A's feeds are therefore the exact mirror of channel B's, resistance included, and the two halves of each strap meet only at the pin.
+
+- The inputs run below the row, where no clock or edge net lies, in Metal5 with Metal4 beside it (7 um wide), and rise to each switch's input track on a 3 um Metal3 riser. The vss strap lies between them and the row.
+- At the axis the input straps cross the risers of clkr, vbn, vbp and vddc from the clock buffer. A Metal4 sheet on vss lies between them there.
+- vss is a 6.2 um Metal2 strap under the whole row, merged with the row's vss track, with Metal3 beside the input risers. A 4 um Metal3 spine runs up beside the axis to the decoupling.
+- vddc is a 3.3 um Metal2 and Metal4 strap along the top of the row, joined by via rows wherever no riser stands. vdd runs 4 um wide in Metal4 and Metal5 along the top of the core to the switches' riser, which is 2 um wide from just above the row.
+- The bias lines step from the trim bias's risers onto the axis above the clock's riser, so both channels' halves of vbn and vbp start at x = 0 as well.
+- Each channel has 5.5 pF from vddc to vss (four 30 um cap_cmim, xdca and xdcb in the schematic) between the axis and its trim bank. Its TopMetal1 sheet drops onto the vddc strap right below it, and its Metal5 sheet reaches the vss spine. A sampling edge draws about 1.3 pC from vddc (edges bench at typ, extracted), and the decoupling is about five times the capacitance that this charge stands for.
+
+========== ======== ================
+Pin        Layer    y on the axis
+========== ======== ================
+vdd        Metal4   150.1 um
+vddc       Metal4   66.8 um
+vss        Metal2   -33.0 um
+vinp       Metal5   -40.5 um
+vinn       Metal5   -48.5 um
+clk_in     Metal2   -150.6 um
+========== ======== ================
 
 Results
 -------
 
-The core measures 667.9 um x 289.4 um (0.193 mm2), most of it the clock buffer's and bias's column below the axis and the space it leaves. The kit's DRC deck finds no error, LVS matches 435 devices and 27 ports, and Magic extracts 3517 fF of wiring (``signoff run signoff/core.toml``, which also shows the planted layout fault caught by LVS). Every figure below comes from the extracted netlist (parasitics "c"). The first table is the edges bench of that run, and its delays are channel A's switch gate falling after the sampling clock edge.
+The core measures 682.0 um x 315.4 um (0.215 mm2). The kit's DRC deck finds no error, LVS matches 410 devices and 27 ports, and Magic extracts 3958 fF of wiring (``signoff run signoff/core.toml`` at commit 3083acb, which also shows the planted layout fault caught by LVS). The table is the edges bench of that run, on the extracted netlist (parasitics "c"). Its delays are channel A's switch gate falling after the sampling clock edge.
 
-========== ========================= ========= ========= =========
-Corner     Range either side of 32   Code 0    Code 32   Code 63
-========== ========================= ========= ========= =========
-typ        85.8 ps                   1.008 ns  1.096 ns  1.182 ns
-slow       99.0 ps                   1.514 ns  1.622 ns  1.722 ns
-slow_cold  100.7 ps                  1.464 ns  1.570 ns  1.671 ns
-fast       68.7 ps                   0.732 ns  0.803 ns  0.871 ns
-========== ========================= ========= ========= =========
+========== ========================= ========= ========= ========= ==========
+Corner     Range either side of 32   Code 0    Code 32   Code 63   A - B at 32
+========== ========================= ========= ========= ========= ==========
+typ        85.8 ps                   1.027 ns  1.114 ns  1.200 ns  -2.8 ps
+slow       98.3 ps                   1.542 ns  1.650 ns  1.748 ns  -2.9 ps
+slow_cold  100.1 ps                  1.489 ns  1.594 ns  1.694 ns  -3.4 ps
+fast       68.7 ps                   0.745 ns  0.816 ns  0.885 ns  -2.4 ps
+========== ========================= ========= ========= ========= ==========
 
-The full 64-code trim bench (``signoff sim signoff/adc.toml trim``, extracted) agrees:
+The limit is at least 60 ps of range. The ranges are within 0.6 ps of the clean-clone run of commit 1bf370a, before the feeds. Against the extraction before the feeds, the trim node carries 5.4 fF more (its riser crosses the vddc strap) and clkr 4.6 fF more. The latest edge is channel B's at slow, code 63, 1.752 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.75 ns to settle (failures/sampling_core_extracted_edge.rst).
+
+The full 64-code trim bench at fast (``signoff sim signoff/adc.toml trim --corner fast``, merged extracted core of commit 3083acb) gives a range of 68.7 ps either side of code 32, a largest step of 2.38 ps and no non-monotonic step. The clean-clone run of commit 1bf370a, before the feeds, gave the following at every corner:
 
 ========== ========================= ============ ===============
 Corner     Range either side of 32   Largest step Non-monotonic
 ========== ========================= ============ ===============
-typ        85.8 ps                   2.99 ps      0
-slow       99.0 ps                   3.61 ps      0
-slow_cold  100.6 ps                  3.63 ps      0
-fast       68.8 ps                   2.46 ps      0
+typ        85.9 ps                   2.95 ps      0
+slow       98.8 ps                   3.60 ps      0
+slow_cold  100.5 ps                  3.54 ps      0
+fast       68.8 ps                   2.32 ps      0
 ========== ========================= ============ ===============
 
-The limits are at least 60 ps of range and at most 5 ps of step. Channel B's gate falls 1 to 5 ps after channel A's. The latest edge is channel B's at slow, code 63, 1.726 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.77 ns to settle (failures/sampling_core_extracted_edge.rst).
+The step limit is at most 5 ps. The skew bench, the soa bench and the clean-clone run of both configurations have not been run on the layout with the feeds. That clean-clone run gave a skew of -0.9 ps mean and 3.65 ps sigma at typ (3 sigma -11.9 to +10.1 ps, so 61.9 ps of trim is needed at fast, failures/sampling_core_skew_budget.rst) and a largest switch voltage of 1.513 V, and the soa bench read 1.409 V at typ, 1.315 V at slow, 1.361 V at slow_cold and 1.512 V at fast against the 1.6 V limit.
 
-The skew bench gives a skew at code 32 with a mean of -1.2 ps and a standard deviation of 2.95 ps over 20 mismatch samples at typ, so 3 sigma spans -10.1 to +7.6 ps (failures/sampling_core_skew_budget.rst). The trim therefore needs 60.1 ps either side of code 32 to cover 50 ps of injected skew as well, and has 68.7 ps at fast.
+Wire resistance
+---------------
 
-The figures above come from the layout before the switches' top plate and input moved to the first tracks. The clean-clone run of both configurations on the present layout gives an edge range of 85.9, 98.8, 100.4 and 68.8 ps at typ, slow, slow_cold and fast, a largest trim step of 3.67 ps, a skew of -0.9 ps mean and 3.65 ps sigma (3 sigma -11.9 to +10.1 ps, so 61.9 ps of trim is needed at fast) and a largest switch voltage of 1.513 V.
+CI extracts capacitance only, so ``make rc`` checks the wiring's resistance outside it. It extracts the core with parasitics "rc" from a copy of ``signoff/core.toml`` under ``build/rc``, runs the edges bench at typ and fast, and compares the switch gates' A - B difference at code 32 with the capacitance-only figure. Magic reduces a mirrored net's resistor network in another order, so the same layout flipped about the axis gives a different A - B by about 2 ps. The check therefore extracts both orientations and judges their mean. It also solves the extracted resistor network from each input pin to its switch's source fingers, tied together. The bounds are 1 ps on the A - B shift and 2 ohm between the channels' input resistances.
 
-The soa bench reads 1.409 V at typ, 1.315 V at slow, 1.361 V at slow_cold and 1.512 V at fast against the 1.6 V limit (``signoff sim signoff/adc.toml soa``, extracted core).
+The run at commit 3083acb (``make rc``, 21 min and 40 CPU-minutes) gave these figures:
+
+========== ========= ============= ============== ======== ===========
+Corner     c         rc as drawn   rc mirrored    rc mean  mean - c
+========== ========= ============= ============== ======== ===========
+typ        -2.75 ps  -2.25 ps      -4.32 ps       -3.29 ps -0.53 ps
+fast       -2.40 ps  -2.13 ps      -3.77 ps       -2.95 ps -0.55 ps
+========== ========= ============= ============== ======== ===========
+
+========== ======= ============== ==============
+Input      Pin     Channel A      Channel B
+========== ======= ============== ==============
+p switch   vinp    10.51 ohm      10.52 ohm
+n switch   vinn    11.36 ohm      11.37 ohm
+========== ======= ============== ==============
+
+About 5 ohm of each input resistance is the switch's own input track and stubs, as before the feeds. The same check on the layout before the feeds gave 174.1 ohm and 219.4 ohm for channel A against 6.0 ohm and 6.2 ohm for channel B, and an A - B of phi at code 32 of +94.3 ps at typ (as drawn only).
+
+Resistance also takes 14 to 16% off the trim range, in both channels alike: 73.3 ps at typ and 57.7 ps at fast as drawn, 73.3 ps and 57.9 ps mirrored, against 85.8 ps and 68.7 ps without it (failures/sampling_core_range_with_resistance.rst). The layout before the feeds lost as much (73.8 ps at typ), so this comes from the channels' own wiring.
 
 Isolated wells
 --------------

@@ -1,0 +1,23 @@
+Trim range lost to wire resistance
+==================================
+
+What failed
+   Extracted with wire resistance (``make rc`` at commit 3083acb), the edges bench gave a trim range of 73.3 ps at typ and 57.7 ps at fast, against 85.8 ps and 68.7 ps on the capacitance-only extraction that CI judges. At fast this is under the edge range row's 60 ps. Both channels lose alike, and the layout before the feeds lost as much (73.8 ps at typ).
+
+Cause
+   We reran the typ deck of that run with the resistors of chosen nets scaled by 0.01, one group at a time, on the layout as drawn:
+
+   ============================= ==========
+   Resistors scaled by 0.01      Range, typ
+   ============================= ==========
+   none                          73.3 ps
+   vbn, vbp and clkr             74.7 ps
+   the trim nodes                78.7 ps
+   vss                           81.2 ps
+   vss, vddc and vdd             81.6 ps
+   ============================= ==========
+
+   The bias lines and the clock have no part in it (the first two rows are from the run before the input straps were widened, 74.5 ps unscaled). The trim node reaches its Metal5 sheet through a 0.3 um Metal3 riser and a 0.3 um Metal4 wire with single vias, about 50 ohm that the discharge current crosses between the sheet and the trip stage's gate. The stage therefore sees the node lower than the capacitors hold it by the current times that resistance, and trips early by R times the switched capacitance, which grows with the code. The rest is vss: every NMOS source reaches the vss track, the lowest of the low channel, through about 30 um of 0.26 um Metal1 and a single via.
+
+Fix
+   Not made yet. The trim node needs a wide riser and a via array onto its sheet, and the trim's NMOS sources a vss track near the devices. CI's row is judged on the capacitance-only extraction and still holds 68.7 ps at fast.

@@ -233,7 +233,9 @@ fingers into one instance (`make pex`, the netlist that the adc configuration si
 the Python and Icarus tests (`python3 -m pytest -q
 tests`). `make adc` is `signoff sim signoff/adc.toml adc --corner typ`. `make signoff` runs every
 check of both configurations at every corner, as `.ci/run` does. `make crossed` runs each block's
-shortest bench at the crossed corners of `corners/crossings.toml`, outside CI. The klayout package
+shortest bench at the crossed corners of `corners/crossings.toml`, outside CI. `make rc` extracts the
+core with wire resistance and compares its channels' edges and input resistances, also outside CI
+(`doc/sampling_core_layout.rst`), and `make picture` redraws the layout picture. The klayout package
 comes from PyPI for the layout scripts; no package was replaced by another.
 
 ## Open items
@@ -246,6 +248,8 @@ built yet. Built and unmet:
 - The skew row before trim (3 sigma -16.05 ps against 15 ps in the clean-clone run).
 - The kit's isolbox has no device kind in signoff, so the extracted core leaves out the wells'
   junctions (a 'tool:' item).
+- Extracted with wire resistance (`make rc`, outside CI), the core's trim range at fast is 57.7 ps
+  against the edge range row's 60 ps.
 
 Not built yet: the real-number model and its rows (image, SNDR, model agreement), the logic bench
 and reset test, the OpenROAD flow and with it the power row, two of the four planted faults (the
