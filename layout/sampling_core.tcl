@@ -468,9 +468,24 @@ stack $strap_x [expr {$bank_y - 4.0}] {via2 via3}
 riser_to vss $strap_x [expr {$bank_y - 4.0}]
 
 # the sheet down to the n riser
+# The discharge current crosses this path between the capacitors and the trip
+# stage's gate, which then trips early by R times the switched capacitance, so
+# the path is wide: Metal4 under the sheet with a via row, a 2 um Metal3 riser,
+# and Metal4 along the riser inside the row.
 set pad_y [expr {$bank_y + 3 * $row_step + 2.5}]
 stack [expr {$bank_x - 2.5}] $pad_y via4
 riser_to n [expr {$bank_x - 2.5}] $pad_y
+set x $riser_x(n)
+rect m4 [expr {$bank_x - 2.7}] [expr {$pad_y - 1}] [expr {$x + 1}] [expr {$pad_y + 1}]
+rect via4 [expr {$bank_x - 2.2}] [expr {$pad_y - 0.8}] [expr {$x - 2}] [expr {$pad_y + 0.8}]
+rect m3 [expr {$x - 1}] 53.6 [expr {$x + 1}] [expr {$pad_y + 1}]
+vias via3 [expr {$x - 1}] [expr {$pad_y - 1}] [expr {$x + 1}] [expr {$pad_y + 1}]
+lassign $ends(low,n) - low_n
+rect m4 [expr {$x - 1.2}] [expr {$low_n - 0.2}] [expr {$x + 0.5}] 55
+vias via3 [expr {$x - 0.9}] 53.7 [expr {$x + 0.4}] 54.9
+for {set y $low_n} {$y < 53} {set y [expr {$y + 6}]} {
+    stack $x $y via3
+}
 
 # boot capacitors: bottom plate out on the left, top plate down to a TopVia1 pad
 foreach side {p n} offset {-3 3} depth {3 4.4} {
