@@ -13,6 +13,7 @@ Floorplan
 - Each switch's top plate and input leave on the first tracks below the row (the two top plates share one, as their spans do not overlap), so that the switch's alternating drain and source stubs run side by side for under 2 um. Deeper tracks gave 15 to 19 fF from input to top plate (failures/core_input_coupling.rst).
 - Each switch's phi_late has an empty track on both sides and a riser of its own, because the nets that rise beside it at the sampling edge lifted it past vddc (failures/sampling_core_extracted_soa.rst).
 - The trim bank lies above the delay trim. The lower plates of its 63 units form one Metal5 sheet, the trim node. Each unit's upper plate has a TopMetal1 pad of its own that drops through a hole in the sheet to its own 0.3 um switch, and a TopMetal1 grid on the trim node runs between the pads, so every unit sees the same surroundings and no bank's weight depends on its neighbours. Dummy switches close each row. The boot capacitors lie above their switches.
+- The trim node reaches its Metal5 sheet through Metal4 under the sheet with a row of vias, a 2 um riser, and Metal4 along its riser inside the row, because the discharge current crosses that path before the trip stage's gate (failures/sampling_core_range_with_resistance.rst).
 - xs and xin with xk share one isolated p-well, and the cascode xc has its own, each with a dummy at both ends and a tap. xtop and xch share an n-well tied to ct.
 - The clock buffer and the trim bias (its 18.5 kohm rppd resistor, the 1 pF and 25 fF capacitors) sit below the axis, under the input straps.
 
@@ -26,7 +27,7 @@ Every shared pin sits on the axis, and each channel reaches it through straps of
 - vss is a 6.2 um Metal2 strap under the whole row, merged with the row's vss track, with Metal3 beside the input risers. A 4 um Metal3 spine runs up beside the axis to the decoupling.
 - vddc is a 3.3 um Metal2 and Metal4 strap along the top of the row, joined by via rows wherever no riser stands. vdd runs 4 um wide in Metal4 and Metal5 along the top of the core to the switches' riser, which is 2 um wide from just above the row.
 - The bias lines step from the trim bias's risers onto the axis above the clock's riser, so both channels' halves of vbn and vbp start at x = 0 as well.
-- Each channel has 5.5 pF from vddc to vss (four 30 um cap_cmim, xdca and xdcb in the schematic) between the axis and its trim bank. Its TopMetal1 sheet drops onto the vddc strap right below it, and its Metal5 sheet reaches the vss spine. A sampling edge draws about 1.3 pC from vddc (edges bench at typ, extracted), and the decoupling is about five times the capacitance that this charge stands for.
+- Each channel has 5.5 pF from vddc to vss (four 30 um cap_cmim, xdca and xdcb in the schematic) between the axis and its trim bank. Its TopMetal1 sheet drops onto the vddc strap right below it, and its Metal5 sheet reaches the vss spine. A sampling edge draws about 1.3 pC from vddc (1.26 pC from 6.9 to 7.6 ns in a copy of the edges deck at typ, extracted core of commit 0d50a22), and the decoupling is about five times the capacitance that this charge stands for.
 
 ========== ======== ================
 Pin        Layer    y on the axis
@@ -42,20 +43,20 @@ clk_in     Metal2   -150.6 um
 Results
 -------
 
-The core measures 682.0 um x 315.4 um (0.215 mm2). The kit's DRC deck finds no error, LVS matches 410 devices and 27 ports, and Magic extracts 3958 fF of wiring (``signoff run signoff/core.toml`` at commit 3083acb, which also shows the planted layout fault caught by LVS). The table is the edges bench of that run, on the extracted netlist (parasitics "c"). Its delays are channel A's switch gate falling after the sampling clock edge.
+The core measures 682.0 um x 315.4 um (0.215 mm2). The kit's DRC deck finds no error, LVS matches 410 devices and 27 ports, and Magic extracts 3976 fF of wiring (``signoff run signoff/core.toml`` at commit 0d50a22, which also shows the planted layout fault caught by LVS). The table is the edges bench of that run, on the extracted netlist (parasitics "c"). Its delays are channel A's switch gate falling after the sampling clock edge.
 
 ========== ========================= ========= ========= ========= ==========
 Corner     Range either side of 32   Code 0    Code 32   Code 63   A - B at 32
 ========== ========================= ========= ========= ========= ==========
-typ        85.8 ps                   1.027 ns  1.114 ns  1.200 ns  -2.8 ps
-slow       98.3 ps                   1.542 ns  1.650 ns  1.748 ns  -2.9 ps
-slow_cold  100.1 ps                  1.489 ns  1.594 ns  1.694 ns  -3.4 ps
-fast       68.7 ps                   0.745 ns  0.816 ns  0.885 ns  -2.4 ps
+typ        85.4 ps                   1.038 ns  1.126 ns  1.211 ns  -2.9 ps
+slow       96.8 ps                   1.558 ns  1.665 ns  1.761 ns  -3.0 ps
+slow_cold  99.1 ps                   1.503 ns  1.609 ns  1.708 ns  -3.6 ps
+fast       68.6 ps                   0.754 ns  0.825 ns  0.893 ns  -2.4 ps
 ========== ========================= ========= ========= ========= ==========
 
-The limit is at least 60 ps of range. The ranges are within 0.6 ps of the clean-clone run of commit 1bf370a, before the feeds. Against the extraction before the feeds, the trim node carries 5.4 fF more (its riser crosses the vddc strap) and clkr 4.6 fF more. The latest edge is channel B's at slow, code 63, 1.752 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.75 ns to settle (failures/sampling_core_extracted_edge.rst).
+The limit is at least 60 ps of range. The ranges are within 2.0 ps of the clean-clone run of commit 1bf370a, before the feeds. Against the extraction of that layout, clkr carries 4.6 fF more and the trim node 14.4 fF more (its riser crosses the vddc strap, and its path to the bank is wide). The latest edge is channel B's at slow, code 63, 1.766 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.73 ns to settle (failures/sampling_core_extracted_edge.rst).
 
-The full 64-code trim bench at fast (``signoff sim signoff/adc.toml trim --corner fast``, merged extracted core of commit 3083acb) gives a range of 68.7 ps either side of code 32, a largest step of 2.38 ps and no non-monotonic step. The clean-clone run of commit 1bf370a, before the feeds, gave the following at every corner:
+The full 64-code trim bench at fast (``signoff sim signoff/adc.toml trim --corner fast``, merged extracted core of commit 3083acb, before the trim node's path was widened) gives a range of 68.7 ps either side of code 32, a largest step of 2.38 ps and no non-monotonic step. The clean-clone run of commit 1bf370a, before the feeds, gave the following at every corner:
 
 ========== ========================= ============ ===============
 Corner     Range either side of 32   Largest step Non-monotonic
@@ -66,20 +67,20 @@ slow_cold  100.5 ps                  3.54 ps      0
 fast       68.8 ps                   2.32 ps      0
 ========== ========================= ============ ===============
 
-The step limit is at most 5 ps. The skew bench, the soa bench and the clean-clone run of both configurations have not been run on the layout with the feeds. That clean-clone run gave a skew of -0.9 ps mean and 3.65 ps sigma at typ (3 sigma -11.9 to +10.1 ps, so 61.9 ps of trim is needed at fast, failures/sampling_core_skew_budget.rst) and a largest switch voltage of 1.513 V, and the soa bench read 1.409 V at typ, 1.315 V at slow, 1.361 V at slow_cold and 1.512 V at fast against the 1.6 V limit.
+The step limit is at most 5 ps. The skew, soa and thd benches and the clean-clone run of both configurations have not been run on the layout with the feeds. That clean-clone run gave a skew of -0.9 ps mean and 3.65 ps sigma at typ (3 sigma -11.9 to +10.1 ps, so 61.9 ps of trim is needed at fast, failures/sampling_core_skew_budget.rst) and a largest switch voltage of 1.513 V, and the soa bench read 1.409 V at typ, 1.315 V at slow, 1.361 V at slow_cold and 1.512 V at fast against the 1.6 V limit.
 
 Wire resistance
 ---------------
 
-CI extracts capacitance only, so ``make rc`` checks the wiring's resistance outside it. It extracts the core with parasitics "rc" from a copy of ``signoff/core.toml`` under ``build/rc``, runs the edges bench at typ and fast, and compares the switch gates' A - B difference at code 32 with the capacitance-only figure. Magic reduces a mirrored net's resistor network in another order, so the same layout flipped about the axis gives a different A - B by about 2 ps. The check therefore extracts both orientations and judges their mean. It also solves the extracted resistor network from each input pin to its switch's source fingers, tied together. The bounds are 1 ps on the A - B shift and 2 ohm between the channels' input resistances.
+CI extracts capacitance only, so ``make rc`` checks the wiring's resistance outside it. It extracts the core with parasitics "rc" from a copy of ``signoff/core.toml`` under ``build/rc``, runs the edges bench at typ and fast, and compares the switch gates' A - B difference at code 32 with the capacitance-only figure. Magic reduces a mirrored net's resistor network in another order, so the same layout flipped about the axis gives an A - B that differs by 1 to 2 ps. The check therefore extracts both orientations and judges their mean. It also solves the extracted resistor network from each input pin to its switch's source fingers, tied together. The bounds are 1 ps on the A - B shift and 2 ohm between the channels' input resistances.
 
-The run at commit 3083acb (``make rc``, 21 min and 40 CPU-minutes) gave these figures:
+The run at commit 0d50a22 (``make rc``, 19 min and 35 CPU-minutes) gave these figures:
 
 ========== ========= ============= ============== ======== ===========
 Corner     c         rc as drawn   rc mirrored    rc mean  mean - c
 ========== ========= ============= ============== ======== ===========
-typ        -2.75 ps  -2.25 ps      -4.32 ps       -3.29 ps -0.53 ps
-fast       -2.40 ps  -2.13 ps      -3.77 ps       -2.95 ps -0.55 ps
+typ        -2.87 ps  -2.30 ps      -3.56 ps       -2.93 ps -0.06 ps
+fast       -2.43 ps  -2.18 ps      -3.04 ps       -2.61 ps -0.18 ps
 ========== ========= ============= ============== ======== ===========
 
 ========== ======= ============== ==============
@@ -89,9 +90,9 @@ p switch   vinp    10.51 ohm      10.52 ohm
 n switch   vinn    11.36 ohm      11.37 ohm
 ========== ======= ============== ==============
 
-About 5 ohm of each input resistance is the switch's own input track and stubs, as before the feeds. The same check on the layout before the feeds gave 174.1 ohm and 219.4 ohm for channel A against 6.0 ohm and 6.2 ohm for channel B, and an A - B of phi at code 32 of +94.3 ps at typ (as drawn only).
+Before the feeds (commit 56b4e7d), the same check gave 174.1 ohm and 219.4 ohm for channel A against 6.0 ohm and 6.2 ohm for channel B, whose pins then sat on its own input tracks, and an A - B of phi at code 32 of +94.3 ps at typ (as drawn only). Those 6 ohm are about what the switch's own input track and stubs still add.
 
-Resistance also takes 14 to 16% off the trim range, in both channels alike: 73.3 ps at typ and 57.7 ps at fast as drawn, 73.3 ps and 57.9 ps mirrored, against 85.8 ps and 68.7 ps without it (failures/sampling_core_range_with_resistance.rst). The layout before the feeds lost as much (73.8 ps at typ), so this comes from the channels' own wiring.
+Resistance still takes 8 to 9% off the trim range, in both channels alike. As drawn it gives 78.4 ps at typ and 62.6 ps at fast (mirrored 78.5 ps and 62.5 ps), against 85.4 ps and 68.6 ps without it. Before the trim node's path to its sheet was widened, it took 14 to 16%, and what is left is in the trim's vss stubs (failures/sampling_core_range_with_resistance.rst).
 
 Isolated wells
 --------------

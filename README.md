@@ -248,8 +248,8 @@ built yet. Built and unmet:
 - The skew row before trim (3 sigma -16.05 ps against 15 ps in the clean-clone run).
 - The kit's isolbox has no device kind in signoff, so the extracted core leaves out the wells'
   junctions (a 'tool:' item).
-- Extracted with wire resistance (`make rc`, outside CI), the core's trim range at fast is 57.7 ps
-  against the edge range row's 60 ps.
+- Extracted with wire resistance (`make rc`, outside CI), the core's trim range is 8 to 9% below
+  the capacitance-only figure that CI judges (62.6 ps at fast against the row's 60 ps).
 
 Not built yet: the real-number model and its rows (image, SNDR, model agreement), the logic bench
 and reset test, the OpenROAD flow and with it the power row, two of the four planted faults (the
