@@ -583,7 +583,7 @@ vias via3 $spine_left [expr {$decap_y - 3}] $spine_right $decap_y
 vias via4 $spine_left $decap_y $spine_right [expr {$decap_y + 3}]
 rect m3 $spine_left $vss_low $spine_right $decap_y
 
-# vdd: the switches' riser widened above the boot capacitors, then Metal4 and
+# vdd: the switches' riser widened from just above the row, then Metal4 and
 # Metal5 along the top to the axis
 set vdd_top [expr {$high_y + 85}]
 lassign $ends(riser,vdd) x y
