@@ -5,7 +5,7 @@
 * Everything that times the sampling edge runs on vddc. The boot capacitor's
 * recharge and the isolated wells' n-rings stay on vdd, because their current
 * follows the input.
-.subckt boot_switch phi vin out vddc vdd vss
+.subckt boot_switch phi vin vin_opposite out vddc vdd vss
 xhn hold phi vss vss sg13_lv_nmos w=8u l=0.13u          $ xp and 40 fF of drawn wire
 xhp hold phi vddc vddc sg13_lv_pmos w=16u l=0.13u       $ twice the NMOS
 
@@ -22,6 +22,10 @@ xwp2 bottom_hold phi_late vddc vddc sg13_lv_pmos w=4u l=0.13u $ as xwp1
 xs out g vin cb sg13_lv_nmos w=20u l=0.13u ng=4         $ Ron under 60 ohm at slow
 xin vin g cb cb sg13_lv_nmos w=6u l=0.13u ng=2          $ ties the boot capacitor and the well to the input
 xwell cb vdd vss isolbox w=14.59u l=8.9u                $ drawn: xs, xin, xk, two dummies and the tap in 12.49 x 6.8 um
+
+* Always off, as xs is in hold, from the opposite input to the same plate, so that
+* the input's feedthrough onto the held plate is common to both plates.
+xx out vss vin_opposite vss sg13_lv_nmos w=20u l=0.13u ng=4 $ a copy of xs
 
 * boot capacitor
 xcb ct cb cap_cmim w=22u l=22u                          $ about 750 fF, ten times the gate node

@@ -75,7 +75,7 @@ set pitch 0.7
 set gap 0.8
 set ring_net vdd
 proc row_block {cell devices low middle high} {
-    global pitch gap stubs ends riser_x ring_net
+    global pitch gap stubs ends riser_x ring_net device_x
     foreach name {ends stubs riser_x} { array unset $name }
     array set tracks {}
     set wells {}
@@ -164,6 +164,7 @@ proc row_block {cell devices low middle high} {
             set gate_end [expr {$cy + $w / 2.0 + 0.205}]
         }
         mos $name $type $w $l $nf $cx $cy
+        set device_x($name) $cx
         if {$island ne ""} { lset island 3 [expr {max([lindex $island 3], $w + 0.3)}] }
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
@@ -296,7 +297,7 @@ set channel {
     {risers n o1 o2 o3 phi}
     {risers vss}
 }
-foreach side {p n} {
+foreach side {p n} other {n p} {
     lappend channel {tap} \
         [list xhn_$side sg13_lv_nmos 4 0.13 2 hold_$side phi vss] \
         [list xhp_$side sg13_lv_pmos 4 0.13 4 hold_$side phi vddc] \
@@ -321,6 +322,7 @@ foreach side {p n} {
         [list xsd2_$side sg13_lv_nmos 5 0.13 1 cb_$side cb_$side cb_$side cb_$side] \
         [list xin_$side sg13_lv_nmos 3 0.13 2 vin$side g_$side cb_$side cb_$side] \
         [list xk_$side sg13_lv_nmos 1 0.13 1 gp_$side g_$side cb_$side cb_$side] \
+        [list xx_$side sg13_lv_nmos 5 0.13 4 top$side vss vin$other] \
         [list xcd1_$side sg13_lv_nmos 8 0.13 1 pd_$side pd_$side pd_$side pd_$side] \
         [list xc_$side sg13_lv_nmos 8 0.13 3 g_$side vddc pd_$side pd_$side] \
         [list xcd2_$side sg13_lv_nmos 8 0.13 1 pd_$side pd_$side pd_$side pd_$side] \
@@ -520,9 +522,10 @@ lassign $vss_spine spine_left spine_right
 
 # inputs: Metal5 from the axis, Metal4 beside it, a Metal3 riser to each switch's track
 set input_x {}
-foreach net {vinp vinn} y1 {-44 -52} y2 {-37 -45} {
-    lassign $ends(low,$net) first y last
-    set x [expr {($first + $last) / 2.0}]
+foreach side {p n} y1 {-44 -52} y2 {-37 -45} {
+    set net vin$side
+    lassign $ends(low,$net) - y
+    set x [expr {($device_x(xs_$side) + $device_x(xin_$side)) / 2.0}]
     lappend input_x $x
     set input_y($net) [expr {($y1 + $y2) / 2.0}]
     rect m5 $axis $y1 [expr {$x + 1.5}] $y2
@@ -551,7 +554,18 @@ vias via3 $spine_left -53 $spine_right -36.5
 set vddc_top 68.4
 rect m2 $axis $high_y $right $vddc_top
 rect m4 $axis [expr {$high_y + 0.2}] $right $vddc_top
-foreach {x1 x2} {2 110 180 236 252 316} {
+set tall {}
+set islands {}
+foreach net {n vss cb_p ct_p cb_n ct_n vdd} {
+    lappend tall $riser_x($net)
+}
+set x1 2
+foreach x [lsort -real $tall] {
+    set x2 [expr {$x - 2.5}]
+    if {$x2 - $x1 > 5} { lappend islands $x1 $x2 }
+    set x1 [expr {$x + 2.5}]
+}
+foreach {x1 x2} $islands {
     rect m3 $x1 65.5 $x2 68.2
     rect via2 [expr {$x1 + 0.1}] 65.7 [expr {$x2 - 0.1}] 66.4
     rect via3 [expr {$x1 + 0.1}] 67.3 [expr {$x2 - 0.1}] 68.0
