@@ -14,6 +14,7 @@ Floorplan
 - Each switch's phi_late has an empty track on both sides and a riser of its own, because the nets that rise beside it at the sampling edge lifted it past vddc (failures/sampling_core_extracted_soa.rst).
 - The trim bank lies above the delay trim. The lower plates of its 63 units form one Metal5 sheet, the trim node. Each unit's upper plate has a TopMetal1 pad of its own that drops through a hole in the sheet to its own 0.3 um switch, and a TopMetal1 grid on the trim node runs between the pads, so every unit sees the same surroundings and no bank's weight depends on its neighbours. Dummy switches close each row. The boot capacitors lie above their switches.
 - The trim node reaches its Metal5 sheet through Metal4 under the sheet with a row of vias, a 2 um riser, and Metal4 along its riser inside the row, because the discharge current crosses that path before the trip stage's gate (failures/sampling_core_range_with_resistance.rst).
+- Each switch has an always-off copy of xs (xx, gate and bulk on vss) from the opposite input to its own top plate, drawn on the substrate between its two wells, so the input's feedthrough onto the held plates is common to both plates. Its top plate then shares its track with the dummy's drains, and both inputs' tracks run beneath it.
 - xs and xin with xk share one isolated p-well, and the cascode xc has its own, each with a dummy at both ends and a tap. xtop and xch share an n-well tied to ct.
 - The clock buffer and the trim bias (its 18.5 kohm rppd resistor, the 1 pF and 25 fF capacitors) sit below the axis, under the input straps.
 
@@ -43,18 +44,18 @@ clk_in     Metal2   -150.6 um
 Results
 -------
 
-The core measures 682.0 um x 315.4 um (0.215 mm2). The kit's DRC deck finds no error, LVS matches 410 devices and 27 ports, and Magic extracts 3976 fF of wiring (``signoff run signoff/core.toml`` at commit 0d50a22, which also shows the planted layout fault caught by LVS). The table is the edges bench of that run, on the extracted netlist (parasitics "c"). Its delays are channel A's switch gate falling after the sampling clock edge.
+The core measures 694.5 um x 315.4 um (0.219 mm2). The kit's DRC deck finds no error, LVS matches 414 devices and 27 ports, and Magic extracts 4104 fF of wiring (``signoff run signoff/core.toml`` at commit add23fa, which also shows the planted layout fault caught by LVS). The table is the edges bench of that run, on the extracted netlist (parasitics "c"). Its delays are channel A's switch gate falling after the sampling clock edge.
 
 ========== ========================= ========= ========= ========= ==========
 Corner     Range either side of 32   Code 0    Code 32   Code 63   A - B at 32
 ========== ========================= ========= ========= ========= ==========
-typ        85.4 ps                   1.038 ns  1.126 ns  1.211 ns  -2.9 ps
-slow       96.8 ps                   1.558 ns  1.665 ns  1.761 ns  -3.0 ps
-slow_cold  99.1 ps                   1.503 ns  1.609 ns  1.708 ns  -3.6 ps
-fast       68.6 ps                   0.754 ns  0.825 ns  0.893 ns  -2.4 ps
+typ        85.3 ps                   1.041 ns  1.129 ns  1.214 ns  -2.7 ps
+slow       96.8 ps                   1.562 ns  1.669 ns  1.766 ns  -3.0 ps
+slow_cold  98.9 ps                   1.507 ns  1.613 ns  1.712 ns  -3.6 ps
+fast       68.6 ps                   0.756 ns  0.827 ns  0.895 ns  -2.5 ps
 ========== ========================= ========= ========= ========= ==========
 
-The limit is at least 60 ps of range. The ranges are within 2.0 ps of the clean-clone run of commit 1bf370a, before the feeds. Against the extraction of that layout, clkr carries 4.6 fF more and the trim node 14.4 fF more (its riser crosses the vddc strap, and its path to the bank is wide). The latest edge is channel B's at slow, code 63, 1.766 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.73 ns to settle (failures/sampling_core_extracted_edge.rst).
+The limit is at least 60 ps of range. The ranges are within 2.1 ps of the clean-clone run of commit 1bf370a, before the feeds. Against the extraction of that layout, clkr carries 4.6 fF more and the trim node 14.4 fF more (its riser crosses the vddc strap, and its path to the bank is wide). The latest edge is channel B's at slow, code 63, 1.770 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.73 ns to settle (failures/sampling_core_extracted_edge.rst).
 
 The full 64-code trim bench at fast (``signoff sim signoff/adc.toml trim --corner fast``, merged extracted core of commit 3083acb, before the trim node's path was widened) gives a range of 68.7 ps either side of code 32, a largest step of 2.38 ps and no non-monotonic step. The clean-clone run of commit 1bf370a, before the feeds, gave the following at every corner:
 
@@ -74,7 +75,7 @@ Wire resistance
 
 CI extracts capacitance only, so ``make rc`` checks the wiring's resistance outside it. It extracts the core with parasitics "rc" from a copy of ``signoff/core.toml`` under ``build/rc``, runs the edges bench at typ and fast, and compares the switch gates' A - B difference at code 32 with the capacitance-only figure. Magic reduces a mirrored net's resistor network in another order, so the same layout flipped about the axis gives an A - B that differs by 1 to 2 ps. The check therefore extracts both orientations and judges their mean. It also solves the extracted resistor network from each input pin to its switch's source fingers, tied together. The bounds are 1 ps on the A - B shift and 2 ohm between the channels' input resistances.
 
-The run at commit 0d50a22 (``make rc``, 19 min and 35 CPU-minutes) gave these figures:
+The run at commit 0d50a22, before the feedthrough copies of xs were added (``make rc``, 19 min and 35 CPU-minutes), gave these figures:
 
 ========== ========= ============= ============== ======== ===========
 Corner     c         rc as drawn   rc mirrored    rc mean  mean - c
@@ -93,6 +94,22 @@ n switch   vinn    11.36 ohm      11.37 ohm
 Before the feeds (commit 56b4e7d), the same check gave 174.1 ohm and 219.4 ohm for channel A against 6.0 ohm and 6.2 ohm for channel B, whose pins then sat on its own input tracks, and an A - B of phi at code 32 of +94.3 ps at typ (as drawn only). Those 6 ohm are about what the switch's own input track and stubs still add.
 
 Resistance still takes 8 to 9% off the trim range, in both channels alike. As drawn it gives 78.4 ps at typ and 62.6 ps at fast (mirrored 78.5 ps and 62.5 ps), against 85.4 ps and 68.6 ps without it. Before the trim node's path to its sheet was widened, it took 14 to 16%, and what is left is in the trim's vss stubs (failures/sampling_core_range_with_resistance.rst).
+
+Input feedthrough
+-----------------
+
+The merged extracted netlist (``make pex``) holds these couplings from the inputs onto the held plates in wiring alone. The intrinsic feedthrough of the off xs is in its model, and its copy xx has the same size and, in hold, the same bias.
+
+========== ======= ====================== ======================
+Plate      Input   Before copies, 0d50a22 With copies, add23fa
+========== ======= ====================== ======================
+topap      vinp    4.38 fF                6.18 fF
+topap      vinn    0                      4.05 fF
+topan      vinp    0                      6.16 fF
+topan      vinn    4.16 fF                4.13 fF
+========== ======= ====================== ======================
+
+The net differential coupling, (C(vinp, topap) - C(vinn, topap)) - (C(vinp, topan) - C(vinn, topan)), falls from 8.54 fF to 0.10 fF, against the aim of about 0.3 fF. About 2 fF on each plate is now common to both, mostly from the vinp track, which now runs beside both top-plate tracks, and the comparator rejects it only as far as its common-mode rejection goes. Each top plate carries 13.0 fF of wiring against 5.6 fF before. The thd bench has not been run with the copies, and the top-plate stubs are not shielded.
 
 Isolated wells
 --------------
