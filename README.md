@@ -208,7 +208,7 @@ the unmoved DAC bit means.
 
 | Cell | File | Contents |
 |---|---|---|
-| sampling_core | `circuit/sampling_core.sp` | includes `clock_buffer.sp`, `retimer.sp`, `trim_bias.sp`, `delay_trim.sp` and `boot_switch.sp`: clock buffer, two retimers, two 6-bit delay trims with a shared rppd bias, four bootstrapped switches in isolated wells; drawn by `layout/sampling_core.tcl` |
+| sampling_core | `circuit/sampling_core.sp` | includes `clock_buffer.sp`, `retimer.sp`, `trim_bias.sp`, `delay_trim.sp` and `boot_switch.sp`: clock buffer, two retimers, two 6-bit delay trims with a shared rppd bias, four bootstrapped switches in isolated wells, each with an always-off copy of its sampling device from the opposite input, and 5.5 pF of vddc decoupling a channel; drawn by `layout/sampling_core.tcl` |
 | comparator | `circuit/comparator.sp` | includes `comparator_core.sp` and `bit_latch.sp`: PMOS signal path with a folded NMOS pair for the high common mode, a balanced latch with a differential detector, clock gate, eleven 13-MOS bit latches |
 | capdac | `circuit/capdac.sp` | 512 unit cap_cmim a side (ten sub-binary weights and a dummy), each unit its own instance with mm_ok=1; written by `tools/gen_capdac.py` |
 | dac_driver | `circuit/dac_driver.sp` | bottom-plate inverter between vref and vss, sized per weight |
@@ -271,7 +271,9 @@ fingers into one instance (`make pex`, the netlist that the adc configuration si
 the Python and Icarus tests (`python3 -m pytest -q
 tests`). `make adc` is `signoff sim signoff/adc.toml adc --corner typ`. `make signoff` runs every
 check of both configurations at every corner, as `.ci/run` does. `make crossed` runs each block's
-shortest bench at the crossed corners of `corners/crossings.toml`, outside CI. The klayout package
+shortest bench at the crossed corners of `corners/crossings.toml`, outside CI. `make rc` extracts the
+core with wire resistance and compares its channels' edges and input resistances, also outside CI
+(`doc/sampling_core_layout.rst`), and `make picture` redraws the layout picture. The klayout package
 comes from PyPI for the layout scripts; no package was replaced by another.
 
 ## Open items
@@ -284,6 +286,8 @@ built yet. Built and unmet:
 - The skew row before trim (3 sigma -16.05 ps against 15 ps in the clean-clone run).
 - The kit's isolbox has no device kind in signoff, so the extracted core leaves out the wells'
   junctions (a 'tool:' item).
+- Extracted with wire resistance (`make rc`, outside CI), the core's trim range is 8 to 9% below
+  the capacitance-only figure that CI judges (62.6 ps at fast against the row's 60 ps).
 
 Not built yet: the real-number model and its rows (image, SNDR, model agreement), the logic bench
 and reset test, the OpenROAD flow and with it the power row, two of the four planted faults (the
