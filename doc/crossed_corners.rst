@@ -19,65 +19,65 @@ ff_passives_wcs    ff       1.32 V  0 C    wcs
 What failed
 -----------
 
-- The comparator at ff_hot_low decided 1 mV wrongly at 0.2 to 0.4 V of common mode, where every
-  locked corner passed. The first decision's set signal outlived the falling clock edge, and the
-  pointer's move to bit 1 let it set that bit before the decision was taken. The latch is now
-  equalised as the clock falls (``doc/failures/comparator_crossed_ff_hot_low.rst``), and the
-  comparator bench now fails a case whose cleared side rises above a fifth of the supply, which the
-  locked corners run in CI. The crossing itself is run only by ``make crossed``.
-- With the input pairs widened for noise, the comparator's noise estimate is 316 uV at ff_hot_low,
-  16 uV over its 300 uV share, where every locked corner meets it. It is listed in
+- The comparator at ff_hot_low decided 1 mV wrongly at 0.2 to 0.4 V of common mode in its first
+  form, where every locked corner passed. The first decision's set signal outlived the falling
+  clock edge, and the pointer's move to bit 1 let it set that bit before the decision was taken.
+  The latch is now equalised as the clock falls (``doc/failures/comparator_crossed_ff_hot_low.rst``),
+  and the comparator bench fails a case whose cleared side rises above a fifth of the supply.
+- The comparator's noise estimate, which now counts the reset kT/C of its preamp outputs, is
+  307.7 uV at ff_hot_low, 7.7 uV over its 300 uV share, where every locked corner meets it (it was
+  316 uV there before the reset noise was counted and the preamp was changed). It is listed in
   ``doc/failures/comparator_noise.rst``; the crossing is not a locked corner and is not in CI.
-- Nothing else failed. The settling runs below predate the comparator and core changes, which they
-  do not include.
+- Nothing else failed in the latest run.
 
 Results
 -------
 
-Comparator (resolve of 1 mV, the worst of its 16 cases, and the noise estimate), schematic, with
-the input pairs widened for noise (``doc/failures/comparator_noise.rst``):
+The tables come from one run of every bench at every crossing on commit 9e96fa5, as ``make
+crossed`` runs them (``signoff sim corners/adc.toml BENCH --corner C --samples 0``): the sampling
+core extracted with the axis feeds and the feedthrough copies, the soa bench on its wells view, and
+the comparator and settling benches on the schematic with the extracted switch on each top plate.
+``make crossed`` exits non-zero for that run, because the comparator's noise row is missed at
+ff_hot_low.
 
-=================  ==========  ==========
-Crossing           resolve     noise
-=================  ==========  ==========
-slow_cold          0.917 ns    242 uV
-ss_cold_high       0.563 ns    274 uV
-ff_hot_low         0.646 ns    316 uV
-ss_passives_bcs    0.958 ns    295 uV
-ff_passives_wcs    0.408 ns    287 uV
-=================  ==========  ==========
+Comparator (resolve of 1 mV, the worst of its 16 cases, the noise estimate with reset kT/C, and
+the input capacitance a side with clk low and clk high):
 
-The noise estimate is 16 uV over its 300 uV share at ff_hot_low, and under it at the other
-crossings and at every locked corner. Before the widening it was 340 to 440 uV everywhere.
+=================  ==========  ==========  =========  ==========
+Crossing           resolve     noise       cin low    cin high
+=================  ==========  ==========  =========  ==========
+slow_cold          0.960 ns    235.6 uV    42.0 fF    85.2 fF
+ss_cold_high       0.541 ns    260.2 uV    41.6 fF    95.4 fF
+ff_hot_low         0.582 ns    307.7 uV    43.0 fF    96.9 fF
+ss_passives_bcs    0.872 ns    286.4 uV    41.8 fF    84.9 fF
+ff_passives_wcs    0.381 ns    276.6 uV    42.9 fF    105.2 fF
+=================  ==========  ==========  =========  ==========
 
-Settling bench (channel, schematic), every row met:
+Settling bench, every row met:
 
-=================  ================  ===============  ==================
-Crossing           reference error   DAC error ratio  decision budget
-=================  ================  ===============  ==================
-slow_cold          0.032 LSB         0.0019           0.684
-ss_cold_high       0.030 LSB         0.0014           0.684
-ff_hot_low         0.101 LSB         0.0001           0.684
-ss_passives_bcs    0.091 LSB         0.0002           0.684
-ff_passives_wcs    0.050 LSB         0.0001           0.684
-=================  ================  ===============  ==================
+=================  ================  =================  ===============  ================
+Crossing           reference error   late reference     DAC error ratio  decision budget
+=================  ================  =================  ===============  ================
+slow_cold          0.033 LSB         0.0001 LSB         0.0010           0.785
+ss_cold_high       0.030 LSB         0.0001 LSB         0.0003           0.784
+ff_hot_low         0.100 LSB         0.0002 LSB         0.0024           0.784
+ss_passives_bcs    0.088 LSB         0.0000 LSB         0.0013           0.784
+ff_passives_wcs    0.050 LSB         0.0001 LSB         0.0012           0.784
+=================  ================  =================  ===============  ================
 
 Sampling core, extracted (the largest terminal-pair voltage of the bootstrapped switches with a
-1.1 V input peak, and the sampling edges at code 32 from the skew bench without mismatch), rerun
-on the core with the retimer's 4 um input gate and each device's fingers merged:
+1.1 V input peak, on the wells view, and the sampling edges at code 32 from the skew bench without
+mismatch):
 
 =================  ============  ==================  ==============
 Crossing           soa vmax      edge A after clock  skew A minus B
 =================  ============  ==================  ==============
-slow_cold          1.343 V       1.567 ns            -3.0 ps
-ss_cold_high       1.572 V       1.095 ns            -1.8 ps
-ff_hot_low         1.237 V       1.107 ns            -1.1 ps
-ss_passives_bcs    1.289 V       1.562 ns            -2.4 ps
-ff_passives_wcs    1.523 V       0.866 ns            -1.5 ps
+slow_cold          1.337 V       1.596 ns            -3.8 ps
+ss_cold_high       1.589 V       1.117 ns            -2.1 ps
+ff_hot_low         1.254 V       1.128 ns            -1.3 ps
+ss_passives_bcs    1.299 V       1.590 ns            -3.0 ps
+ff_passives_wcs    1.544 V       0.884 ns            -1.8 ps
 =================  ============  ==================  ==============
 
-The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 28 mV under it. The runs were made
-bench by bench as ``make crossed`` does (``signoff sim corners/adc.toml BENCH --corner C --samples
-0``). The sampling-core runs used commit 8c16ded. The comparator runs used the comparator as it
-stands since, and the settling runs an earlier commit, because neither bench holds a block that
-changed after them.
+The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 11 mV under it. The wells' junctions
+raise it by 17 mV there (1.572 V on the plain extracted core of commit 8c16ded).
