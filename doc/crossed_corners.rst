@@ -79,5 +79,6 @@ ss_passives_bcs    1.299 V       1.590 ns            -3.0 ps
 ff_passives_wcs    1.544 V       0.884 ns            -1.8 ps
 =================  ============  ==================  ==============
 
-The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 11 mV under it. The wells' junctions
-raise it by 17 mV there (1.572 V on the plain extracted core of commit 8c16ded).
+The soa limit is 1.6 V, and ss at 0 C with 1.32 V comes closest, 11 mV under it. It was 1.572 V there
+on the plain extracted core of commit 8c16ded, before the feeds, the feedthrough copies and the
+wells view.
