@@ -11,3 +11,9 @@ magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2
 for block in clock_buffer retimer trim_bias delay_trim boot_switch sampling_core; do
     grep -v -i -e '^\.include' -e 'isolbox' circuit/$block.sp
 done > build/layout/sampling_core_lvs.sp
+
+# the schematic of the wells view, the same blocks with their isolbox lines under the view's name
+for block in clock_buffer retimer trim_bias delay_trim boot_switch sampling_core; do
+    grep -v -i '^\.include' circuit/$block.sp
+done | sed -e 's/^\.subckt sampling_core /.subckt sampling_core_wells /' \
+    -e 's/^\.ends sampling_core$/.ends sampling_core_wells/' > build/layout/sampling_core_wells_schematic.sp

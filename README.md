@@ -30,141 +30,120 @@ printed with its gain.
 ## Results
 
 The figures below come from the sampling core as drawn and extracted (Magic, capacitance only, each
-device's fingers merged into one instance) and
-from the schematic netlists of every other block, with the logic in Icarus through d_cosim. They
-were made by one `.ci/run` of commit 1bf370a on a clean clone (signoff run of both configurations:
-adc.toml SIGNOFF OPEN, core.toml SIGNOFF PASS). No figure here comes from the model, which is not
-built yet.
+device's fingers merged into one instance), from its wells view (the same netlist with the isolbox
+lines added back at their drawn sizes) where the rows name it, and from the schematic netlists of
+every other block, with the logic in Icarus through d_cosim. They were made by one `.ci/run` of
+commit d1d7615 on a clean clone, except the soa row (below). No figure here comes from the model,
+which is not built yet.
 
 | Figure | Limit | typ | slow | slow_cold | fast | Bench, netlist |
 |---|---|---|---|---|---|---|
-| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 0.337 | 0.294 | 0.244 | 0.293 | adc, core extracted |
-| gain against the applied amplitude | at least 0.97 (project row) | 1.051 | 1.049 | 1.049 | 1.054 | adc |
-| largest residual (LSB) | printed | 0.58 | 0.57 | 0.48 | 0.50 | adc |
-| sampling-edge spread over the samples, worse channel (ps) | at most 0.3 (project row) | 1.00 | 0.65 | 0.22 | 1.42 | adc |
-| transistors' supply and reference power (mW) | logic to be added, 4.0 in all | 1.070 | 0.838 | 0.827 | 1.364 | adc |
-| trim range either side of code 32 (ps) | at least 60 | 85.9 | 98.8 | 100.5 | 68.8 | trim, extracted |
-| largest trim step (ps) | at most 5 | 2.95 | 3.60 | 3.54 | 2.32 | trim, extracted |
+| code error, 11 MHz, 16 codes (LSB rms) | 1.0 typ, 1.5 every corner | 0.286 | 0.278 | 0.238 | 0.349 | adc, core extracted |
+| gain against the applied amplitude, 1 + Cp/Ct | at least 0.97 and at most 1.031 (project rows) | 1.071 | 1.068 | 1.067 | 1.077 | adc |
+| the channels' Cp apart, over their mean (%) | at most 2 (project row) | 0.44 | 0.66 | 0.74 | 0.12 | adc |
+| largest residual (LSB) | printed | 0.51 | 0.51 | 0.38 | 0.57 | adc |
+| sampling-edge spread over the samples, worse channel (ps) | at most 0.3 (project row) | 0.99 | 0.68 | 0.38 | 1.45 | adc |
+| transistors' supply and reference power (mW) | logic to be added, 4.0 in all | 1.084 | 0.857 | 0.846 | 1.373 | adc |
+| trim range either side of code 32 (ps) | at least 60 | 85.4 | 96.5 | 98.8 | 68.7 | trim, extracted |
+| largest trim step (ps) | at most 5 | 2.96 | 3.55 | 3.53 | 2.36 | trim, extracted |
 | non-monotonic trim steps | 0 | 0 | 0 | 0 | 0 | trim, extracted |
-| edge range, worse channel (ps) | at least 60 | 85.8 | 99.0 | 100.6 | 68.8 | edges (core.toml), extracted |
-| held-sample THD, 23.96 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -76.9 | -76.7 | | thd, extracted |
-| held drift to decision 11 over redundancy, decisions 1 to 7, 24 MHz at -1 dBFS | at most 0.1 (project row) | | 1.304 | 1.304 | | thd, extracted |
-| held drift to decision 11, decisions 8 to 10 (LSB) | at most 0.15 (project row) | | 1.737 | 1.738 | | thd, extracted |
-| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.410 | 1.297 | 1.343 | 1.513 | soa, extracted |
+| edge range, worse channel (ps) | at least 60 | 85.3 | 96.8 | 98.9 | 68.6 | edges (core.toml), extracted |
+| held-sample THD, 23.96 MHz, 1.6 Vpp (dBc) | at most -62 at slow | | -76.0 | -74.9 | | thd, extracted |
+| the same on the wells view (dBc) | at most -62 (project row) | | -74.9 | -73.0 | | thd_wells, wells view |
+| held drift to decision 11 over redundancy, decisions 1 to 7, 24 MHz at -1 dBFS | at most 0.1 (project row) | | 0.018 | 0.018 | | thd_wells, wells view |
+| held drift to decision 11, decisions 8 to 10 (LSB) | at most 0.15 (project row) | | 0.021 | 0.022 | | thd_wells, wells view |
+| largest terminal-pair voltage, bootstrapped switch, 1.1 V peak (V) | at most 1.6 (project row) | 1.426 | 1.311 | 1.337 | 1.532 | soa, wells view |
 | comparator, 1 mV resolved (ns) | at most 1.0 | 0.547 | 0.889 | 0.960 | 0.374 | comparator, schematic |
 | comparator noise, estimate with reset kT/C (uV rms) | at most 300 (project row) | 276 | 284 | 236 | 279 | comparator |
 | comparator input capacitance a side, clk low (fF) | printed, about 22 for the 3% Cp budget | 42.3 | 41.7 | 42.0 | 42.9 | comparator |
-| comparator input capacitance a side, clk high (fF) | printed, about 22 for the 3% Cp budget | 96.5 | 84.9 | 85.2 | 105.2 | comparator |
+| comparator input capacitance a side, clk high (fF) | printed | 96.5 | 84.9 | 85.2 | 105.2 | comparator |
 | comparator supply power at 400 MHz (uW) | printed | 243 | 195 | 194 | 295 | comparator |
 | bit latches not holding their decision, two whole conversions | 0 (project row) | 0 | 0 | 0 | 0 | comparator |
-| reference error at the decisions (LSB) | at most 0.25 (project row) | 0.072 | 0.030 | 0.033 | 0.100 | settling, schematic with the extracted switch |
+| reference error at the decisions (LSB) | at most 0.25 (project row) | 0.072 | 0.030 | 0.033 | 0.098 | settling, schematic with the extracted switch |
 | reference error, decisions 8 to 11 (LSB) | at most 0.1 (project row) | 0.0000 | 0.0000 | 0.0001 | 0.0001 | settling |
-| DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0014 | 0.0011 | 0.0009 | 0.0020 | settling |
+| DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0011 | 0.0011 | 0.0010 | 0.0016 | settling |
 | DAC error, decisions 8 to 11 (LSB) | at most 0.15 (project row) | 0.0000 | 0.0002 | 0.0002 | 0.0000 | settling |
 | decision budget over redundancy | at most 0.9 (project row) | 0.784 | 0.785 | 0.785 | 0.784 | settling |
 
-The held-drift and settling rows, and the MSB weight and top-plate parasitic below, come from
-`signoff sim` runs of commit 5774a59 (thd at slow and slow_cold, settling at every corner,
-capdac_weights with 20 samples at typ), not from the clean-clone run.
+That run ended in an error on the soa row, because the wells view had no schematic for signoff to
+name; the view's schematic is now written beside it. The soa figures come from a `signoff run` of a
+configuration holding the soa bench alone, on that commit with the schematic set.
 
-The comparator's rows, here and below, come from `signoff sim signoff/adc.toml comparator` of
-commit b55b486 at the four corners and with 20 samples at typ, not from the clean-clone run.
-
-Mismatch figures, 20 fixed-seed samples at typ:
+Mismatch figures, 20 fixed-seed samples at typ, from the same run:
 
 | Figure | Limit | Result | Bench, netlist |
 |---|---|---|---|
 | comparator offset at decision 11's common mode, one sigma | reported | 5.59 mV | comparator, schematic |
 | largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.110 | comparator |
 | largest offset change, decisions 8 to 11 | at most 0.1 LSB (project row) | 0.051 LSB | comparator |
-| skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -1.08 ps, sigma 4.99 ps, 3 sigma -16.05 to +13.89 ps (missed) | skew, extracted |
-| MSB weight, one sigma | reported | 0.116 units | capdac_weights, schematic with the extracted switch |
-| rest of the top plate over 512 units (Cp/Ct), mean | reported | 0.070 | capdac_weights |
+| skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -2.37 ps, sigma 5.92 ps, 3 sigma -20.13 to +15.38 ps (missed) | skew, extracted |
+| MSB weight, one sigma | reported | 0.121 units | capdac_weights, schematic with the extracted switch |
 
-- The whole converter had regressed to 8.5 to 12.1 LSB rms when the new comparator and the drawn
-  core first went in together. A bit latch's cleared side floated and lost its charge to its set
-  stack's middle node when a later decision of the same sign came, so both sides of the bit ended
-  up set (`doc/failures/adc_conversion_drawn_core.rst`). Each latch node now has a keeper both ways,
-  and the comparator bench runs two whole conversions with the logic's control timing
-  (`hold_errors`, project row).
-- On the drawn core the input coupled 15 to 19 fF into each held top plate, because the switch's
-  top-plate and input stubs ran side by side for 20 to 28 um down to their tracks. Both now leave
-  on the first tracks, which cut the coupling to about 4.3 fF and the held differential's movement
-  during a conversion from 10.6 to 2.8 LSB at slow (`doc/failures/core_input_coupling.rst`).
-- That coupling is still far over its share of the decision budget. At 24 MHz and -1 dBFS the held
-  differential moves by up to 2.61 units from decision 7 to decision 11, 1.30 of its redundancy,
-  and by 1.74 LSB from decision 8, against 0.1 of redundancy and 0.15 LSB. The layout with
-  cross-coupled off dummies and shielded stubs is not drawn yet
-  (`doc/failures/held_input_drift.rst`).
-- The settling and capdac_weights benches load each top plate with the comparator core (clk low)
-  and the switch and wiring of the extracted core, where they booked 25 fF. The rest of the top
-  plate is then 0.070 of Ct at typ, of which the comparator holds 0.041, against the plan's 0.03
+- Every shared pin of the core sits on its mirror axis, and each channel reaches it through straps
+  of its own, the mirror of the other's. Channel A used to reach every pin through 575 um of 0.3 um
+  Metal4, which put 174 and 219 ohm in its inputs and 94 ps between the channels' edges once the
+  wires' resistance was extracted. `make rc` (outside CI) now reads 10.5 and 11.4 ohm from each pin
+  to each switch in both channels, and moves the channels' edge difference by 0.4 to 0.6 ps
+  against the capacitance-only extraction. Resistance still takes 8 to 9% off the trim range,
+  leaving 62.6 ps at fast (`doc/sampling_core_layout.rst`,
+  `doc/failures/sampling_core_range_with_resistance.rst`).
+- Each switch has an always-off copy of its sampling device from the opposite input to its top
+  plate, so the input's coupling onto the held plates is common to both sides (8.5 fF differential
+  before, 0.1 fF after, extracted). The held drift at 24 MHz fell from 1.30 of redundancy and
+  1.74 LSB to 0.018 and 0.022 LSB (`doc/failures/held_input_drift.rst`).
+- The span is short of its row. Top-plate sampling makes the gain 1 + Cp/Ct, and Cp is now about
+  7% of Ct against 3%. The comparator's inputs hold 42 fF a side with clk low, the feedthrough
+  copies and their wiring about 10 fF more, and no comparator sizing tried held both its share and
+  the 300 uV noise row (three attempts, `doc/failures/comparator_input_capacitance.rst`). A unit
+  of 1.5 to 2.2 um would, and it is not built.
+- The comparator's noise estimate now counts the kT/C that reset leaves on its preamp outputs. The
+  PMOS pair is 0.13 um long, capacitors on dq and di lengthen the integrations and a wider fold
+  raises the gain near 0.6 V (`doc/failures/comparator_reset_noise.rst`). Its noise is 7.7 uV over
+  the row at the crossed corner ff_hot_low (`doc/crossed_corners.rst`).
+- The soa and thd_wells rows run on the wells view, which `make pex` writes with the isolbox lines
+  added back, because signoff extracts no isolbox. With the wells the boosted gate stands only
+  about 0.82 V above the input at slow (`doc/failures/thd_bench_gate_level.rst`).
+- The settling and capdac_weights benches load each top plate with a comparator core and the
+  switch and wiring of the extracted core, where they booked 25 fF
   (`doc/failures/settling_bench_top_load.rst`).
-- The comparator's input pairs are 2.5 times as wide as before, which brought its noise estimate
-  under the 300 uV budget at every locked corner, though 16 uV over it at the crossed corner ff_hot_low
-  (`doc/failures/comparator_noise.rst`). The top
-  plates now carry more of the comparator's kickback. The side whose bottom plates are held at vref
-  by the weaker PMOS moves further, so the kick becomes a differential input that follows the
-  input and shows mostly as gain (1.05 in place of 1.02).
-- The comparator's noise estimate now counts the kT/C that reset leaves on its preamp outputs,
-  which first put it 16 uV over its row at typ. The PMOS pair is now 0.13 um long, capacitors on
-  dq and di lengthen the integrations and a wider fold raises the gain near 0.6 V
-  (`doc/failures/comparator_reset_noise.rst`). Its input still holds about 42 fF a side with clk
-  low and up to 105 fF with clk high, against the 22 fF that the 3% Cp budget leaves it. No sizing
-  tried met both that and the noise row, and a unit of 1.47 to 2.18 um would
-  (`doc/failures/comparator_input_capacitance.rst`).
-- The two sides of a bit latch share their selecting device, so a latch holds 13 MOS. The adc
-  bench's time did not move beyond the spread of this shared machine (823 and 825 CPU-seconds at
-  typ). Paired runs show that the latches' devices cost about 0.1% of the time each, and that most
-  of their share is the DAC switching that the decisions start (`doc/failures/adc_bench_bit_latch.rst`).
-  With the new comparator the adc bench gave 0.244 LSB and a gain of 1.046 at typ (b55b486).
-- The trim covers 50 ps of injected skew plus the skew's 3 sigma if its range either side of code
-  32 is at least 66.1 ps at its shortest corner, and it is 68.8 ps at fast. The skew row itself is
-  missed in the clean-clone run (3 sigma -16.05 to +13.89 ps), where earlier netlists of the same
-  core gave 3.65 and 4.33 ps sigma. Every change of the extracted netlist draws the 20 samples anew,
-  and one sample of this draw lies at -16.4 ps. The skew had been 8.7 ps sigma on the drawn core,
-  most of it from the trim's trip-stage load switch, which is now 12/0.4 um. The retimer and the
-  trim node now hold the largest shares (`doc/failures/sampling_core_skew_budget.rst`).
+- The skew row is missed on this draw (3 sigma -20.13 to +15.38 ps), where earlier extracted
+  netlists gave 3.65, 4.33 and 4.99 ps sigma. Every change of the extracted netlist draws the 20
+  samples anew, and the merged fingers share one width offset, which is the more pessimistic. The
+  trim covers 50 ps plus this 3 sigma at fast only without the wires' resistance (68.7 ps against
+  67.8 ps) (`doc/failures/sampling_core_skew_budget.rst`).
+- The edge spread row is missed at every corner (0.38 to 1.45 ps). The clock path's phase holds
+  within 0.23 ps, and the rest is the switch turning off later at low inputs
+  (`doc/failures/adc_edge_spread.rst`, `doc/failures/retimer_setup_drawn.rst`).
 - The trim bench tracks each channel for two cycles, where the frame tracks four. Against a settled
   hand reference it reads the range at slow_cold about 7 ps short and the skew at code 32 2 to 3 ps
-  off, and it cannot be made shorter without moving the delays
-  (`doc/failures/trim_bench_extracted_runtime.rst`).
-- The edge spread row is met at slow_cold (0.22 ps) and missed at typ, slow and fast (1.00, 0.65
-  and 1.42 ps). The clock path's phase holds within 0.2 ps at every corner, and the rest is the
-  switch turning off later at low inputs. The bench's step used to move single samples by 1 to 4
-  ps, so the adc bench now holds the step near 2 ps around each kept sampling edge with a pacing
-  source that touches nothing in the macro. The paced bench then showed that the drawn retimer's
-  master was still settling at slow_cold when the clock rose, so the edge followed the track
-  request's arrival. Its input gate is now 4 um wide (`doc/failures/adc_edge_spread.rst`,
-  `doc/failures/retimer_setup_drawn.rst`).
-- The first form of the new comparator decided wrongly at ff, 1.08 V and 85 C. The crossed corners
-  found it, and it was mended (`doc/crossed_corners.rst`).
+  off (`doc/failures/trim_bench_extracted_runtime.rst`).
+- Earlier failures of the whole converter (a bit latch that lost its cleared side, the input
+  coupling of the first drawn stubs, the comparator at ff_hot_low) are kept in `doc/failures/` and
+  `doc/crossed_corners.rst`.
 
-Bench times, minutes a run, from the clean-clone run on 8 cores with up to eight one-thread
-simulations at once:
+Bench times, minutes a run, from the same clean-clone run on 8 cores with up to eight one-thread
+simulations at once, taken from each run folder's first and last file:
 
 | Bench | Runs | Minutes a run | Budget of the plan |
 |---|---|---|---|
-| adc | 4 corners | 28.5 to 30.0 | 15 |
-| trim | 4 corners | 11.4 to 12.1 | 5 |
-| thd | slow, slow_cold | 11.8 to 12.6, before the drift record | 6 |
-| soa | 4 corners | 1.6 to 2.5 | 1 |
-| skew | 20 samples at typ | about 0.9 | |
-| comparator | 4 corners and 20 samples | 1.7 to 2.0, and about 0.4 | 1 and 0.3 |
-| settling | 4 corners | 0.8 to 1.1, before the top-plate loads | 1 |
+| adc | 4 corners | 13.7 to 14.8 | 15 |
+| trim | 4 corners | 5.8 to 6.2 | 6 |
+| thd | slow, slow_cold | 6.8 to 7.0 | 6 |
+| thd_wells (THD and held drift) | slow, slow_cold | 11.3 to 11.8 | 6 |
+| soa | 4 corners | 1.2 to 1.3, in the soa run alone | 1 |
+| skew | 20 samples at typ | 0.3 to 0.5 | |
+| comparator | 4 corners and 20 samples | 7.6 in all | 1 and 0.3 |
+| settling | 4 corners | 0.8 to 0.9 | 1 |
 | capdac_weights | 20 samples at typ | under 0.1 | |
+| edges, the core's DRC, LVS and extraction and its layout fault (core.toml) | 4 corners, once | 1.6 in all | 7 |
+| planted comparator fault | typ | 1.0 | 9 |
 
-The thd bench's held-drift record took it from 373 s of CPU to 519 s at slow (594 s at slow_cold),
-and the top-plate loads took the settling bench from 28 s to 60 to 66 s a corner, in `signoff sim`
-runs of one thread on this machine with other simulations running.
-| edges and the core's DRC, LVS and extraction (core.toml) | 4 corners, once | 1.8 in all | 7 |
-| planted faults | comparator at 4 corners, layout LVS | 1.6 and 0.1 | 9 |
-
-The whole `.ci/run` took 34 minutes and 181 CPU-minutes. The extracted core is simulated with each
-device's fingers merged into one instance, which halves its MOS, and the trim and thd benches run at
-reltol 3e-4 (`doc/failures/adc_bench_runtime.rst`). The adc bench's step pacing costs it about a
-fifth more iterations, and the trim bench is still twice its budget because no shorter stimulus
-keeps the frame's delays (`doc/failures/trim_bench_extracted_runtime.rst`).
+`.ci/run` printed "27 min 35 s wall, 141.5 CPU-minutes" at its end, the user and system time of
+everything it ran. The core is drawn and extracted once. The extracted core is simulated with each
+device's fingers merged into one instance, and the trim and thd benches run at reltol 3e-4
+(`doc/failures/adc_bench_runtime.rst`). On this machine a one-thread simulation takes about the
+same CPU time with one, two, four or eight running at once (23.0 to 25.8 user-seconds for four
+trim codes), so the CPU total does not depend on the run's parallelism.
 
 ## Interface
 
@@ -281,13 +260,16 @@ comes from PyPI for the layout scripts; no package was replaced by another.
 `signoff/pending` lists every row that is not met and every part of the specification that is not
 built yet. Built and unmet:
 
-- The sampling-edge spread over the samples (project row, 0.3 ps) is met at slow_cold only, and
-  missed at 0.65 to 1.42 ps elsewhere.
-- The skew row before trim (3 sigma -16.05 ps against 15 ps in the clean-clone run).
+- The span (gain at most 1.031): 1.067 to 1.077, with the comparator's inputs and the feedthrough
+  copies holding most of Cp.
+- The sampling-edge spread over the samples (project row, 0.3 ps), 0.38 to 1.45 ps.
+- The skew row before trim (3 sigma -20.13 ps against 15 ps in the clean-clone run).
 - The kit's isolbox has no device kind in signoff, so the extracted core leaves out the wells'
-  junctions (a 'tool:' item).
+  junctions (a 'tool:' item); the wells view stands in for the rows that they move.
 - Extracted with wire resistance (`make rc`, outside CI), the core's trim range is 8 to 9% below
   the capacitance-only figure that CI judges (62.6 ps at fast against the row's 60 ps).
+- The switches' top-plate stubs are not shielded. The feedthrough copies alone bring the held
+  drift inside its rows.
 
 Not built yet: the real-number model and its rows (image, SNDR, model agreement), the logic bench
 and reset test, the OpenROAD flow and with it the power row, two of the four planted faults (the
@@ -298,4 +280,4 @@ start at -65 ps needs 33 codes above code 32 and only 31 exist, so the procedure
 with 3 ps left and reports the failure.
 
 Design failures met on the way, with their causes and fixes, are kept in `doc/failures/`, and the
-review table of the plan and of the first circuit is `doc/design_review.rst`.
+review table of the plan, the first circuit and the drawn core is `doc/design_review.rst`.
