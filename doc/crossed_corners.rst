@@ -37,8 +37,9 @@ The tables come from one run of every bench at every crossing on commit 9e96fa5,
 crossed`` runs them (``signoff sim corners/adc.toml BENCH --corner C --samples 0``): the sampling
 core extracted with the axis feeds and the feedthrough copies, the soa bench on its wells view, and
 the comparator and settling benches on the schematic with the extracted switch on each top plate.
-``make crossed`` exits non-zero for that run, because the comparator's noise row is missed at
-ff_hot_low.
+``make crossed`` itself, run on commit 79b3403, gave the same figures and exited non-zero with
+"crossed runs that failed: comparator.ff_hot_low", because the comparator's noise row is missed
+there.
 
 Comparator (resolve of 1 mV, the worst of its 16 cases, the noise estimate with reset kT/C, and
 the input capacitance a side with clk low and clk high):

@@ -32,9 +32,10 @@ printed with its gain.
 The figures below come from the sampling core as drawn and extracted (Magic, capacitance only, each
 device's fingers merged into one instance), from its wells view (the same netlist with the isolbox
 lines added back at their drawn sizes) where the rows name it, and from the schematic netlists of
-every other block, with the logic in Icarus through d_cosim. They were made by one `.ci/run` of
-commit d1d7615 on a clean clone, except the soa row (below). No figure here comes from the model,
-which is not built yet.
+every other block, with the logic in Icarus through d_cosim. They were made by `.ci/run` of commit
+79b3403 on a clean clone (adc.toml SIGNOFF OPEN, core.toml SIGNOFF PASS). The run of d1d7615 before
+it gave the same figures, but ended in an error on the soa row, because the wells view had no
+schematic for signoff to name yet. No figure here comes from the model, which is not built yet.
 
 | Figure | Limit | typ | slow | slow_cold | fast | Bench, netlist |
 |---|---|---|---|---|---|---|
@@ -64,10 +65,6 @@ which is not built yet.
 | DAC error over redundancy, decisions 2 to 7 | at most 0.4 (project row) | 0.0011 | 0.0011 | 0.0010 | 0.0016 | settling |
 | DAC error, decisions 8 to 11 (LSB) | at most 0.15 (project row) | 0.0000 | 0.0002 | 0.0002 | 0.0000 | settling |
 | decision budget over redundancy | at most 0.9 (project row) | 0.784 | 0.785 | 0.785 | 0.784 | settling |
-
-That run ended in an error on the soa row, because the wells view had no schematic for signoff to
-name; the view's schematic is now written beside it. The soa figures come from a `signoff run` of a
-configuration holding the soa bench alone, on that commit with the schematic set.
 
 Mismatch figures, 20 fixed-seed samples at typ, from the same run:
 
@@ -122,24 +119,26 @@ Mismatch figures, 20 fixed-seed samples at typ, from the same run:
   `doc/crossed_corners.rst`.
 
 Bench times, minutes a run, from the same clean-clone run on 8 cores with up to eight one-thread
-simulations at once, taken from each run folder's first and last file:
+simulations at once, taken from each run folder's first and last file. `make crossed` ran beside it,
+one simulation at a time; the run of d1d7615, alone on the machine, gave adc 13.7 to 14.8, trim 5.8
+to 6.2 and thd_wells 11.3 to 11.8 minutes:
 
 | Bench | Runs | Minutes a run | Budget of the plan |
 |---|---|---|---|
-| adc | 4 corners | 13.7 to 14.8 | 15 |
-| trim | 4 corners | 5.8 to 6.2 | 6 |
-| thd | slow, slow_cold | 6.8 to 7.0 | 6 |
-| thd_wells (THD and held drift) | slow, slow_cold | 11.3 to 11.8 | 6 |
-| soa | 4 corners | 1.2 to 1.3, in the soa run alone | 1 |
-| skew | 20 samples at typ | 0.3 to 0.5 | |
-| comparator | 4 corners and 20 samples | 7.6 in all | 1 and 0.3 |
+| adc | 4 corners | 14.7 to 15.6 | 15 |
+| trim | 4 corners | 6.0 to 6.3 | 6 |
+| thd | slow, slow_cold | 6.6 to 6.7 | 6 |
+| thd_wells (THD and held drift) | slow, slow_cold | 9.8 to 10.2 | 6 |
+| soa | 4 corners | 1.0 | 1 |
+| skew | 20 samples at typ | 0.3 | |
+| comparator | 4 corners and 20 samples | 8.0 in all | 1 and 0.3 |
 | settling | 4 corners | 0.8 to 0.9 | 1 |
 | capdac_weights | 20 samples at typ | under 0.1 | |
-| edges, the core's DRC, LVS and extraction and its layout fault (core.toml) | 4 corners, once | 1.6 in all | 7 |
-| planted comparator fault | typ | 1.0 | 9 |
+| edges, the core's DRC, LVS and extraction and its layout fault (core.toml) | 4 corners, once | 1.4 in all | 7 |
+| planted comparator fault | typ | 1.2 | 9 |
 
-`.ci/run` printed "27 min 35 s wall, 141.5 CPU-minutes" at its end, the user and system time of
-everything it ran. The core is drawn and extracted once. The extracted core is simulated with each
+`.ci/run` printed "26 min 51 s wall, 132.2 CPU-minutes" at its end, the user and system time of
+everything it ran (141.5 CPU-minutes for the run of d1d7615). The core is drawn and extracted once. The extracted core is simulated with each
 device's fingers merged into one instance, and the trim and thd benches run at reltol 3e-4
 (`doc/failures/adc_bench_runtime.rst`). On this machine a one-thread simulation takes about the
 same CPU time with one, two, four or eight running at once (23.0 to 25.8 user-seconds for four
