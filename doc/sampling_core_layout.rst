@@ -75,25 +75,25 @@ Wire resistance
 
 CI extracts capacitance only, so ``make rc`` checks the wiring's resistance outside it. It extracts the core with parasitics "rc" from a copy of ``signoff/core.toml`` under ``build/rc``, runs the edges bench at typ and fast, and compares the switch gates' A - B difference at code 32 with the capacitance-only figure. Magic reduces a mirrored net's resistor network in another order, so the same layout flipped about the axis gives an A - B that differs by 1 to 2 ps. The check therefore extracts both orientations and judges their mean. It also solves the extracted resistor network from each input pin to its switch's source fingers, tied together. The bounds are 1 ps on the A - B shift and 2 ohm between the channels' input resistances.
 
-The run at commit 0d50a22, before the feedthrough copies of xs were added (``make rc``, 19 min and 35 CPU-minutes), gave these figures:
+The run at commit add23fa (``make rc``, 20 min and 38 CPU-minutes) gave these figures:
 
 ========== ========= ============= ============== ======== ===========
 Corner     c         rc as drawn   rc mirrored    rc mean  mean - c
 ========== ========= ============= ============== ======== ===========
-typ        -2.87 ps  -2.30 ps      -3.56 ps       -2.93 ps -0.06 ps
-fast       -2.43 ps  -2.18 ps      -3.04 ps       -2.61 ps -0.18 ps
+typ        -2.74 ps  -3.03 ps      -3.67 ps       -3.35 ps -0.61 ps
+fast       -2.52 ps  -2.67 ps      -3.16 ps       -2.91 ps -0.40 ps
 ========== ========= ============= ============== ======== ===========
 
 ========== ======= ============== ==============
 Input      Pin     Channel A      Channel B
 ========== ======= ============== ==============
 p switch   vinp    10.51 ohm      10.52 ohm
-n switch   vinn    11.36 ohm      11.37 ohm
+n switch   vinn    11.38 ohm      11.39 ohm
 ========== ======= ============== ==============
 
 Before the feeds (commit 56b4e7d), the same check gave 174.1 ohm and 219.4 ohm for channel A against 6.0 ohm and 6.2 ohm for channel B, whose pins then sat on its own input tracks, and an A - B of phi at code 32 of +94.3 ps at typ (as drawn only). Those 6 ohm are about what the switch's own input track and stubs still add.
 
-Resistance still takes 8 to 9% off the trim range, in both channels alike. As drawn it gives 78.4 ps at typ and 62.6 ps at fast (mirrored 78.5 ps and 62.5 ps), against 85.4 ps and 68.6 ps without it. Before the trim node's path to its sheet was widened, it took 14 to 16%, and what is left is in the trim's vss stubs (failures/sampling_core_range_with_resistance.rst).
+Resistance still takes 8 to 9% off the trim range, in both channels alike. As drawn it gives 78.6 ps at typ and 62.6 ps at fast (mirrored 78.5 ps and 62.4 ps), against 85.3 ps and 68.6 ps without it. Before the trim node's path to its sheet was widened, it took 14 to 16%, and what is left is in the trim's vss stubs (failures/sampling_core_range_with_resistance.rst).
 
 Input feedthrough
 -----------------
