@@ -73,7 +73,7 @@ The step limit is at most 5 ps. The skew, soa and thd benches and the clean-clon
 Wire resistance
 ---------------
 
-CI extracts capacitance only, so ``make rc`` checks the wiring's resistance outside it. It extracts the core with parasitics "rc" from a copy of ``signoff/core.toml`` under ``build/rc``, runs the edges bench at typ and fast, and compares the switch gates' A - B difference at code 32 with the capacitance-only figure. Magic reduces a mirrored net's resistor network in another order, so the same layout flipped about the axis gives an A - B that differs by 1 to 2 ps. The check therefore extracts both orientations and judges their mean. It also solves the extracted resistor network from each input pin to its switch's source fingers, tied together. The bounds are 1 ps on the A - B shift and 2 ohm between the channels' input resistances.
+CI extracts capacitance only, so ``make rc`` checks the wiring's resistance outside it. It extracts the core with parasitics "rc" from a copy of ``signoff/core.toml`` under ``build/rc``, runs the edges bench at typ and fast, and compares the switch gates' A - B difference at code 32 with the capacitance-only figure. Magic reduces a mirrored net's resistor network in another order, so the same layout flipped about the axis gives an A - B that differs by 0.5 to 2 ps. The check therefore extracts both orientations and judges their mean. It also solves the extracted resistor network from each input pin to its switch's source fingers, tied together. The bounds are 1 ps on the A - B shift and 2 ohm between the channels' input resistances.
 
 The run at commit add23fa (``make rc``, 20 min and 38 CPU-minutes) gave these figures:
 
