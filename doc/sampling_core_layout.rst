@@ -57,18 +57,18 @@ fast       68.6 ps                   0.756 ns  0.827 ns  0.895 ns  -2.5 ps
 
 The limit is at least 60 ps of range. The ranges are within 2.1 ps of the clean-clone run of commit 1bf370a, before the feeds. Against the extraction of that layout, clkr carries 4.6 fF more and the trim node 14.4 fF more (its riser crosses the vddc strap, and its path to the bank is wide). The latest edge is channel B's at slow, code 63, 1.770 ns after its clock edge. Decision 1 is taken 2.5 ns after the sampling clock edge, so the held plates have at least 0.73 ns to settle (failures/sampling_core_extracted_edge.rst).
 
-The full 64-code trim bench at fast (``signoff sim signoff/adc.toml trim --corner fast``, merged extracted core of commit 3083acb, before the trim node's path was widened) gives a range of 68.7 ps either side of code 32, a largest step of 2.38 ps and no non-monotonic step. The clean-clone run of commit 1bf370a, before the feeds, gave the following at every corner:
+The full 64-code trim bench on the merged extracted core, in the clean-clone ``.ci/run`` of commit 79b3403 (the layout of add23fa), gives:
 
 ========== ========================= ============ ===============
 Corner     Range either side of 32   Largest step Non-monotonic
 ========== ========================= ============ ===============
-typ        85.9 ps                   2.95 ps      0
-slow       98.8 ps                   3.60 ps      0
-slow_cold  100.5 ps                  3.54 ps      0
-fast       68.8 ps                   2.32 ps      0
+typ        85.4 ps                   2.96 ps      0
+slow       96.5 ps                   3.55 ps      0
+slow_cold  98.8 ps                   3.53 ps      0
+fast       68.7 ps                   2.36 ps      0
 ========== ========================= ============ ===============
 
-The step limit is at most 5 ps. The skew, soa and thd benches and the clean-clone run of both configurations have not been run on the layout with the feeds. That clean-clone run gave a skew of -0.9 ps mean and 3.65 ps sigma at typ (3 sigma -11.9 to +10.1 ps, so 61.9 ps of trim is needed at fast, failures/sampling_core_skew_budget.rst) and a largest switch voltage of 1.513 V, and the soa bench read 1.409 V at typ, 1.315 V at slow, 1.361 V at slow_cold and 1.512 V at fast against the 1.6 V limit.
+The step limit is at most 5 ps. The same run gave a skew at code 32 of -2.37 ps mean and 5.92 ps sigma over 20 mismatch samples at typ (3 sigma -20.13 to +15.38 ps, which misses the +-15 ps row, failures/sampling_core_skew_budget.rst), so the trim needs 67.8 ps either side of code 32 to cover 50 ps of injected skew as well. On the wells view the largest switch voltage is 1.426 V at typ, 1.311 V at slow, 1.337 V at slow_cold and 1.532 V at fast against the 1.6 V limit, and the held-sample THD at 24 MHz is -74.9 dBc at slow and -73.0 dBc at slow_cold.
 
 Wire resistance
 ---------------
