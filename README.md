@@ -138,7 +138,8 @@ to 6.2 and thd_wells 11.3 to 11.8 minutes:
 | planted comparator fault | typ | 1.2 | 9 |
 
 `.ci/run` printed "26 min 51 s wall, 132.2 CPU-minutes" at its end, the user and system time of
-everything it ran (141.5 CPU-minutes for the run of d1d7615). The core is drawn and extracted once. The extracted core is simulated with each
+everything it ran. The runs of d1d7615 and of 2324f63 (documents only changed) printed 141.5 and
+151.9 CPU-minutes, so a run varies by about 15% on this machine. The core is drawn and extracted once. The extracted core is simulated with each
 device's fingers merged into one instance, and the trim and thd benches run at reltol 3e-4
 (`doc/failures/adc_bench_runtime.rst`). On this machine a one-thread simulation takes about the
 same CPU time with one, two, four or eight running at once (23.0 to 25.8 user-seconds for four
