@@ -310,8 +310,9 @@ the part of the plan that will. "Planned" means the covering part is not built y
        in the settling and capdac_weights benches; the comparator's input capacitance printed.
      - ``span_max`` and ``cp_match`` (adc bench, every corner); ``comparator.cin_ff``; the settling
        and capdac_weights benches carry a comparator core and the extracted switch and wiring.
-       ``span_max`` is missed (gain 1.046 at typ): the comparator holds 42 fF a side after three
-       recorded attempts (``doc/failures/comparator_input_capacitance.rst``), and the larger unit
+       ``span_max`` is missed (gain 1.067 to 1.077 in the clean-clone run of 79b3403): the
+       comparator holds 42 fF a side after three recorded attempts, and the feedthrough copies
+       add about 10 fF (``doc/failures/comparator_input_capacitance.rst``), and the larger unit
        that would hold it is not built.
    * - G4
      - The moving input coupled onto the held plates (4.45 and 4.18 fF of wiring), 1.9 LSB from

@@ -142,8 +142,8 @@ everything it ran. The runs of d1d7615 and of 2324f63 (documents only changed) p
 151.9 CPU-minutes, so a run varies by about 15% on this machine. The core is drawn and extracted once. The extracted core is simulated with each
 device's fingers merged into one instance, and the trim and thd benches run at reltol 3e-4
 (`doc/failures/adc_bench_runtime.rst`). On this machine a one-thread simulation takes about the
-same CPU time with one, two, four or eight running at once (23.0 to 25.8 user-seconds for four
-trim codes), so the CPU total does not depend on the run's parallelism.
+same CPU time with two, four or eight running at once (23.0 to 25.8 user-seconds for four trim
+codes at typ, run by hand), so the CPU total hardly depends on the run's parallelism.
 
 ## Interface
 
