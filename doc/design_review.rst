@@ -399,3 +399,9 @@ the part of the plan that will. "Planned" means the covering part is not built y
      - serious
      - soa on the wells view only; skew and capdac weights from the model bench's runs.
      - The closing line of ``.ci/run``; skew and weights planned with the model bench.
+   * - D1
+     - The README let dvalid mark the two unsampled codes after reset, and gave one offset draw of
+       20 samples as the offset.
+     - minor
+     - The Frame section says to discard them; the offset row gives its 95% interval.
+     - README.

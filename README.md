@@ -70,7 +70,7 @@ Mismatch figures, 20 fixed-seed samples at typ, from the same run:
 
 | Figure | Limit | Result | Bench, netlist |
 |---|---|---|---|
-| comparator offset at decision 11's common mode, one sigma | reported | 5.59 mV | comparator, schematic |
+| comparator offset at decision 11's common mode, one sigma | reported | 5.59 mV over 20 fixed-seed samples, an estimate whose 95% interval is 4.3 to 8.2 mV | comparator, schematic |
 | largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.110 | comparator |
 | largest offset change, decisions 8 to 11 | at most 0.1 LSB (project row) | 0.051 LSB | comparator |
 | skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -2.37 ps, sigma 5.92 ps, 3 sigma -20.13 to +15.38 ps (missed) | skew, extracted |
@@ -182,6 +182,10 @@ DAC driver directly, so no standard cell sits in the bit loop. The logic reads b
 latch on the rising edge after decision 11 and clears them on the falling edge after that. A bit
 whose decision came too late (both sides still at reset) counts at half its weight, which is what
 the unmoved DAC bit means.
+
+After reset, the first code of each channel (the first two codes, channel B's and then channel A's)
+comes from a conversion that never tracked the input, since track is low through reset, and dvalid
+still marks it; discard them.
 
 ## Blocks
 
