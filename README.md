@@ -70,7 +70,7 @@ Mismatch figures, 20 fixed-seed samples at typ, from the same run:
 
 | Figure | Limit | Result | Bench, netlist |
 |---|---|---|---|
-| comparator offset at decision 11's common mode, one sigma | reported | 5.59 mV over 20 fixed-seed samples, an estimate whose 95% interval is 4.3 to 8.2 mV | comparator, schematic |
+| comparator offset at decision 11's common mode, one sigma | reported | 5.59 mV over 20 fixed-seed samples, an estimate whose 95% interval is 4.3 to 8.2 mV (chi-square, 19 degrees of freedom, from this figure alone) | comparator, schematic |
 | largest offset change over redundancy, decisions 1 to 7 | at most 0.3 (project row) | 0.110 | comparator |
 | largest offset change, decisions 8 to 11 | at most 0.1 LSB (project row) | 0.051 LSB | comparator |
 | skew A minus B before trim, code 32 | within +-15 ps at 3 sigma (project row) | mean -2.37 ps, sigma 5.92 ps, 3 sigma -20.13 to +15.38 ps (missed) | skew, extracted |
